@@ -1,0 +1,131 @@
+Kitrac calibration path with the trim search logic
+* ---------------------------------------------------------------------
+* calibration.sp    trim search on transistors with kitrac_cal
+* ---------------------------------------------------------------------
+
+.include $ROOT/cells/replica.spice
+.include $ROOT/cells/calpath.spice
+
+* ---------------------------------------------------------------------
+* Supply, clock, enable and bandwidth
+* ---------------------------------------------------------------------
+vdd       vdd    0      {vdd}
+vclk      clks   0      pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
+rclk      clks   clk    100
+ven       ens    0      pwl(0 0 200n 0 200.5n {vdd})
+ren       ens    en     100
+vbw1      bw1    0      {vdd}
+vbw0      bw0    0      0
+
+* ---------------------------------------------------------------------
+* Calibration path, first instance
+* ---------------------------------------------------------------------
+xcal      en t0 t1 t2 t3 t4 load cal_en rst clk cmp_en cmp ib1 ib2 ib3 vocm vdd 0 calpath
+
+* the filter opamps hold about 0.4 V of PMOS diode on each bias line
+rib1      ib1    vdd    20k
+rib2      ib2    vdd    20k
+rib3      ib3    vdd    20k
+
+* ---------------------------------------------------------------------
+* Search logic through d_cosim
+* ---------------------------------------------------------------------
+* One threshold at vdd/2 keeps the input bridge free of unknown states,
+* which the logic would take as extra clock edges.
+aadc      [clk en bw1 bw0 cmp] [dclk den dbw1 dbw0 dcmp] tologic
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+alogic    [dclk den dbw1 dbw0 dcmp]
++         [dt4 dt3 dt2 dt1 dt0 ddone dload dcalen drst dcmpen du1 du2] kitrac_cal
+.model kitrac_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/kitrac_cal_cosim.vvp"]
++ delay=200p
+
+adac      [dt4 dt3 dt2 dt1 dt0 ddone dload dcalen drst dcmpen du1 du2]
++         [t4 t3 t2 t1 t0 done load cal_en rst cmp_en u1 u2] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* ---------------------------------------------------------------------
+* Reference branches and capacitor for the ideal code
+* ---------------------------------------------------------------------
+* One unit branch at code 0 and one at code 31, both 25 mV above vocm,
+* and a 2.5 pF square charged by 1 uA. They come after the calibration
+* path so that they do not shift its mismatch draws.
+vrefb     refb   0      {vdd/3}
+vref0     ref0   0      {vdd/3+0.025}
+vref31    ref31  0      {vdd/3+0.025}
+xref0     ref0   refb   vdd    vdd    vdd    vdd    vdd    vdd    0 rbranch
+xref31    ref31  refb   0      0      0      0      0      vdd    0 rbranch
+xcref     cref   0      cap_cmim w=40.77u l=40.77u
+icref     0      cref   pulse(0 1u 100n 1n 1n 10u 20u)
+rcref     cref   0      1g
+
+* ---------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------
+.control
+set num_threads=1
+option method=gear reltol=1e-3
+save v(vdd) v(vocm) v(en) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(cref) i(vref0) i(vref31)
++ v(xcal.rampp) v(xcal.rampn) v(xcal.xrep.outp) v(xcal.xrep.outn)
++ v(xcal.xrep.xfront.res) v(xcal.xcmp.sb)
+tran 100p 5.6u
+
+let half = v(vdd)[0]/2
+meas tran t_en   when v(en)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
+let done_us = (t_done - t_en)*1e6
+print done_us
+
+meas tran bit4 find v(t4) at=5.55u
+meas tran bit3 find v(t3) at=5.55u
+meas tran bit2 find v(t2) at=5.55u
+meas tran bit1 find v(t1) at=5.55u
+meas tran bit0 find v(t0) at=5.55u
+let trim_code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+print trim_code
+
+* the filter decks compare these draws, to see the same mismatch
+let probe_v = @n.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
+print probe_v
+
+* reset release to strobe of the first and the last trial bit
+meas tran release_first when v(xcal.xrep.xfront.res)=$&half fall=1
+meas tran strobe_first  when v(xcal.xcmp.sb)=$&half fall=1
+meas tran release_last  when v(xcal.xrep.xfront.res)=$&half fall=5
+meas tran strobe_last   when v(xcal.xcmp.sb)=$&half fall=5
+let window_ns      = (strobe_first - release_first)*1e9
+let window_last_ns = (strobe_last - release_last)*1e9
+print window_ns window_last_ns
+
+* replica swing over the search, from the first precharge to done
+let search_start = release_first - 150e-9
+meas tran rampp_min min v(xcal.rampp)      from=$&search_start to=$&t_done
+meas tran rampn_min min v(xcal.rampn)      from=$&search_start to=$&t_done
+meas tran outp_min  min v(xcal.xrep.outp)  from=$&search_start to=$&t_done
+meas tran outn_min  min v(xcal.xrep.outn)  from=$&search_start to=$&t_done
+meas tran rampp_max max v(xcal.rampp)      from=$&search_start to=$&t_done
+meas tran rampn_max max v(xcal.rampn)      from=$&search_start to=$&t_done
+meas tran outp_max  max v(xcal.xrep.outp)  from=$&search_start to=$&t_done
+meas tran outn_max  max v(xcal.xrep.outn)  from=$&search_start to=$&t_done
+let ramp_min  = (rampp_min + rampn_min - abs(rampp_min - rampn_min))/2
+let out_min   = (outp_min + outn_min - abs(outp_min - outn_min))/2
+let rep_min_v = (ramp_min + out_min - abs(ramp_min - out_min))/2
+let ramp_max  = (rampp_max + rampn_max + abs(rampp_max - rampn_max))/2
+let out_max   = (outp_max + outn_max + abs(outp_max - outn_max))/2
+let rep_max_v = (ramp_max + out_max + abs(ramp_max - out_max))/2
+print rep_min_v rep_max_v
+
+* ideal code: four branches on 2.5 pF give 200 ns
+meas tran cref_1us find v(cref) at=1.1u
+meas tran cref_2us find v(cref) at=2.1u
+let cap_pf    = 1e-6*1e-6/(cref_2us - cref_1us)*1e12
+meas tran i_code0  find i(vref0)  at=1u
+meas tran i_code31 find i(vref31) at=1u
+let r_code0   = -0.025/i_code0
+let r_code31  = -0.025/i_code31
+let r_target  = 200e-9/(4*cap_pf*1e-12)
+let ideal_code = 31*(r_target - r_code0)/(r_code31 - r_code0)
+print cap_pf r_code0 r_code31 ideal_code
+.endc
+
+.end

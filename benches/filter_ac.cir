@@ -1,0 +1,30 @@
+* ---------------------------------------------------------------------------
+* filter_ac.cir    differential AC response, one setting a pass
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
+print probe_v
+alterparam u1v=0
+alterparam u2v=0
+reset
+ac dec 60 100k 100Meg
+let gain_db = db(v(outp) - v(outn))
+wrdata ac_5mhz.dat gain_db
+alterparam u1v=1
+alterparam u2v=0
+reset
+ac dec 60 100k 100Meg
+let gain_db = db(v(outp) - v(outn))
+wrdata ac_10mhz.dat gain_db
+alterparam u1v=1
+alterparam u2v=1
+reset
+ac dec 60 100k 100Meg
+let gain_db = db(v(outp) - v(outn))
+wrdata ac_20mhz.dat gain_db
+quit
+.endc

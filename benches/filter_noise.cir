@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* filter_noise.cir    differential output noise at 5 and 20 MHz
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
+print probe_v
+alterparam u1v=0
+alterparam u2v=0
+reset
+noise v(outp,outn) vsig_p dec 40 10k 100Meg
+setplot noise1
+let density = onoise_spectrum
+wrdata noise_5mhz.dat density
+alterparam u1v=1
+alterparam u2v=1
+reset
+noise v(outp,outn) vsig_p dec 40 10k 100Meg
+setplot noise3
+let density = onoise_spectrum
+wrdata noise_20mhz.dat density
+quit
+.endc

@@ -1,0 +1,174 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    failing cases of the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was read against the specification for failing cases before any
+circuit was designed, and a second reading added cases 11 to 13. Each case was
+recomputed when it was found. The table below gives each failing case, its
+severity, the fix or the reason for none, and the test or run that covers it
+with its present result. Every result is a schematic simulation; "sign-off run"
+is ``signoff run signoff/kitrac.toml`` of 2026-12-22 (tt, slow_cold and
+fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
+``signoff sim signoff/kitrac.toml whole --corner tt`` of the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 6 24 20 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - The ladder elements were divided by 1.389 instead of multiplied, so the
+       20 MHz setting would cut off at 38.6 MHz, out of trim range.
+     - high
+     - C1 0.7164, L2 1.5090, C3 1.5133, with the reference built from the
+       Chebyshev poles.
+     - tests/test_ladder.py; cutoff bench
+     - The reference is -3.010 dB at 1 rad/s with 0.100 dB ripple (pytest).
+       Cutoff errors at tt are in section 2.
+   * - 2
+     - Keeping a bit whenever the ramp crosses rounds down, by 0 to +1 step
+       (up to 2.4 %).
+     - medium
+     - The replica runs half a step fast: each of its eight branches is 177
+       ohm, half a trim step, short (rbranch lead=1).
+     - tests/test_search.py over a spread of 0.77 to 1.33; cal_ideal_code
+       against trim_code in the cutoff bench
+     - Largest model error 0.50 step (pytest). On transistors see section 2.
+   * - 3
+     - rst through the d_cosim bridges shortened the 200 ns ramp window by
+       2.5 ns (+1.25 %).
+     - medium
+     - A transistor flop releases the reset on a clk edge, the comparator is
+       strobed eight periods later on the same clock, and bridge delays are
+       set explicitly.
+     - cutoff bench, cal_window_ns and cal_window_last_ns
+     - See section 2.
+   * - 4
+     - A 0.6 V threshold precharged to minus itself put a replica output at
+       0.09 V at slow_cold, with its load in triode.
+     - medium
+     - Input and threshold both 0.4 V differential from one divider,
+       transmission-gate reset, four branches per side for 200 ns.
+     - cutoff bench, cal_rep_min_v and cal_rep_max_v
+     - Ramp nodes stay inside 0.2 V of vocm, but the opamp outputs reach
+       0.66 V at tt during the reset transitions (section 2). Open.
+   * - 5
+     - The 0.6 V input pulls OA1's virtual ground to 0.47 V, which leaves OA1's
+       tail 0.06 V at slow_cold.
+     - medium
+     - Two banks in series (2 R0) from each OA1 virtual ground to ground.
+     - operating point of the filter; opamp_loop (tail_vds_min,
+       switch_od_min)
+     - OA1's virtual ground sits at 0.396 V at tt against vocm 0.398 V.
+       opamp_loop: smallest tail 0.150 V and smallest switch overdrive 0.173 V
+       at slow_cold. The whole bench does not print them yet.
+   * - 6
+     - With the enable switch at the virtual ground only enabled trim strings
+       loaded it, a cutoff spread of 2.6 % between settings.
+     - medium
+     - Branch order body, enable switch, trim string at the virtual ground.
+     - cutoff bench at each setting; stability bench at each setting
+     - See section 2. The strings add 125 fF a branch, 2.0 pF on OA1's virtual
+       ground against the one-C1 allowance (open, listed).
+   * - 7
+     - OA3's fixed 1 pF and 10 kohm load breaks the scaling, and HD3 at 5 MHz
+       could be 15 dB worse.
+     - medium
+     - A fixed-load output unit in the opamp, strapped on in OA3.
+     - hd3 bench at 5 and 20 MHz; opamp_hd3 with fix
+     - See section 2.
+   * - 8
+     - A +/-0.5 dB window at half cutoff passed any trim code and a reversed
+       trim bus.
+     - medium
+     - The function rows take a tone at the nominal 20 MHz cutoff after done,
+       and the whole bench fails when the banks' trim lines differ from
+       trim[4:0].
+     - whole bench
+     - cutoff_gain_db -3.14 dB at tt with trim 15 and equal bank lines (whole
+       at tt). The planted fault that reverses the bus is not written yet.
+   * - 9
+     - The search could start on an unsettled bias, and a stopped clock could
+       leave a wrong code with done high.
+     - medium
+     - A 120-clock wait, the bias resistor held at code 16 until load, and en
+       cycled after a stop.
+     - startup bench; tests/logic/en_cycle_tb.sv
+     - settle_us 0.96 at tt (startup bench). The mid-ramp clock stop is not
+       in a logic bench yet.
+   * - 10
+     - About 780 transistors at 27 us each made CI overrun 30 minutes.
+     - medium
+     - Only whole and the calibration deck carry the clock; the calibration
+       path is the first instance of every deck.
+     - every command bench prints cpu_s
+     - The calibration deck takes about 6 CPU-min and whole 14 CPU-min at tt,
+       against 1.5 and 10 planned. CI wall time is in the README.
+   * - 11
+     - Cycling en with the clock stopped neither cleared done nor started a
+       new search.
+     - medium
+     - en low clears all of kitrac_cal at once, and only the release of en is
+       synchronised.
+     - tests/logic/en_cycle_tb.sv, run by pytest in Icarus
+     - Passes: done and trim clear with the clock stopped, and a fresh search
+       ends on the same code.
+   * - 12
+     - OA3 needs an extra output unit, but one drawn opamp must serve all
+       three.
+     - medium
+     - The fixed-load unit is inside the single opamp cell, enabled by the
+       strap pin fix (vdd in OA3, vss in OA1, OA2 and the replica).
+     - opamp_loop and opamp_hd3 with fix; stability bench on OA3
+     - The opamp cell has the pin from the start; see section 2.
+   * - 13
+     - The replica opamp's offset entered the crossing time twice, so three
+       sigma of the timing was 2.3 %, not 1.4 %, and more at 1.08 V.
+     - medium
+     - The replica front end stores the opamp offset on the capacitors during
+       reset and senses the capacitor plates, so the offset enters once,
+       through the integrating current. The comparator offset stays.
+     - cutoff mismatch rows, five samples a corner
+     - See section 2. Five samples cannot reach the three-sigma tail, so the
+       budget stands on the analysis.
+
+2. Results of the runs
+======================
+
+The sign-off run gave the following results for the cases above. Every
+figure is schematic.
+
+- The calibration ended on codes 15, 3 and 27 at tt, slow_cold and fast_hot,
+  against ideal codes of 14.48, 3.51 and 26.97 from reference copies of a
+  branch and a capacitor in the same deck (0.52, 0.51 and 0.03 step). Under
+  mismatch at tt the code stayed 15 for ideal codes of 14.29 to 14.46, up to
+  0.71 step from the ideal, which is outside the model's 0.6 step (case 2,
+  open for the replica's offsets).
+- The ramp window was 199.98 to 200.00 ns at every corner and sample
+  (case 3).
+- The ramp nodes stayed inside 0.2 V of vocm; the opamp outputs reached
+  0.197 to 0.663 V at tt and 0.216 to 0.687 V at fast_hot during the reset
+  transitions (case 4, open).
+- Cutoff errors after trim were -3.3, -2.3 and -0.1 % at tt for 5, 10 and
+  20 MHz, within 3.8 % over every corner and the 13 mismatch samples that ran;
+  two slow_cold samples did not run (case 6 and the pending list). The gain
+  spread at half cutoff was at most 0.040 dB.
+- HD3 at 0.8 Vppd was -53.0 and -53.7 dBc at tt for 5 and 20 MHz, and
+  -51.0 dBc at fast_hot, but -41.0 dBc at slow_cold, which misses the -45 dBc
+  limit (case 7, open).
+- The least phase margin of OA1 to OA3, over every differential and
+  common-mode loop and every setting, was 57.2, 57.1 and 56.8 degrees at tt,
+  slow_cold and fast_hot (case 12).
+- The sign-off run took 56 minutes on 8 cores (case 10, open).

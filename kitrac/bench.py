@@ -1,0 +1,347 @@
+# ---------------------------------------------------------------------------
+# bench.py    command benches: calibrate, then measure the filter
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kitrac import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["rbank", "replica", "calpath", "kitrac_core"]
+SETTINGS = {"5mhz": (0, 0, 5e6), "10mhz": (1, 0, 10e6), "20mhz": (1, 1, 20e6)}
+LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                        r"no such command|unable to open|undefined parameter|too (few|many) parameters")
+PROBE_TOLERANCE_V = 1e-9
+
+
+class BenchError(Exception):
+    """A simulation failed or its results cannot be read."""
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+class Run:
+    """One bench run in the folder that signoff gives, at its corner and seed."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not math.isfinite(self.vdd):
+            raise BenchError("SIGNOFF_VDD is not set")
+
+    def deck(self, name, parts, params, control=(), levels=None):
+        lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",
+                 f".include {self.header}", f".include {self.netlist}"]
+        levels = levels or [ROOT / "cells" / (level + ".spice") for level in LEVELS]
+        lines += [f".include {level}" for level in levels]
+        lines += [f".param {key} = {value}" for key, value in params.items()]
+        for part in parts:
+            text = (ROOT / "benches" / part).read_text()
+            if part.endswith(".sp"):
+                text = text.split("\n", 1)[1]
+            text = re.sub(r"(?im)^\.(include \$ROOT/cells/\S+|end)\s*$", "", text)
+            lines.append(text.replace("$ROOT", str(ROOT)))
+        lines += control
+        lines.append(".end")
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def simulate(self, name, parts, params, outputs, control=(), levels=None):
+        """Run one deck; fail on any ngspice error or a missing output file."""
+        deck = self.deck(name, parts, params, control, levels)
+        log = self.folder / f"{name}.log"
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited {done.returncode} on {deck.name}; see {log}")
+        found = LOG_ERRORS.search(text)
+        if found:
+            raise BenchError(f"{deck.name}: '{found.group(0).strip()}' in {log}")
+        for output in outputs:
+            if not (self.folder / output).exists():
+                raise BenchError(f"{deck.name} wrote no {output}")
+        return text
+
+
+def printed(text, name):
+    """A value that a deck printed as 'name = number'; exactly one must be present."""
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+    if len(values) != 1:
+        raise BenchError(f"{len(values)} values of {name} in the log, one expected")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"{name} = {values[0]} is not a number") from None
+
+
+# ---------------------------------------------------------------------------
+# Calibration
+# ---------------------------------------------------------------------------
+CALIBRATION_FIGURES = ["done_us", "window_ns", "window_last_ns", "rep_min_v", "rep_max_v", "ideal_code"]
+
+
+def calibrate(run, figures=None):
+    """Run the calibration deck; returns the trim code and the probe voltage.
+
+    With figures, the deck's own figures are added to them."""
+    text = run.simulate("calibration", ["calibration.sp"], {}, [])
+    code = printed(text, "trim_code")
+    if code != int(code) or not 0 <= code <= 31:
+        raise BenchError(f"trim code {code} is not a five-bit code")
+    if not 0 < printed(text, "done_us") < 10:
+        raise BenchError("done did not rise within 10 us in the calibration deck")
+    if figures is not None:
+        figures.update({f"cal_{name}": printed(text, name) for name in CALIBRATION_FIGURES})
+    return int(code), printed(text, "probe_v")
+
+
+def check_probe(calibration_probe, filter_text):
+    """The calibration path draws the same mismatch in both decks, seen on the
+    threshold shifts of its first and last transistors."""
+    probe = printed(filter_text, "probe_v")
+    if abs(probe - calibration_probe) > PROBE_TOLERANCE_V:
+        raise BenchError(f"mismatch draws differ between decks: {calibration_probe:.6g} V against {probe:.6g} V")
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+def responses(run, code, name):
+    text = run.simulate(name, ["filter_fixture.cir", "filter_ac.cir"],
+                        {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
+                        [f"ac_{key}.dat" for key in SETTINGS])
+    tables = {key: measure.read_table(run.folder / f"ac_{key}.dat", ["frequency", "gain_db"], rows=100)
+              for key in SETTINGS}
+    return text, tables
+
+
+def cutoff_bench(run, figures):
+    code, probe = calibrate(run, figures)
+    text, tables = responses(run, code, "filter_ac")
+    check_probe(probe, text)
+    figures["trim_code"] = code
+    half = []
+    for key, (_, _, nominal) in SETTINGS.items():
+        table = tables[key]
+        found = measure.cutoff(table["frequency"], table["gain_db"])
+        figures[f"error_{key}_pct"] = 100 * (found / nominal - 1)
+        half.append(measure.gain_at(table["frequency"], table["gain_db"], nominal / 2))
+    figures["gain_spread_db"] = measure.spread(half)
+    _, untrimmed = responses(run, 16, "filter_ac_code16")
+    errors = [100 * (measure.cutoff(table["frequency"], table["gain_db"]) / SETTINGS[key][2] - 1)
+              for key, table in untrimmed.items()]
+    figures["untrimmed_error_pct"] = measure.largest_error(errors)
+
+
+def noise_bench(run, figures):
+    code, probe = calibrate(run)
+    text = run.simulate("filter_noise", ["filter_fixture.cir", "filter_noise.cir"],
+                        {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
+                        ["noise_5mhz.dat", "noise_20mhz.dat"])
+    check_probe(probe, text)
+    figures["trim_code"] = code
+    for key in ("5mhz", "20mhz"):
+        table = measure.read_table(run.folder / f"noise_{key}.dat", ["frequency", "density"], rows=100)
+        band = 2 * SETTINGS[key][2]
+        figures[f"output_{key}_uv"] = 1e6 * measure.integrated_noise(table["frequency"], table["density"], 1e4, band)
+
+
+HD3_PERIODS = 4
+HD3_OUTPUT_PEAK = 0.4
+
+
+def hd3_bench(run, figures):
+    """HD3 at 0.8 Vppd out: a first run finds the gain, a second sets the level."""
+    code, probe = calibrate(run)
+    figures["trim_code"] = code
+    for key in ("5mhz", "20mhz"):
+        u1, u2, nominal = SETTINGS[key]
+        tone = nominal / 3
+        amp = HD3_OUTPUT_PEAK
+        for attempt in range(2):
+            text = run.simulate(f"filter_hd3_{key}_{attempt}", ["filter_fixture.cir", "filter_hd3.cir"],
+                                {"code": code, "u1v": u1, "u2v": u2, "amp": amp, "tone": tone}, ["hd3.dat"])
+            check_probe(probe, text)
+            table = measure.read_table(run.folder / "hd3.dat", ["time", "out"], rows=400)
+            last = table["out"][-64 * HD3_PERIODS:]
+            swing = float(last.max() - last.min())
+            amp *= 2 * HD3_OUTPUT_PEAK / swing
+        figures[f"hd3_{key}_dbc"] = measure.hd3(table["time"], table["out"], tone, HD3_PERIODS)
+        figures[f"out_{key}_vppd"] = swing
+
+
+WHOLE_STOP_US = 6.7
+WHOLE_WINDOW_US = 1.0
+WHOLE_TONES = [2e6, 20e6]
+WHOLE_AMP = 0.1
+WHOLE_CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(en) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(xcore.tn0) v(xcore.tn1) v(xcore.tn2)
++ v(xcore.tn3) v(xcore.tn4) v(sp) v(sn) v(outp) v(outn) i(vsup)
+tran 0.5n {stop}u 0 1n
+let half = {vdd} / 2
+meas tran t_en when v(en)=half rise=1
+meas tran t_done when v(done)=half rise=1
+let done_us = (t_done - t_en) * 1e6
+print done_us
+meas tran supply_a avg i(vsup) from={quiet}u to={stop}u
+let supply_ma = -supply_a * 1e3
+print supply_ma
+let last = length(time) - 1
+let trim_code = 16*(v(t4)[last] gt half) + 8*(v(t3)[last] gt half) + 4*(v(t2)[last] gt half) + 2*(v(t1)[last] gt half) + (v(t0)[last] gt half)
+let bank_code = 16*(v(xcore.tn4)[last] lt half) + 8*(v(xcore.tn3)[last] lt half) + 4*(v(xcore.tn2)[last] lt half) + 2*(v(xcore.tn1)[last] lt half) + (v(xcore.tn0)[last] lt half)
+print trim_code bank_code
+linearize
+let input = v(sp) - v(sn)
+let output = v(outp) - v(outn)
+wrdata whole.dat input output
+quit
+.endc"""
+
+
+def whole_bench(run, figures):
+    control = WHOLE_CONTROL.format(stop=WHOLE_STOP_US, quiet=WHOLE_STOP_US - WHOLE_WINDOW_US, vdd=run.vdd)
+    text = run.simulate("whole", ["whole.cir"], {"amp": WHOLE_AMP}, ["whole.dat"], control.split("\n"))
+    trim, bank = printed(text, "trim_code"), printed(text, "bank_code")
+    if trim != bank:
+        raise BenchError(f"the banks hold trim code {bank:g} while trim[4:0] is {trim:g}")
+    table = measure.read_table(run.folder / "whole.dat", ["time", "input", "output"], rows=1000)
+    window = table["time"] >= table["time"][-1] - WHOLE_WINDOW_US * 1e-6
+    time = table["time"][window]
+    source = measure.tone_phasors(time, table["input"][window], WHOLE_TONES)
+    output = measure.tone_phasors(time, table["output"][window], WHOLE_TONES)
+    passband, edge = (abs(out / src) for out, src in zip(output, source))
+    figures["cutoff_gain_db"] = 20 * math.log10(edge / passband)
+    figures["passband_gain_db"] = 20 * math.log10(passband)
+    figures["supply_ma"] = printed(text, "supply_ma")
+    figures["done_us"] = printed(text, "done_us")
+    figures["trim_code"] = trim
+
+
+OPAMPS = ["xoa1", "xoa2", "xoa3"]
+LOOPS = ["diff", "cm1", "cm2"]
+LOOP_BREAKS = """
+* {name}: differential loop broken at the inputs, common-mode loops at the load gates
+{name} {ip}_b {in_}_b {rest} {name}_c1 {name}_c1g {name}_c2 {name}_c2g opamp_core
+v{name}_dp {ip}_b {ip} dc 0 ac 0
+v{name}_dn {in_}_b {in_} dc 0 ac 0 180
+i{name}_dp 0 {ip}_b dc 0 ac 0
+i{name}_dn 0 {in_}_b dc 0 ac 0 180
+v{name}_c1 {name}_c1g {name}_c1 dc 0 ac 0
+i{name}_c1 0 {name}_c1g dc 0 ac 0
+v{name}_c2 {name}_c2g {name}_c2 dc 0 ac 0
+i{name}_c2 0 {name}_c2g dc 0 ac 0
+"""
+LOOP_SOURCES = {"diff": ["dp", "dn"], "cm1": ["c1"], "cm2": ["c2"]}
+LOOP_RATIO = {
+    "diff": ("-(v(xcore.{ip}) - v(xcore.{in_}))/(v(xcore.{ip}_b) - v(xcore.{in_}_b))",
+             "(i(v.xcore.v{name}_dn) - i(v.xcore.v{name}_dp))/2"),
+    "cm1": ("-v(xcore.{name}_c1)/v(xcore.{name}_c1g)", "i(v.xcore.v{name}_c1)"),
+    "cm2": ("-v(xcore.{name}_c2)/v(xcore.{name}_c2g)", "i(v.xcore.v{name}_c2)"),
+}
+
+
+def loop_core(run):
+    """kitrac_core with every opamp opened for double injection."""
+    text = (ROOT / "cells" / "kitrac_core.spice").read_text()
+    ports = {}
+    for name in OPAMPS:
+        line = re.search(rf"(?m)^{name}\s+(\S+)\s+(\S+)\s+(.*?)\s+opamp\s*$", text)
+        if not line:
+            raise BenchError(f"no opamp {name} in kitrac_core")
+        ports[name] = {"name": name, "ip": line[1], "in_": line[2], "rest": line[3]}
+        text = text.replace(line[0], LOOP_BREAKS.format(**ports[name]))
+    path = run.folder / "kitrac_core_loops.spice"
+    path.write_text(text)
+    return path, ports
+
+
+def loop_control(ports):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "op", "let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto]"
+             " + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]", "print probe_v"]
+    for key, (u1, u2, _) in SETTINGS.items():
+        lines += [f"alterparam u1v={u1}", f"alterparam u2v={u2}", "reset", "op"]
+        for name in OPAMPS:
+            for loop in LOOPS:
+                sources = [f"{name}_{end}" for end in LOOP_SOURCES[loop]]
+                for injection in ("v", "i"):
+                    for source in sources:
+                        lines.append(f"alter @{injection}.xcore.{injection}{source}[acmag] = 1")
+                        other = "i" if injection == "v" else "v"
+                        lines.append(f"alter @{other}.xcore.{other}{source}[acmag] = 0")
+                    lines += ["ac dec 30 1k 20g", f"set run_{injection} = $curplot"]
+                voltage, current = LOOP_RATIO[loop]
+                voltage = voltage.format(**ports[name]).replace("v(", "{$run_v}.v(")
+                current = current.format(**ports[name]).replace("i(", "{$run_i}.i(")
+                lines += [f"let tv = {voltage}", f"let ip = {current}",
+                          "let ti = -ip/(ip + 1)" if loop == "diff" else "let ti = ip/(1 - ip)",
+                          "let tloop = (tv*ti - 1)/(tv + ti + 2)",
+                          "let loop_re = real(tloop)", "let loop_im = imag(tloop)",
+                          f"wrdata loop_{key}_{name}_{loop}.dat loop_re loop_im"]
+                for source in sources:
+                    lines += [f"alter @i.xcore.i{source}[acmag] = 0"]
+    return lines + ["quit", ".endc"]
+
+
+def stability_bench(run, figures):
+    code, probe = calibrate(run)
+    core, ports = loop_core(run)
+    levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != "kitrac_core"] + [core]
+    outputs = [f"loop_{key}_{name}_{loop}.dat" for key in SETTINGS for name in OPAMPS for loop in LOOPS]
+    text = run.simulate("stability", ["filter_fixture.cir"], {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
+                        outputs, loop_control(ports), levels)
+    check_probe(probe, text)
+    figures["trim_code"] = code
+    margins = {}
+    for output in outputs:
+        table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=100)
+        margins[output] = measure.phase_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
+    for loop in LOOPS:
+        figures[f"pm_{loop}_deg"] = min(value for key, value in margins.items() if key.endswith(f"_{loop}.dat"))
+    figures["pm_min_deg"] = min(margins.values())
+
+
+BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "hd3": hd3_bench, "stability": stability_bench}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m kitrac.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    figures = {}
+    try:
+        BENCHES[argv[0]](Run(), figures)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"bench {argv[0]} failed: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

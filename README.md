@@ -1,0 +1,91 @@
+# Kitrac
+
+Kitrac is a self-calibrating third-order opamp-RC lowpass filter for the receive path of an optical-link chip in IHP SG13G2. It is a leapfrog of a singly terminated 0.1 dB Chebyshev ladder with a -3 dB cutoff of 5, 10 or 20 MHz, set by a two-bit code. At start-up a replica RC integrator times its ramp against the 40 MHz clock, and a successive-approximation search in SystemVerilog sets a five-bit trim of every filter resistor. The bandwidth moves by constant-capacitance scaling: unit transconductors and unit resistor branches are switched together (1, 2 or 4 units), no capacitor ever switches, and the integrated noise is the same at every setting.
+
+## 1. Block diagram
+
+```
+ inp,inn ─100 Ω─[Rin]─┐            ┌─[R12]─┐           ┌─[R23]─┐
+                      │ ┌─C1─┐     │       │ ┌─C2─┐    │       │ ┌─C3─┐
+                      └─┤OA1 ├──┬──┘       └─┤OA2 ├─┬──┘       └─┤OA3 ├──┬── outp,outn
+                        └────┘  │            └────┘ │            └────┘  │   (1 pF, 10 kΩ)
+                   [Rg] [Rd]  ──┘  [R21] <──────────┘  [R32] <───────────┘
+ gm_bias ─ ibias, vocm ─> OA1..OA3, replica
+ replica integrator ─> comparator ─> kitrac_cal (SV) ─> trim[4:0], done, u1, u2
+```
+
+Each filter resistor is a bank of unit branches (rppd body, enable switch, five-bit trim string at the virtual ground). Each opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage; a unit that is off steers its current into a dummy pair, so the input capacitance stays constant. OA3 carries one more output unit, strapped on, for the fixed 1 pF and 10 kΩ load. The banks Rg (2 R0 per side to ground) return OA1's virtual ground from the 0.6 V input common mode to vocm.
+
+## 2. Results
+
+Every figure below is a schematic simulation with junction areas and estimated wire loads; no layout is extracted and no model exists yet. The sign-off run is `signoff run signoff/kitrac.toml` of 2026-12-22 (tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows); each command bench first runs the calibration deck on transistors and holds the run's own trim code. The limits are the specification's. The figures are listed in the following table.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -3.14 dB | -2.67 dB | -3.13 dB | whole, sign-off run |
+| trim code found (ideal, from reference copies) | | 15 (14.48) | 3 (3.51) | 27 (26.97) | cutoff, sign-off run |
+| done after en | | 4.93 us | 4.93 us | 4.93 us | cutoff, sign-off run |
+| cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | -3.3 / -2.3 / -0.1 % | -0.7 / +0.3 / +2.3 % | -3.3 / -2.2 / -0.1 % | cutoff, sign-off run |
+| cutoff error under mismatch, worst of 5 samples | +/-5 % | -3.7 % | +2.4 % (2 of 5 samples did not run: the filter deck's operating point failed) | -3.8 % | cutoff, sign-off run |
+| cutoff error before trim, code 16 (reported) | | -5.3 % | -21.7 % | +18.5 % | cutoff, sign-off run |
+| gain spread at half cutoff over the settings | 0.4 dB | 0.023 dB | 0.040 dB | 0.039 dB | cutoff, sign-off run |
+| HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -53.0 / -53.7 dBc | -41.0 / -41.5 dBc (unmet) | -51.0 / -58.8 dBc | hd3, sign-off run |
+| output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 251 / 233 uV | 222 / 205 uV | 278 / 262 uV | noise, sign-off run |
+| least phase margin, OA1 to OA3, every loop and setting | 50 deg | 57.2 deg | 57.1 deg | 56.8 deg | stability, sign-off run |
+| supply current after done, 20 MHz setting | 8 mA | 4.01 mA | 3.11 mA | 4.84 mA | whole, sign-off run |
+| bias settling from a 1 us supply ramp | 3 us | 0.96 us | 0.97 us | 0.96 us | startup, sign-off run |
+| model against transistors | +/-3 % | not built | | | |
+
+The calibrated response at tt is shown below (cutoff bench of the sign-off run, drawn by tools/plot_response.py).
+
+![Response at tt](doc/response_tt.png)
+
+The passband gain is 0.74 dB below the ideal 0 dB at tt. The input bank carries the DC current from the 0.6 V input common mode and rppd's resistance rises with the voltage across it, which is described in doc/failures.md. The cutoff is measured against the gain at 100 kHz, and the function row against a 2 MHz tone. The rppd resistors were checked to give their thermal noise in .noise (13.9 nV/rtHz for 11.6 kohm).
+
+The rows that are not met, and the parts not built yet (opamp layout, Verilog-A model, logic bench and flow, planted faults), are in signoff/pending.
+
+## 3. Pins
+
+The pins of the analog top kitrac_core, with the logic kitrac_cal beside it, are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | differential signal, 0.6 V common mode, 100 Ω source per side |
+| outp, outn | output | filter output, 1 pF and 10 kΩ per side |
+| clk | input | 40 MHz clock, running from en until done |
+| en | input | high starts calibration, low powers down and clears trim and done at once, with or without a clock |
+| bw[1:0] | input | 00 is 5 MHz, 01 is 10 MHz, 10 and 11 are 20 MHz |
+| trim[4:0] | output | trim code, binary, a higher code is more resistance |
+| done | output | high once the trim is loaded |
+
+## 4. Use
+
+Two commands do all of the set-up on a fresh machine and run the work. The main job simulates the whole filter on transistors at the typical corner, calibrating and then filtering, and prints its figures:
+
+    make whole
+
+The tests of the measurement code, the search and the logic are run with:
+
+    make test
+
+Other targets are `make signoff` (the whole sign-off, 56 minutes on 8 cores in the sign-off run, over the 30-minute aim) and `make fit` (the capacitor fit at tt, a few minutes). Each target installs what it needs first.
+
+## 5. Sign-off
+
+The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/kitrac.limits.toml (copied unchanged from the project's lock). `signoff run signoff/kitrac.toml` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows. Only SIGNOFF PASS, its last line, is signed off. Rows not met yet, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## 6. Files
+
+The files are described in the following table.
+
+| Path | Content |
+|---|---|
+| cells/ | one SPICE file a block: opamp, gm_bias, rbranch, rbank, trimdrv, comparator, replica_front, replica, calpath, kitrac_core |
+| rtl/ | kitrac_cal.sv, the search logic, and its d_cosim wrapper |
+| benches/ | ngspice decks of the blocks and of the filter |
+| kitrac/ | measurement code and the command benches (Python) |
+| tools/ | the capacitor fit |
+| tests/ | pytest tests of known answers, and the logic's Icarus benches |
+| doc/ | design review table and design failures |
+| signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -1,0 +1,79 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. All runs are schematic simulations.
+
+## 1. Trim switches without overdrive at slow_cold
+
+At L 0.13 um a trim switch of the resistor branch kept only 0.13 V of overdrive at slow_cold with its source near 0.36 V. The short-channel threshold and the body effect both rise there. The switches now use L 0.3 um, which gives 0.26 V of overdrive and the flattest on-resistance over the corners.
+
+## 2. Trim steps 5 to 10 % large
+
+The first segment lengths were taken from on-resistances measured across each switch, which was really the switch in parallel with its segment. Each segment is now longer than its weight by its switch's on-resistance at tt, set against simulated single-bit steps, so every step is 0.0177 Ru at tt.
+
+## 3. Bias current low with a mirror ratio of 4
+
+The beta multiplier with K = 4 gave 17.8 uA at tt, because its reference device sits near weak inversion where the current goes with n UT ln K / R. K = 5 gives 20.1 uA.
+
+## 4. Bench loop vectors lost between operating points
+
+ngspice opens a new plot at each `op`, so vectors that a loop kept in the control block vanished after the first point of the resistor bank bench. Counters and results are kept in shell variables and composed at the end. Names such as 5mhz were read as numbers (0.005), so vector names are written out.
+
+## 5. Input resistor larger than the damping resistor
+
+With the opamps working, the DC gain at tt was 1.0 dB low and the input bank showed 5.17 kohm against 4.93 kohm for the damping bank at code 14. The input bank carries 40 uA of DC current from the 0.6 V input common mode to the virtual ground, and rppd's resistance rises with the voltage across it. This is a gain error shared by all three settings, so the cutoff finder takes the gain at 100 kHz as its reference, and the whole bench compares the 20 MHz tone with a 2 MHz tone.
+
+## 6. Opamp output common mode 33 mV low
+
+A single narrow diode finger did not match the wide multi-finger loads of the output stage, so the common-mode mirror ratio was 40 % off. Diodes and loads are now built of identical fingers.
+
+## 7. Opamp gain only 35 dB
+
+The first stage had a gain of 19, set by the output conductance of its NMOS loads. Cascoded NMOS loads with a small cascode bias diode raise the opamp gain to 42 to 49 dB over the corners.
+
+## 8. First-stage common-mode margin 32 degrees at 20 MHz
+
+The diode node of the first-stage common-mode loop was slow with four units' load gates on it. A plain PMOS source of 40 uA into the diode shifted the first-stage level by 43 mV, and a copy device of the wrong length by 86 mV. A PMOS copy of one side of a pair, gated by vocm, adds the current with an 8 mV shift, and the margin is now at least 90 degrees.
+
+## 9. Tail and switch headroom at slow_cold
+
+Tails kept 0.09 V and tail switches 0.13 V of overdrive at slow_cold, because 1 um sense devices needed too much gate voltage and the bias line sat high for the NMOS pass switch. Sense devices of 0.3 um and PMOS source fingers of 5 um give 0.150 V and 0.173 V.
+
+## 10. Opamp HD3 of -36 dBc
+
+At a third of the cutoff the second-stage pair carries the output current and clipped at 60 uA. The output stage now runs 100 uA in the second-stage pair and 130 uA in the feedforward pair, for -57 dBc at tt with the phase margin kept at 63 degrees or more.
+
+## 11. Opamp HD3 at fast_hot from off units (open)
+
+At fast_hot the opamp's HD3 is -47 dBc at the 5 MHz setting against the -52 dBc budget. The output and feedforward pairs of an off unit have no tail current, so their sources and wells float and the pairs conduct between the outputs at the signal peaks. Tying those wells to vdd gave -54.8 dBc in a trial, but the wells stay on their sources as the plan asks, so the case is open.
+
+## 12. Logic ran at twice the clock rate
+
+The adc_bridge with in_low below in_high gives an unknown state between the thresholds, and 0 to unknown to 1 counted as two rising edges. Both thresholds are now vdd/2.
+
+## 13. Comparator offset of 2.4 to 3 mV sigma
+
+The threshold of the NMOS latch pair reached the input with a gain of 0.45 to 0.6, and larger latch devices made it worse. A weak 1/1 um NMOS latch and a weak tail cut that gain to 0.10, for 0.99 mV sigma over 12 seeded samples.
+
+## 14. Replica code one step high at slow_cold
+
+The rampn tap gate at vdd/2 had 46 kohm, so rampn did not settle back in the two-clock reset, and the search ended on 5 against an ideal of 3.5. A wide gate with its PMOS well on the tap gives 2 to 3 kohm.
+
+## 15. Ramp window 80 to 170 ps short
+
+The replica's reset flop was slower than the comparator strobe. Four inverters now delay the strobe. The first version put the comparator's enable latch on the delayed clock, which caught cmp_en one edge early at slow_cold (a 175 ns window and code 0); the latch now runs on the undelayed clock and the strobe is a NAND3 with the delayed one.
+
+## 16. Unseeded mismatch samples
+
+`set rndseed` in .spiceinit did not seed the kit's agauss, so samples did not repeat. The decks take `.option seed`, which signoff writes into each run's header.
+
+## 17. Probe of the mismatch draws read the wrong thing
+
+The first probe compared vocm at the end of the calibration transient with vocm at the operating point of the filter decks. They differed by 0.19 mV at every corner without mismatch, from the clock still running in the calibration deck, so every bench failed. The probe now compares the threshold shift that the kit's mismatch model drew for the first and the last transistor of the calibration path.
+
+## 18. Phase margin over 360 degrees
+
+The return ratio at OA1's input passes the filter's own resonances, and unwrapping its phase over a coarse sweep added a whole turn, which gave a margin of 436 degrees. The margin is now the angle between T and -1 at each crossing, with no unwrapping, and the sweep has 30 points a decade.
+
+## 19. HD3 measured at 0.73 Vppd
+
+The filter loses 0.75 dB in the passband (entry 5), so a 0.8 Vppd input gave 0.73 Vppd out. The HD3 bench now runs twice and sets the input from the first run's output swing.
