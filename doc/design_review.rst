@@ -141,8 +141,9 @@ fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
        reset and senses the capacitor plates, so the offset enters once,
        through the integrating current. The comparator offset stays.
      - cutoff mismatch rows, five samples a corner
-     - See section 2. Five samples cannot reach the three-sigma tail, so the
-       budget stands on the analysis.
+     - See section 2. Five samples cannot reach the three-sigma tail, and the
+       offset limits are not yet rescaled for the 0.36 V threshold at 1.08 V
+       (open, listed).
 
 2. Results of the runs
 ======================
