@@ -2,12 +2,16 @@ opamp_loop
 * ---------------------------------------------------------------------
 * opamp_loop.sp    opamp loop gains, gain and current per setting
 * ---------------------------------------------------------------------
+* Only ports are probed, so the deck runs on the extracted opamp_core.
 
 * ---------------------------------------------------------------------
 * Settings and integrator values
 * ---------------------------------------------------------------------
 .param nu    = 1
 .param fixon = 0
+* trim codes that the calibration finds at tt, slow_cold and fast_hot,
+* told apart by the supply, so the bias is the filter's after done
+.param code  = {vdd < 1.14 ? 3 : (vdd > 1.26 ? 27 : 15)}
 .param r0    = {20k/nu}
 .param cf    = 2.4p
 .param cvg   = 1.14p
@@ -44,20 +48,30 @@ cfxn    outn    0       {cfix}
 .ends
 
 * ---------------------------------------------------------------------
-* Shared references
+* Bias and shared references
 * ---------------------------------------------------------------------
+.include $ROOT/cells/gm_bias.spice
+vdd     vdd     0       {vdd}
 vcm     cm      0       {vcm}
 ven     en      0       {vdd}
+vload   load    0       {vdd}
 vu1     u1      0       {vu1}
 vu2     u2      0       {vu2}
 vfix    fix     0       {vfix}
+vt0     t0      0       {vdd*(floor(code/1) - 2*floor(code/2))}
+vt1     t1      0       {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2     t2      0       {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3     t3      0       {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4     t4      0       {vdd*floor(code/16)}
+xbias   en t0 t1 t2 t3 t4 load ibds iba ibb ibo vocm vdd 0 gm_bias
+vibd    ibd     ibds    dc 0
+cvocm   vocm    0       1p
 
 * ---------------------------------------------------------------------
 * Differential loop, broken at the opamp inputs
 * ---------------------------------------------------------------------
 vddd    vddd    0       {vdd}
-ibd     ibd     0       20u
-xd      dinp dinn doutp doutn cm ibd en u1 u2 fix vddd 0 opamp
+xd      dinp dinn doutp doutn cm ibd en u1 u2 fix vddd 0 dcm1 dcm1 dcm2 dcm2 opamp_core
 xnd     dvgp dvgn doutp doutn cm integrator
 vxdp    dinp    dvgp    dc 0 ac 0
 vxdn    dinn    dvgn    dc 0 ac 0 180
@@ -68,7 +82,6 @@ ixdn    0       dinn    dc 0 ac 0 180
 * First-stage common-mode loop, broken at the load gates
 * ---------------------------------------------------------------------
 vdda    vdda    0       {vdd}
-iba     iba     0       20u
 xa      ainp ainn aoutp aoutn cm iba en u1 u2 fix vdda 0 acm1 acm1g acm2 acm2 opamp_core
 xna     ainp ainn aoutp aoutn cm integrator
 vxa     acm1g   acm1    dc 0 ac 0
@@ -78,7 +91,6 @@ ixa     0       acm1g   dc 0 ac 0
 * Output common-mode loop, broken at the load gates
 * ---------------------------------------------------------------------
 vddb    vddb    0       {vdd}
-ibb     ibb     0       20u
 xb      binp binn boutp boutn cm ibb en u1 u2 fix vddb 0 bcm1 bcm1 bcm2 bcm2g opamp_core
 xnb     binp binn boutp boutn cm integrator
 vxb     bcm2g   bcm2    dc 0 ac 0
@@ -88,8 +100,7 @@ ixb     0       bcm2g   dc 0 ac 0
 * Open-loop gain into the integrator load
 * ---------------------------------------------------------------------
 vddo    vddo    0       {vdd}
-ibo     ibo     0       20u
-xo      oinp oinn ooutp ooutn cm ibo en u1 u2 fix vddo 0 opamp
+xo      oinp oinn ooutp ooutn cm ibo en u1 u2 fix vddo 0 ocm1 ocm1 ocm2 ocm2 opamp_core
 vop     oinp    0       dc {vcm} ac 0.5
 von     oinn    0       dc {vcm} ac 0.5 180
 rlo1p   ooutp   cm      {r0}
@@ -105,8 +116,9 @@ rfon    ooutn   0       {rfix}
 set num_threads=1
 set failed = 0
 
-* settings 5, 10 and 20 MHz, then 5 MHz with the fixed-load unit on
-foreach k 1 2 3 4
+* settings 5, 10 and 20 MHz with the fixed-load unit off, then on
+let pmmin = 360
+foreach k 1 2 3 4 5 6
   if $k = 1
     set case = 5
     alterparam nu=1
@@ -123,65 +135,30 @@ foreach k 1 2 3 4
     alterparam fixon=0
   end
   if $k = 4
-    set case = fix
+    set case = fix5
     alterparam nu=1
+    alterparam fixon=1
+  end
+  if $k = 5
+    set case = fix10
+    alterparam nu=2
+    alterparam fixon=1
+  end
+  if $k = 6
+    set case = fix20
+    alterparam nu=4
     alterparam fixon=1
   end
   reset
 
   * operating point
   op
+  let ibias = i(vibd)*1e6
+  echo "ibias_{$case}_ua = $&ibias"
   let supply = -i(vddd)*1e6
   echo "supply_{$case}_ua = $&supply"
   let ocm = (v(doutp) + v(doutn))/2
   echo "out_cm_{$case}_v = $&ocm"
-
-  * smallest drain voltage of a tail that carries current
-  set tails = ( xa0.tail xb0.tail xb0.tailf ct1 ct2 cx1 )
-  if $k = 1
-    set tails = ( $tails xa1.taild xb1.taild xb1.taile xa2.taild xb2.taild xb2.taile xbx.taild xbx.taile )
-  end
-  if $k = 2
-    set tails = ( $tails xa1.tail xb1.tail xb1.tailf xa2.taild xb2.taild xb2.taile xbx.taild xbx.taile )
-  end
-  if $k = 3
-    set tails = ( $tails xa1.tail xb1.tail xb1.tailf xa2.tail xb2.tail xb2.tailf xbx.taild xbx.taile )
-  end
-  if $k = 4
-    set tails = ( $tails xa1.taild xb1.taild xb1.taile xa2.taild xb2.taild xb2.taile xbx.tail xbx.tailf )
-  end
-  let vtop = v(vddd)
-  let tailmin = 10
-  foreach node $tails
-    let vds = vtop - v(xd.xcore.$node)
-    if vds < tailmin
-      let tailmin = vds
-    end
-  end
-  echo "tail_vds_min_{$case}_v = $&tailmin"
-
-  * smallest overdrive of a closed switch
-  set switches = ( xton0 )
-  if $k = 1
-    set switches = ( $switches xtoff1 xtoff2 xtoffx )
-  end
-  if $k = 2
-    set switches = ( $switches xton1 xtoff2 xtoffx xlg11 xlg21 )
-  end
-  if $k = 3
-    set switches = ( $switches xton1 xton2 xtoffx xlg11 xlg21 xlg12 xlg22 )
-  end
-  if $k = 4
-    set switches = ( $switches xtoff1 xtoff2 xtonx xlg2x )
-  end
-  let swmin = 10
-  foreach sw $switches
-    let od = @n.xd.xcore.{$sw}.xmpass.nsg13_lv_nmos[vgs] - @n.xd.xcore.{$sw}.xmpass.nsg13_lv_nmos[vth]
-    if od < swmin
-      let swmin = od
-    end
-  end
-  echo "switch_od_min_{$case}_v = $&swmin"
 
   * voltage injection
   alter @vxdp[acmag] = 1
@@ -260,6 +237,9 @@ foreach k 1 2 3 4
       let pm = phu + 180 - 360*floor((phu + 360)/360)
       let fmhz = fu/1e6
       echo "pm_{$loop}_{$case}_deg = $&pm"
+      if pm < pmmin
+        let pmmin = pm
+      end
       if $j = 1
         echo "ugb_{$case}_mhz = $&fmhz"
       else
@@ -272,12 +252,16 @@ foreach k 1 2 3 4
   end
 end
 
-* powered down, with the bias sink off as well
+let pm_min_deg = pmmin
+print pm_min_deg
+
+* powered down, with the bias off as well
 alter @ven[dc] = 0
-alter @ibd[dc] = 0
 op
 let supply = -i(vddd)*1e6
 echo "supply_off_ua = $&supply"
+
+rusage time
 
 if $failed = 1
   quit 1

@@ -23,42 +23,43 @@
 * ---------------------------------------------------------------------------
 xcal   en t0 t1 t2 t3 t4 load cal_en rst clk cmp_en cmp ib1 ib2 ib3 vocm vdd vss calpath
 xtrim  t0 t1 t2 t3 t4 tn0 tn1 tn2 tn3 tn4 vdd vss trimdrv
+xunit  u1 u2 ue1 ue2 vdd vss unitdrv
 
 * ---------------------------------------------------------------------------
 * OA1: input, damping and feedback from OA2
 * ---------------------------------------------------------------------------
-xoa1     g1p g1n o1p o1n vocm ib1 en u1 u2 vss vdd vss opamp
-xrin_p   inp g1p tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xrin_n   inn g1n tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xrd_p    o1p g1n tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xrd_n    o1n g1p tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xr21_p   o2p g1n tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xr21_n   o2n g1p tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
+xoa1     g1p g1n o1p o1n vocm ib1 en ue1 ue2 vss vdd vss opamp
+xrin_p   inp g1p tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xrin_n   inn g1n tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xrd_p    o1p g1n tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xrd_n    o1n g1p tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xr21_p   o2p g1n tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xr21_n   o2n g1p tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
 xc1_p    o1p g1n cap_cmim w={side_c1} l={side_c1}
 xc1_n    o1n g1p cap_cmim w={side_c1} l={side_c1}
 * 2 R0 to ground returns the virtual ground from the 0.6 V input to vocm
-xrg1_p   gmp g1p tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xrg2_p   vss gmp tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xrg1_n   gmn g1n tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xrg2_n   vss gmn tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
+xrg1_p   gmp g1p tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xrg2_p   vss gmp tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xrg1_n   gmn g1n tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xrg2_n   vss gmn tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
 
 * ---------------------------------------------------------------------------
 * OA2: from OA1 and OA3
 * ---------------------------------------------------------------------------
-xoa2     g2p g2n o2p o2n vocm ib2 en u1 u2 vss vdd vss opamp
-xr12_p   o1p g2p tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xr12_n   o1n g2n tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xr32_p   outp g2n tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xr32_n   outn g2p tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
+xoa2     g2p g2n o2p o2n vocm ib2 en ue1 ue2 vss vdd vss opamp
+xr12_p   o1p g2p tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xr12_n   o1n g2n tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xr32_p   outp g2n tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xr32_n   outn g2p tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
 xc2_p    o2p g2n cap_cmim w={side_c2} l={side_c2}
 xc2_n    o2n g2p cap_cmim w={side_c2} l={side_c2}
 
 * ---------------------------------------------------------------------------
 * OA3: output integrator with the fixed-load unit strapped on
 * ---------------------------------------------------------------------------
-xoa3     g3p g3n outp outn vocm ib3 en u1 u2 vdd vdd vss opamp
-xr23_p   o2p g3p tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
-xr23_n   o2n g3n tn0 tn1 tn2 tn3 tn4 u1 u2 vdd vss rbank
+xoa3     g3p g3n outp outn vocm ib3 en ue1 ue2 vdd vdd vss opamp
+xr23_p   o2p g3p tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
+xr23_n   o2n g3n tn0 tn1 tn2 tn3 tn4 ue1 ue2 vdd vss rbank
 xc3_p    outp g3n cap_cmim w={side_c3} l={side_c3}
 xc3_n    outn g3p cap_cmim w={side_c3} l={side_c3}
 

@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from kitrac import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +36,7 @@ class Run:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+        self.sample = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not math.isfinite(self.vdd):
             raise BenchError("SIGNOFF_VDD is not set")
@@ -145,6 +144,10 @@ def cutoff_bench(run, figures):
         figures[f"error_{key}_pct"] = 100 * (found / nominal - 1)
         half.append(measure.gain_at(table["frequency"], table["gain_db"], nominal / 2))
     figures["gain_spread_db"] = measure.spread(half)
+
+    # A mismatch sample is judged on the trimmed errors alone.
+    if run.sample:
+        return
     _, untrimmed = responses(run, 16, "filter_ac_code16")
     errors = [100 * (measure.cutoff(table["frequency"], table["gain_db"]) / SETTINGS[key][2] - 1)
               for key, table in untrimmed.items()]
@@ -331,16 +334,19 @@ def main(argv=None):
         print(f"usage: python3 -m kitrac.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     figures = {}
+    status = 0
     try:
         BENCHES[argv[0]](Run(), figures)
     except (BenchError, measure.MeasureError) as error:
         print(f"bench {argv[0]} failed: {error}", file=sys.stderr)
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+        figures, status = {}, 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+
+    # printed by failed runs too, for the CPU table of CI
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
+    return status
 
 
 if __name__ == "__main__":
