@@ -80,6 +80,26 @@ class Run:
         return text
 
 
+DRAWN = "opamp_core"
+
+
+def require_flat(netlist, cell=DRAWN):
+    """The netlist must hold cell as a flat extraction: none of the
+    subcircuits that it defines may be instantiated inside cell."""
+    text = netlist.read_text(errors="replace")
+    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b", text)
+    if not body:
+        raise BenchError(f"{netlist.name} holds no {cell}")
+    lines = re.sub(r"\n\+", " ", body.group(0)).splitlines()[1:-1]
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX" and words[-1].lower() in {name.lower() for name in defined}:
+            raise BenchError(f"{netlist.name} holds the schematic of {cell} ({words[0]} is a {words[-1]}), not its extraction")
+    if not any(line.split()[0][0] in "cC" for line in lines if line.split()):
+        raise BenchError(f"{cell} in {netlist.name} has no parasitic capacitance")
+
+
 def printed(text, name):
     """A value that a deck printed as 'name = number'; exactly one must be present."""
     values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)

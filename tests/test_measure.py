@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from kitrac import measure
+from kitrac import bench, measure
 
 
 def pole_db(freq, pole):
@@ -232,3 +232,38 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "none.dat", ["frequency"])
+
+
+# ---------------------------------------------------------------------------
+# Extracted opamp in the bench netlist
+# ---------------------------------------------------------------------------
+SCHEMATIC = """.subckt opamp_gm1 a b
+xm1 a b a a sg13_lv_pmos w=1u l=1u
+.ends
+.subckt opamp_core inp inn outp
+xa0 inp inn opamp_gm1
+cw1 inp 0 5f
+.ends
+"""
+
+EXTRACTED = """.subckt opamp_core inp inn outp
+xm1 inp inn outp outp sg13_lv_pmos w=26u
++ l=0.4u ng=2
+c1 inp 0 3.1f
+.ends opamp_core
+"""
+
+
+def test_flat_extraction_passes(tmp_path):
+    bench.require_flat(write(tmp_path / "cells.spice", SCHEMATIC.split(".subckt opamp_core")[0] + EXTRACTED))
+
+
+@pytest.mark.parametrize("text", [
+    SCHEMATIC,
+    EXTRACTED.replace("c1 inp 0 3.1f\n", ""),
+    SCHEMATIC.split(".subckt opamp_core")[0],
+    "",
+])
+def test_schematic_or_missing_opamp_fails(tmp_path, text):
+    with pytest.raises(bench.BenchError):
+        bench.require_flat(write(tmp_path / "cells.spice", text))
