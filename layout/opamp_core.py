@@ -174,17 +174,17 @@ INSTANCES = [
 # ring. "pair:A:B" interdigitates two devices finger by finger between dummies.
 UNIT_GROUPS = {
     "opamp_gm1": [
-        ("vdd",   ["xmat", "xmdt"]),
         ("tail",  ["pair:xmap:xman"]),
         ("taild", ["pair:xmdp:xmdn"]),
-        (None,    ["xmlp", "xmcp", "xmcn", "xmln"]),
+        (None,    ["xmcp", "xmlp", "xmln", "xmcn"]),
+        ("vdd",   ["xmat", "xmdt"]),
     ],
     "opamp_gm2": [
-        ("vdd",   ["xmat", "xmft", "xmdt", "xmet"]),
         ("tail",  ["pair:xmap:xman"]),
-        ("tailf", ["pair:xmfp:xmfn"]),
         ("taild", ["pair:xmdp:xmdn"]),
+        ("tailf", ["pair:xmfp:xmfn"]),
         ("taile", ["pair:xmep:xmen"]),
+        ("vdd",   ["xmat", "xmdt", "xmft", "xmet"]),
         (None,    ["xmlp", "xmln"]),
     ],
 }
@@ -228,7 +228,7 @@ GRID = 0.005
 VIA_SIZE = 0.19
 PIN_PITCH = 0.5          # risers on Metal3
 TRACK_PITCH = 0.5        # tracks on Metal4
-TRUNK_PITCH = 0.5        # trunks on Metal5
+TRUNK_PITCH = 0.7        # trunks on Metal5
 SUPPLY_TRACK = 0.6
 SUPPLY_TRUNK = 2.0
 SLOT_GAP = 0.6
@@ -237,6 +237,7 @@ RING_WIDTH = 0.3
 GROUP_GAP = 2.4          # ring to ring; 1.8 um of substrate between wells
 ROW_GAP = 2.4
 SUPPLIES = ("vdd", "vss")
+SIGNALS = ("inp", "inn", "o1p", "o1n", "outp", "outn", "np", "nn")
 
 
 def snap(value):
@@ -474,19 +475,31 @@ def guard_ring(cell, inner, bulk):
     return (x0 - r / 2, (y0 + y1) / 2)
 
 
+def interleave(nets):
+    """Signal nets apart, each between two quiet ones, to keep p and n from coupling."""
+    signals = [n for n in SIGNALS if n in nets]
+    quiet = sorted((n for n in nets if n not in SIGNALS), key=lambda n: (n not in SUPPLIES, n))
+    order = []
+    for i, net in enumerate(signals):
+        if i < len(quiet):
+            order.append(quiet[i])
+        order.append(net)
+    return order + quiet[len(signals):]
+
+
 def draw_tracks(cell, pins, leaving, bottom, top):
-    nets = []
-    for p in pins:
-        if p[2] not in nets:
-            nets.append(p[2])
-    nets.sort(key=lambda n: (n not in SUPPLIES, n))
+    nets = interleave({p[2] for p in pins})
+    widths = [SUPPLY_TRACK if net in SUPPLIES else 0.2 for net in nets]
+    # spread the tracks over the row where it is tall enough
+    gap = TRACK_PITCH - 0.2
+    if len(nets) > 1:
+        gap = max(gap, (top - bottom - 0.8 - sum(widths)) / (len(nets) - 1))
     tracks = {}
     y = bottom + 0.4
-    for net in nets:
-        w = SUPPLY_TRACK if net in SUPPLIES else 0.2
+    for net, w in zip(nets, widths):
         y += w / 2
         tracks[net] = (snap(y), w)
-        y += w / 2 + TRACK_PITCH - 0.2
+        y += w / 2 + gap
     for net, (ty, w) in tracks.items():
         xs = [p[0] for p in pins if p[2] == net]
         x0 = 0.0 if net in leaving else min(xs) - 0.3
@@ -605,8 +618,7 @@ def build(path):
         row_nets[name] = nets
         for n in nets:
             usage.setdefault(n, set()).add(name)
-    trunk_nets = sorted({n for n, used in usage.items() if len(used) > 1 or n in PORTS},
-                        key=lambda n: (n not in SUPPLIES, n))
+    trunk_nets = interleave({n for n, used in usage.items() if len(used) > 1 or n in PORTS})
 
     drawn = {}
     for name in FLAT_ROWS:
@@ -617,8 +629,8 @@ def build(path):
     passives, passive_pins = draw_passives(kit, library)
     tracks = {}
     y = -4.0 - 1.5
-    for net in sorted({p[2] for p in passive_pins}):
-        y -= TRACK_PITCH
+    for net in ("outp", "cms", "outn"):
+        y -= 2 * TRACK_PITCH
         tracks[net] = (y, 0.2)
     for net, (ty, w) in tracks.items():
         xs = [p[0] for p in passive_pins if p[2] == net]
