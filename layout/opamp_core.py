@@ -191,8 +191,8 @@ UNIT_GROUPS = {
 UNIT_GROUPS["opamp_gmx"] = UNIT_GROUPS["opamp_gm2"]
 
 GATES = ["xinv0", "xnand1", "xinv1", "xnor1", "xnand2", "xinv2", "xnor2", "xnandx", "xinvx", "xnorx"]
-SWITCHES = ["xton0", "xton1", "xtoff1", "xton2", "xtoff2", "xtonx", "xtoffx",
-            "xlg11", "xlg21", "xlg12", "xlg22", "xlg2x"]
+TAILS = ["xton0", "xton1", "xtoff1", "xton2", "xtoff2", "xtonx", "xtoffx"]
+LOADS = ["xlg11", "xlg21", "xlg12", "xlg22", "xlg2x"]
 
 # rows from the bottom up
 FLAT_ROWS = {
@@ -200,9 +200,12 @@ FLAT_ROWS = {
         ("vdd",  [f"{i}.*p" for i in GATES]),
         (None,   [f"{i}.*n" for i in GATES]),
     ],
-    "row_switches": [
-        ("vdd",  [f"{i}.*p" for i in SWITCHES] + ["xmbias", "xmvt"]),
-        (None,   [f"{i}.*n" for i in SWITCHES] + ["xmvd"]),
+    "row_tails": [
+        ("vdd",  [f"{i}.*p" for i in TAILS] + ["xmbias", "xmvt"]),
+        (None,   [f"{i}.*n" for i in TAILS] + ["xmvd"]),
+    ],
+    "row_loads": [
+        (None,   [f"{i}.*n" for i in LOADS]),
     ],
     "row_cmfb": [
         ("vdd",  ["xmct1", "xmcx1", "xmct2"]),
@@ -212,8 +215,20 @@ FLAT_ROWS = {
         (None,   ["xmck1a", "xmck1b", "xmcd1a", "xmcd1b", "xmcd2a", "xmcd2b"]),
     ],
 }
-ROWS = ["row_gates", "row_switches", "xa0", "xa1", "xa2", "xa3",
-        "xb0", "xb1", "xb2", "xb3", "xbx", "row_cmfb", "row_passives"]
+# bands from the bottom up; a row right of a unit runs its tracks above the unit's
+BANDS = [
+    ["xa0", "row_gates"],
+    ["xa1", "row_tails"],
+    ["xa2", "row_loads"],
+    ["xa3", "row_cmfb"],
+    ["xb0"],
+    ["xb1"],
+    ["xb2"],
+    ["xb3"],
+    ["xbx"],
+    ["row_passives"],
+]
+ROWS = [name for band in BANDS for name in band]
 
 # ---------------------------------------------------------------------------
 # Layers and rules (um)
@@ -407,7 +422,7 @@ def expand(entry, table):
     return [table[entry]]
 
 
-def draw_row(kit, library, name, groups, table, leaving):
+def draw_row(kit, library, name, groups, table, leaving, floor=None, left_edge=0.0):
     cell = gdstk.Cell(name)
     pins = []                      # (x, y, net, layer, up)
     x = 2.0
@@ -440,7 +455,8 @@ def draw_row(kit, library, name, groups, table, leaving):
         top = max(top, inner[3] + RING_WIDTH + outer_well)
         x += GROUP_GAP
     right = x - GROUP_GAP
-    tracks = draw_tracks(cell, pins, leaving, bottom, top)
+    tracks = draw_tracks(cell, pins, leaving, bottom, top,
+                         None if floor is None else bottom + floor, left_edge)
     top = max(top, max(y + w / 2 for y, w in tracks.values()) + 0.3)
     library.add(cell)
     return Row(cell, tracks, bottom, top, right)
@@ -487,22 +503,24 @@ def interleave(nets):
     return order + quiet[len(signals):]
 
 
-def draw_tracks(cell, pins, leaving, bottom, top):
+def draw_tracks(cell, pins, leaving, bottom, top, floor, left_edge):
     nets = interleave({p[2] for p in pins})
     widths = [SUPPLY_TRACK if net in SUPPLIES else 0.2 for net in nets]
     # spread the tracks over the row where it is tall enough
     gap = TRACK_PITCH - 0.2
-    if len(nets) > 1:
+    if floor is not None and any(n in SIGNALS for n in nets):
+        gap = 2 * TRACK_PITCH - 0.2
+    if floor is None and len(nets) > 1:
         gap = max(gap, (top - bottom - 0.8 - sum(widths)) / (len(nets) - 1))
     tracks = {}
-    y = bottom + 0.4
+    y = bottom + 0.4 if floor is None else floor
     for net, w in zip(nets, widths):
         y += w / 2
         tracks[net] = (snap(y), w)
         y += w / 2 + gap
     for net, (ty, w) in tracks.items():
         xs = [p[0] for p in pins if p[2] == net]
-        x0 = 0.0 if net in leaving else min(xs) - 0.3
+        x0 = left_edge if net in leaving else min(xs) - 0.3
         box(cell, METAL[4], x0, ty - w / 2, max(xs) + 0.3, ty + w / 2)
     for px, py, net, layer, up in pins:
         pin_pad(cell, px, py, layer, up)
@@ -593,7 +611,10 @@ def build(path):
     for subckt, groups in UNIT_GROUPS.items():
         table = {d[0]: d for d in DEVICES[subckt]}
         ports = set(SUBCIRCUITS[subckt].split())
-        units[subckt] = draw_row(kit, library, subckt, groups, table, ports)
+        shared = any(band[0] in instances and len(band) > 1 for band in BANDS
+                     for instances in [[i for i, c, _ in INSTANCES if c == subckt]])
+        units[subckt] = draw_row(kit, library, subckt, groups, table, ports,
+                                 floor=0.4 if shared else None)
 
     # flat rows
     table = flat_table()
@@ -621,9 +642,6 @@ def build(path):
     trunk_nets = interleave({n for n, used in usage.items() if len(used) > 1 or n in PORTS})
 
     drawn = {}
-    for name in FLAT_ROWS:
-        leaving = {n for n in row_nets[name] if n in trunk_nets}
-        drawn[name] = draw_row(kit, library, name, rows[name][0], table, leaving)
 
     # passives row: wires drawn like a row of its own
     passives, passive_pins = draw_passives(kit, library)
@@ -647,19 +665,31 @@ def build(path):
     passive_bbox = passives.bounding_box()
     drawn["row_passives"] = Row(passives, tracks, passive_bbox[0][1], passive_bbox[1][1], passive_bbox[1][0])
 
-    # stack the rows
+    # stack the bands
     y = 0.0
     placed = []                    # (row, y offset, net map)
-    for name in ROWS:
-        if name in drawn:
-            row, mapping = drawn[name], None
-        else:
-            subckt, mapping = instance_nets[name]
-            row = units[subckt]
-        offset = snap(y - row.bottom)
-        top.add(gdstk.Reference(row.cell, (0, offset)))
-        placed.append((row, offset, mapping))
-        y = offset + row.top + ROW_GAP
+    for band in BANDS:
+        x = 0.0
+        band_top = y
+        track_top = 0.0            # above the band's bottom
+        for name in band:
+            mapping = None
+            if name in drawn:
+                row = drawn[name]
+            elif name in FLAT_ROWS:
+                leaving = {n for n in row_nets[name] if n in trunk_nets}
+                row = draw_row(kit, library, name, rows[name][0], table, leaving,
+                               floor=track_top + 0.4 if x else None, left_edge=-x)
+            else:
+                subckt, mapping = instance_nets[name]
+                row = units[subckt]
+            offset = snap(y - row.bottom)
+            top.add(gdstk.Reference(row.cell, (snap(x), offset)))
+            placed.append((row, offset, mapping))
+            track_top = max(track_top, max(ty + w / 2 for ty, w in row.tracks.values()) - row.bottom)
+            band_top = max(band_top, offset + row.top)
+            x = snap(x + row.right + 3.0)
+        y = band_top + ROW_GAP
 
     # trunks on Metal5, left of the rows
     height = y
