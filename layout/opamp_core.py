@@ -194,7 +194,7 @@ GATES = ["xinv0", "xnand1", "xinv1", "xnor1", "xnand2", "xinv2", "xnor2", "xnand
 TAILS = ["xton0", "xton1", "xtoff1", "xton2", "xtoff2", "xtonx", "xtoffx"]
 LOADS = ["xlg11", "xlg21", "xlg12", "xlg22", "xlg2x"]
 
-# rows from the bottom up
+# rows of the core's own devices and of the small gates, drawn flat
 FLAT_ROWS = {
     "row_gates": [
         ("vdd",  [f"{i}.*p" for i in GATES]),
@@ -216,6 +216,7 @@ FLAT_ROWS = {
     ],
 }
 # bands from the bottom up; a row right of a unit runs its tracks above the unit's
+# own, because they pass over the unit to reach the trunks
 BANDS = [
     ["xa0", "row_gates"],
     ["xa1", "row_tails"],
@@ -377,14 +378,6 @@ def mos_cell(kit, library, kind, w, l, ng):
 # ---------------------------------------------------------------------------
 # Wiring primitives
 # ---------------------------------------------------------------------------
-def via_stack(cell, x, y, bottom, top):
-    """Vias from metal `bottom` up to metal `top` at one point, with pads."""
-    for level in range(bottom, top):
-        square(cell, VIA[level], x, y, VIA_SIZE)
-        if level + 1 < top:
-            box(cell, METAL[level + 1], x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-
 def pin_pad(cell, x, y, layer, up):
     """Bring a device pin from Metal1 or Metal2 to Metal3."""
     if layer == 1:
@@ -624,14 +617,14 @@ def build(path):
     rows = {}
     row_nets = {}
     for name, groups in FLAT_ROWS.items():
-        rows[name] = (resolve(groups, table), None)
+        rows[name] = resolve(groups, table)
 
     # which nets leave each row
     usage = {}
     for name in ROWS:
         if name in FLAT_ROWS:
-            nets = {n for _, entries in rows[name][0] for e in entries for n in table[e][2].split()}
-            nets |= {b or "vss" for b, _ in rows[name][0]}
+            nets = {n for _, entries in rows[name] for e in entries for n in table[e][2].split()}
+            nets |= {b or "vss" for b, _ in rows[name]}
         elif name == "row_passives":
             nets = {n for r in RESISTORS for n in r[1:3]} | {n for c in CAPACITORS for n in c[1:3]}
         else:
@@ -678,7 +671,7 @@ def build(path):
                 row = drawn[name]
             elif name in FLAT_ROWS:
                 leaving = {n for n in row_nets[name] if n in trunk_nets}
-                row = draw_row(kit, library, name, rows[name][0], table, leaving,
+                row = draw_row(kit, library, name, rows[name], table, leaving,
                                floor=track_top + 0.4 if x else None, left_edge=-x)
             else:
                 subckt, mapping = instance_nets[name]
