@@ -684,15 +684,15 @@ def build(path):
             x = snap(x + row.right + 3.0)
         y = band_top + ROW_GAP
 
-    # trunks on Metal5, left of the rows
-    height = y
+    # trunks on Metal5, left of the rows, with more room beside the signals
     x = -1.0
     trunk_x = {}
     for net in trunk_nets:
         w = SUPPLY_TRUNK if net in SUPPLIES else 0.2
-        x -= w / 2
+        room = 2 * TRUNK_PITCH if net in SIGNALS else TRUNK_PITCH
+        x -= w / 2 + (room - TRUNK_PITCH)
         trunk_x[net] = (snap(x), w)
-        x -= w / 2 + TRUNK_PITCH - 0.2
+        x -= w / 2 + room - 0.2
     for net, (tx, w) in trunk_x.items():
         ys = []
         for row, offset, mapping in placed:
@@ -704,7 +704,7 @@ def build(path):
                 box(top, METAL[4], tx - w / 2 - 0.15, gy - tw / 2, 0.0, gy + tw / 2)
                 for vx in ([tx] if w < 1 else [tx - 0.6, tx, tx + 0.6]):
                     square(top, VIA[4], vx, gy, VIA_SIZE)
-        y_end = height if net in PORTS else max(ys) + 0.3
+        y_end = max(ys) + 1.2 if net in PORTS else max(ys) + 0.3
         box(top, METAL[5], tx - w / 2, min(ys) - 0.3, tx + w / 2, y_end)
         if net in PORTS:
             box(top, PIN5, tx - w / 2, y_end - 1.0, tx + w / 2, y_end)
@@ -743,7 +743,7 @@ def render(gds, png):
 
     cell = next(c for c in gdstk.read_gds(gds).cells if c.name == "opamp_core")
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure = plt.figure(figsize=(7, 7 * (y1 - y0) / (x1 - x0)), dpi=120)
+    figure = plt.figure(figsize=(8, 8 * (y1 - y0) / (x1 - x0)), dpi=150)
     axes = figure.add_axes([0, 0, 1, 1])
     for (layer, datatype), colour, alpha in PICTURE:
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
