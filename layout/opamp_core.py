@@ -753,7 +753,7 @@ def render(gds, png):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.axis("off")
-    figure.savefig(png)
+    figure.savefig(png, metadata={"Description": "opamp_core layout, drawn by layout/opamp_core.py --png"})
 
 
 if __name__ == "__main__":
