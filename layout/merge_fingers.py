@@ -6,6 +6,7 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 UNIT = {"w": "u", "l": "u", "ad": "p", "as": "p", "pd": "u", "ps": "u"}
 
@@ -53,8 +54,11 @@ def merge(lines):
                 order.append(key)
                 out.append(key)
             device = merged[key]
+            # a finger drawn the other way round brings its source side as drain
+            swap = drain != device["nets"][0]
             for name in SUMMED:
-                device["sums"][name] += number(params[name])
+                side = SWAPPED.get(name, name) if swap else name
+                device["sums"][side] += number(params[name])
             device["ng"] += 1
         else:
             out.append(line)
