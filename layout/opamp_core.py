@@ -172,6 +172,7 @@ INSTANCES = [
 # ---------------------------------------------------------------------------
 # Each group is one well (or the substrate for None) inside its own guard
 # ring. "pair:A:B" interdigitates two devices finger by finger between dummies.
+NEWLINE = ("newline", [])
 UNIT_GROUPS = {
     "opamp_gm1": [
         ("tail",  ["pair:xmap:xman"]),
@@ -185,6 +186,7 @@ UNIT_GROUPS = {
         ("tailf", ["pair:xmfp:xmfn"]),
         ("taile", ["pair:xmep:xmen"]),
         ("vdd",   ["xmat", "xmdt", "xmft", "xmet"]),
+        NEWLINE,
         (None,    ["xmlp", "xmln"]),
     ],
 }
@@ -395,7 +397,7 @@ def pin_pad(cell, x, y, layer, up):
 @dataclass
 class Row:
     cell: gdstk.Cell
-    tracks: dict                   # net -> (y, width)
+    tracks: list                   # (net, y, width)
     bottom: float
     top: float
     right: float
@@ -416,6 +418,36 @@ def expand(entry, table):
 
 
 def draw_row(kit, library, name, groups, table, leaving, floor=None, left_edge=0.0):
+    """Lines of groups, each with its own tracks, stacked downwards."""
+    lines = [[]]
+    for group in groups:
+        if group == NEWLINE:
+            lines.append([])
+        else:
+            lines[-1].append(group)
+    if len(lines) == 1:
+        return draw_line(kit, library, name, lines[0], table, leaving, floor, left_edge)
+
+    cell = gdstk.Cell(name)
+    tracks, bottom, top, right = [], 0.0, 0.0, 0.0
+    seen = {}
+    for i, groups_of_line in enumerate(lines):
+        line = draw_line(kit, library, f"{name}_{i}", groups_of_line, table, leaving, floor, left_edge)
+        offset = 0.0 if i == 0 else snap(bottom - ROW_GAP - line.top)
+        cell.add(gdstk.Reference(line.cell, (0, offset)))
+        for net, y, w in line.tracks:
+            if net in seen and seen[net] != i and net not in leaving:
+                raise ValueError(f"{name}: inner net {net} in two lines")
+            seen[net] = i
+            tracks.append((net, offset + y, w))
+        top = max(top, offset + line.top)
+        bottom = offset + line.bottom
+        right = max(right, line.right)
+    library.add(cell)
+    return Row(cell, tracks, bottom, top, right)
+
+
+def draw_line(kit, library, name, groups, table, leaving, floor, left_edge):
     cell = gdstk.Cell(name)
     pins = []                      # (x, y, net, layer, up)
     x = 2.0
@@ -452,7 +484,7 @@ def draw_row(kit, library, name, groups, table, leaving, floor=None, left_edge=0
                          None if floor is None else bottom + floor, left_edge)
     top = max(top, max(y + w / 2 for y, w in tracks.values()) + 0.3)
     library.add(cell)
-    return Row(cell, tracks, bottom, top, right)
+    return Row(cell, [(net, y, w) for net, (y, w) in tracks.items()], bottom, top, right)
 
 
 def guard_ring(cell, inner, bulk):
@@ -532,18 +564,25 @@ def draw_tracks(cell, pins, leaving, bottom, top, floor, left_edge):
 def draw_passives(kit, library):
     cell = gdstk.Cell("row_passives")
     pins = []
-    y = 0.0
+    # Each resistor is folded once, with both pads at one end. The kit's rppd
+    # model counts a bend as 2 weff / 1.85 + ps of body, so the legs are
+    # shortened by that much to keep the schematic's length.
     for i, (name, plus, minus, w, l) in enumerate(RESISTORS):
-        pcell = kit.make(f"rppd_w{w:g}_l{l:g}".replace(".", "p"), "rppd",
-                         w=f"{w:g}u", l=f"{l:g}u", b="0")
-        x = 3.0 + i * 1.5
-        # turned so that the body runs along x; pads at x and x + l
-        cell.add(gdstk.Reference(pcell, (snap(x + 0.28), snap(y)), rotation=-1.5707963267948966))
-        ends = ((x, y - w / 2, minus), (x + l + 0.56, y - w / 2, plus))
-        for ex, ey, net in ends:
-            pins.append((snap(ex), snap(ey), net, 1, True))
-        y += -2.0
-    x_cap = 3.0 + RESISTORS[0][4] + 6.0
+        bend = 2 * (w + 0.006) / 1.85 + 0.18
+        leg = snap((l - bend) / 2)
+        pcell = kit.make(f"rppd_w{w:g}_l{leg:g}_b1".replace(".", "p"), "rppd",
+                         w=f"{w:g}u", l=f"{leg:g}u", b="1")
+        x, y = 3.0 + 2.0 * i, -2.5 * i
+        # turned so that the legs run along x
+        cell.add(gdstk.Reference(pcell, (snap(x), snap(y)), rotation=-1.5707963267948966))
+        pads = sorted(kit.shapes(pcell, METAL[1]))
+        for pad, net, reach in zip(pads, (plus, minus), (0.0, 0.82)):
+            px = x + (pad[1] + pad[3]) / 2
+            py = y - (pad[0] + pad[2]) / 2
+            if reach:
+                box(cell, METAL[1], px - reach - 0.2, py - 0.15, px, py + 0.15)
+            pins.append((snap(px - reach), snap(py), net, 1, True))
+    x_cap = 3.0 + RESISTORS[0][4] / 2 + 6.0
     for i, (name, top_net, bottom_net, w, l) in enumerate(CAPACITORS):
         pcell = kit.make(f"cmim_w{w:g}_l{l:g}".replace(".", "p"), "cmim", w=f"{w:g}u", l=f"{l:g}u")
         cx = x_cap + i * (l + 5.0)
@@ -656,7 +695,8 @@ def build(path):
             box(passives, METAL[5], px - 0.5, ty - 0.15, px + 0.5, py)
             square(passives, VIA[4], px, ty, VIA_SIZE)
     passive_bbox = passives.bounding_box()
-    drawn["row_passives"] = Row(passives, tracks, passive_bbox[0][1], passive_bbox[1][1], passive_bbox[1][0])
+    drawn["row_passives"] = Row(passives, [(net, y, w) for net, (y, w) in tracks.items()],
+                                passive_bbox[0][1], passive_bbox[1][1], passive_bbox[1][0])
 
     # stack the bands
     y = 0.0
@@ -679,7 +719,7 @@ def build(path):
             offset = snap(y - row.bottom)
             top.add(gdstk.Reference(row.cell, (snap(x), offset)))
             placed.append((row, offset, mapping))
-            track_top = max(track_top, max(ty + w / 2 for ty, w in row.tracks.values()) - row.bottom)
+            track_top = max(track_top, max(ty + w / 2 for _, ty, w in row.tracks) - row.bottom)
             band_top = max(band_top, offset + row.top)
             x = snap(x + row.right + 3.0)
         y = band_top + ROW_GAP
@@ -696,7 +736,7 @@ def build(path):
     for net, (tx, w) in trunk_x.items():
         ys = []
         for row, offset, mapping in placed:
-            for local, (ty, tw) in row.tracks.items():
+            for local, ty, tw in row.tracks:
                 if (mapping.get(local) if mapping else local) != net:
                     continue
                 gy = offset + ty
