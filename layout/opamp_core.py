@@ -724,15 +724,16 @@ def build(path):
             x = snap(x + row.right + 3.0)
         y = band_top + ROW_GAP
 
-    # trunks on Metal5, left of the rows, with more room beside the signals
-    x = -1.0
+    # trunks on Metal5 over the left end of the rows, with more room beside the
+    # signals; every leaving track starts at x = 0 and is drawn on to its trunk
+    x = 1.0
     trunk_x = {}
     for net in trunk_nets:
         w = SUPPLY_TRUNK if net in SUPPLIES else 0.2
         room = 2 * TRUNK_PITCH if net in SIGNALS else TRUNK_PITCH
-        x -= w / 2 + (room - TRUNK_PITCH)
+        x += w / 2 + (room - TRUNK_PITCH)
         trunk_x[net] = (snap(x), w)
-        x -= w / 2 + room - 0.2
+        x += w / 2 + room - 0.2
     for net, (tx, w) in trunk_x.items():
         ys = []
         for row, offset, mapping in placed:
@@ -741,7 +742,7 @@ def build(path):
                     continue
                 gy = offset + ty
                 ys.append(gy)
-                box(top, METAL[4], tx - w / 2 - 0.15, gy - tw / 2, 0.0, gy + tw / 2)
+                box(top, METAL[4], 0.0, gy - tw / 2, tx + w / 2 + 0.15, gy + tw / 2)
                 for vx in ([tx] if w < 1 else [tx - 0.6, tx, tx + 0.6]):
                     square(top, VIA[4], vx, gy, VIA_SIZE)
         y_end = max(ys) + 1.2 if net in PORTS else max(ys) + 0.3
