@@ -528,8 +528,29 @@ def interleave(nets):
     return order + quiet[len(signals):]
 
 
+def near_pins(pins):
+    """Nets from the bottom up, each near the middle of its pins, no two signals adjacent."""
+    heights = {}
+    for p in pins:
+        heights.setdefault(p[2], []).append(p[1])
+    order = sorted(heights, key=lambda n: (sorted(heights[n])[len(heights[n]) // 2], n))
+    for _ in range(len(order) ** 2):
+        clash = [i for i in range(len(order) - 1) if order[i] in SIGNALS and order[i + 1] in SIGNALS]
+        if not clash:
+            break
+        i = clash[0]
+        quiet = [j for j in range(len(order)) if order[j] not in SIGNALS and j not in (i, i + 1)
+                 and not (0 < j < len(order) - 1 and order[j - 1] in SIGNALS and order[j + 1] in SIGNALS)]
+        if not quiet:
+            break
+        j = min(quiet, key=lambda j: abs(j - i - 0.5))
+        net = order.pop(j)
+        order.insert(i + 1 if j > i else i, net)
+    return order
+
+
 def draw_tracks(cell, pins, leaving, bottom, top, floor, left_edge):
-    nets = interleave({p[2] for p in pins})
+    nets = near_pins(pins)
     widths = [SUPPLY_TRACK if net in SUPPLIES else 0.2 for net in nets]
     # spread the tracks over the row where it is tall enough
     gap = TRACK_PITCH - 0.2
