@@ -172,6 +172,7 @@ INSTANCES = [
 # ---------------------------------------------------------------------------
 # Each group is one well (or the substrate for None) inside its own guard
 # ring. "pair:A:B" interdigitates two devices finger by finger between dummies.
+# NEWLINE starts a line below, with tracks of its own for the unit's ports.
 NEWLINE = ("newline", [])
 UNIT_GROUPS = {
     "opamp_gm1": [
