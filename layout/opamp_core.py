@@ -807,7 +807,7 @@ def render(gds, png):
 
     cell = next(c for c in gdstk.read_gds(gds).cells if c.name == "opamp_core")
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure = plt.figure(figsize=(8, 8 * (y1 - y0) / (x1 - x0)), dpi=150)
+    figure = plt.figure(figsize=(7, 7 * (y1 - y0) / (x1 - x0)), dpi=130)
     axes = figure.add_axes([0, 0, 1, 1])
     for (layer, datatype), colour, alpha in PICTURE:
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
