@@ -242,9 +242,32 @@ quit
 .endc"""
 
 
+# bank switches nearest each virtual ground, where the source sits highest
+WHOLE_BANKS = ["xrin_p", "xrd_p", "xr21_p", "xr12_p", "xr32_p", "xr23_p"]
+WHOLE_SWITCHES = [f"{bank}.{branch}.{switch}" for bank in WHOLE_BANKS for branch in ("xu0", "xu2a")
+                  for switch in ("xen", "xsw0", "xsw1", "xsw2", "xsw3", "xsw4")]
+
+
+def overdrive_lines(quiet, stop):
+    """Least gate overdrive of the closed bank switches over the last window."""
+    lines = ["let switch_od_min_v = 10"]
+    for switch in WHOLE_SWITCHES:
+        device = f"@n.xcore.{switch}.nsg13_lv_nmos"
+        lines += [f"let od = {device}[vgs] - {device}[vth]",
+                  f"meas tran od_least min od from={quiet}u to={stop}u",
+                  f"if {device}[vgs][length(od) - 1] > 0.3",
+                  "  let switch_od_min_v = (switch_od_min_v + od_least - abs(switch_od_min_v - od_least))/2",
+                  "end"]
+    return lines + ["print switch_od_min_v"]
+
+
 def whole_bench(run, figures):
-    control = WHOLE_CONTROL.format(stop=WHOLE_STOP_US, quiet=WHOLE_STOP_US - WHOLE_WINDOW_US, vdd=run.vdd)
-    text = run.simulate("whole", ["whole.cir"], {"amp": WHOLE_AMP}, ["whole.dat"], control.split("\n"))
+    quiet = WHOLE_STOP_US - WHOLE_WINDOW_US
+    control = WHOLE_CONTROL.format(stop=WHOLE_STOP_US, quiet=quiet, vdd=run.vdd).split("\n")
+    saves = " ".join(f"@n.xcore.{switch}.nsg13_lv_nmos[{name}]" for switch in WHOLE_SWITCHES for name in ("vgs", "vth"))
+    control.insert(control.index("linearize"), "\n".join(overdrive_lines(quiet, WHOLE_STOP_US)))
+    control.insert(control.index("tran 0.5n {stop}u 0 1n".format(stop=WHOLE_STOP_US)), f"save {saves}")
+    text = run.simulate("whole", ["whole.cir"], {"amp": WHOLE_AMP}, ["whole.dat"], control)
     trim, bank = printed(text, "trim_code"), printed(text, "bank_code")
     if trim != bank:
         raise BenchError(f"the banks hold trim code {bank:g} while trim[4:0] is {trim:g}")
@@ -258,6 +281,7 @@ def whole_bench(run, figures):
     figures["passband_gain_db"] = 20 * math.log10(passband)
     figures["supply_ma"] = printed(text, "supply_ma")
     figures["done_us"] = printed(text, "done_us")
+    figures["switch_od_min_v"] = printed(text, "switch_od_min_v")
     figures["trim_code"] = trim
 
 
