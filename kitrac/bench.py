@@ -169,21 +169,38 @@ HD3_OUTPUT_PEAK = 0.4
 
 
 def hd3_bench(run, figures):
-    """HD3 at 0.8 Vppd out: a first run finds the gain, a second sets the level."""
+    """HD3 at 0.8 Vppd out: a first run finds the gain, a second sets the level.
+
+    The floor check sets hd3_reltol and hd3_swing (a fraction of 0.8 Vppd)
+    through `signoff sim --at`, which reach the bench as SIGNOFF_HD3_*."""
+    settings = {}
+    for name, default in (("reltol", None), ("swing", 1.0)):
+        text = os.environ.get(f"SIGNOFF_HD3_{name.upper()}", "")
+        try:
+            settings[name] = float(text) if text else default
+        except ValueError:
+            raise BenchError(f"hd3_{name} = {text} is not a number") from None
+    if settings["reltol"] is not None and not 0 < settings["reltol"] < 1e-2:
+        raise BenchError(f"hd3_reltol = {settings['reltol']:g} is outside 0 to 1e-2")
+    if not 0.1 <= settings["swing"] <= 1:
+        raise BenchError(f"hd3_swing = {settings['swing']:g} is outside 0.1 to 1")
+    options = [f".options reltol={settings['reltol']:g}"] if settings["reltol"] else []
+    peak = HD3_OUTPUT_PEAK * settings["swing"]
+
     code, probe = calibrate(run)
     figures["trim_code"] = code
     for key in ("5mhz", "20mhz"):
         u1, u2, nominal = SETTINGS[key]
         tone = nominal / 3
-        amp = HD3_OUTPUT_PEAK
+        amp = peak
         for attempt in range(2):
             text = run.simulate(f"filter_hd3_{key}_{attempt}", ["filter_fixture.cir", "filter_hd3.cir"],
-                                {"code": code, "u1v": u1, "u2v": u2, "amp": amp, "tone": tone}, ["hd3.dat"])
+                                {"code": code, "u1v": u1, "u2v": u2, "amp": amp, "tone": tone}, ["hd3.dat"], options)
             check_probe(probe, text)
             table = measure.read_table(run.folder / "hd3.dat", ["time", "out"], rows=400)
             last = table["out"][-64 * HD3_PERIODS:]
             swing = float(last.max() - last.min())
-            amp *= 2 * HD3_OUTPUT_PEAK / swing
+            amp *= 2 * peak / swing
         figures[f"hd3_{key}_dbc"] = measure.hd3(table["time"], table["out"], tone, HD3_PERIODS)
         figures[f"out_{key}_vppd"] = swing
 
