@@ -142,7 +142,7 @@ cw4      taile   vss     10f
 .subckt opamp_core inp inn outp outn vocm ibias en u1 u2 fix vdd vss cm1 cm1g cm2 cm2g
 
 * bias
-xmbias   ibias   ibias   vdd     vdd     sg13_lv_pmos  w=20u    l=0.5u  ng=4  as=4.8p     ad=3.8p     ps=31.92u   pd=21.52u  $ 1 uA/um: tails 50 mV beyond saturation at slow_cold
+xmbias   ibias   ibias   vdd     vdd     sg13_lv_pmos  w=20u    l=0.5u  ng=4  as=4.8p     ad=3.8p     ps=31.92u   pd=21.52u  $ 1 uA/um for tail headroom at slow_cold
 cw1      ibias   vss     20f             $ wire estimate
 
 * unit enables
@@ -188,17 +188,17 @@ xbx     inp     inn     o1p     o1n     outp    outn    onx     offx    lg2x    
 
 * cascode bias
 xmvt     vcn     on0     vdd     vdd     sg13_lv_pmos  w=10u    l=0.5u  ng=2  as=2.9p     ad=1.9p     ps=21.16u   pd=10.76u
-xmvd     vcn     vcn     vss     vss     sg13_lv_nmos  w=0.15u  l=0.2u  ng=1  as=0.0435p  ad=0.0435p  ps=0.88u    pd=0.88u   $ narrowest: lower loads 50 mV beyond saturation at tt
+xmvd     vcn     vcn     vss     vss     sg13_lv_nmos  w=0.25u  l=0.2u  ng=1  as=0.0725p  ad=0.0725p  ps=1.08u    pd=1.08u   $ narrow: 0.17 V across the lower loads
 cw15     vcn     vss     10f             $ wire estimate
 
 * first-stage common-mode loop
 * The diode takes 40 uA more through a device like a pair side, which lowers
 * the loop gain and raises its pole without a mirror error at vocm.
 xmct1    ct1     on0     vdd     vdd     sg13_lv_pmos  w=10u    l=0.5u  ng=2  as=2.9p     ad=1.9p     ps=21.16u   pd=10.76u  $ 10 uA
-xmcs1a   cs1     o1p     ct1     ct1     sg13_lv_pmos  w=2u     l=0.3u  ng=1  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u   $ weak inversion: width lifts ct1, not the sense gain
-xmcs1b   cs1     o1n     ct1     ct1     sg13_lv_pmos  w=2u     l=0.3u  ng=1  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
-xmcr1a   cm1     vocm    ct1     ct1     sg13_lv_pmos  w=2u     l=0.3u  ng=1  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
-xmcr1b   cm1     vocm    ct1     ct1     sg13_lv_pmos  w=2u     l=0.3u  ng=1  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
+xmcs1a   cs1     o1p     ct1     ct1     sg13_lv_pmos  w=1u     l=0.3u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u   $ narrow: low sense gain for margin at 20 MHz
+xmcs1b   cs1     o1n     ct1     ct1     sg13_lv_pmos  w=1u     l=0.3u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
+xmcr1a   cm1     vocm    ct1     ct1     sg13_lv_pmos  w=1u     l=0.3u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
+xmcr1b   cm1     vocm    ct1     ct1     sg13_lv_pmos  w=1u     l=0.3u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 xmck1a   cs1     vcn     ns1     vss     sg13_lv_nmos  w=1u     l=0.2u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 xmck1b   cm1     vcn     nr1     vss     sg13_lv_nmos  w=9u     l=0.2u  ng=3  as=2.01p    ad=2.01p    ps=13.34u   pd=13.34u
 xmcd1a   ns1     cs1     vss     vss     sg13_lv_nmos  w=2u     l=1u    ng=1  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
