@@ -29,7 +29,7 @@ xmnb     y       b       vss     vss     sg13_lv_nmos  w=0.5u   l=0.13u ng=1  as
 * ---------------------------------------------------------------------
 * tail gate: bias line when ctl is high, vdd when low
 .subckt opamp_tail_switch ctl pbias gate vdd vss
-xmpass   gate    ctl     pbias   vss     sg13_lv_nmos  w=1u     l=1u    ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u   $ L 1 for the lowest threshold; 0.12 V overdrive at slow_cold
+xmpass   gate    ctl     pbias   vss     sg13_lv_nmos  w=1u     l=1u    ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u   $ L 1: 0.17 V overdrive on the bias line at slow_cold
 xmpull   gate    ctl     vdd     vdd     sg13_lv_pmos  w=0.5u   l=0.13u ng=1  as=0.145p   ad=0.145p   ps=1.58u    pd=1.58u
 .ends
 
@@ -44,12 +44,12 @@ xmpull   gate    ctlb    vss     vss     sg13_lv_nmos  w=0.5u   l=0.13u ng=1  as
 * ---------------------------------------------------------------------
 .subckt opamp_gm1 inp inn o1p o1n on off lg vcn vdd vss
 * signal pair
-xmat     tail    on      vdd     vdd     sg13_lv_pmos  w=40u    l=0.5u  ng=8  as=8.6p     ad=7.6p     ps=53.44u   pd=43.04u  $ 40 uA, twice the bias diode
+xmat     tail    on      vdd     vdd     sg13_lv_pmos  w=20u    l=0.5u  ng=4  as=4.8p     ad=3.8p     ps=31.92u   pd=21.52u  $ 40 uA, four fingers of the bias diode
 xmap     o1n     inp     tail    tail    sg13_lv_pmos  w=26u    l=0.4u  ng=2  as=7.54p    ad=4.94p    ps=53.16u   pd=26.76u  $ 1.3 uA/um, L 0.4 for first-stage gain
 xman     o1p     inn     tail    tail    sg13_lv_pmos  w=26u    l=0.4u  ng=2  as=7.54p    ad=4.94p    ps=53.16u   pd=26.76u
 
 * dummy pair
-xmdt     taild   off     vdd     vdd     sg13_lv_pmos  w=40u    l=0.5u  ng=8  as=8.6p     ad=7.6p     ps=53.44u   pd=43.04u
+xmdt     taild   off     vdd     vdd     sg13_lv_pmos  w=20u    l=0.5u  ng=4  as=4.8p     ad=3.8p     ps=31.92u   pd=21.52u
 xmdp     vss     inp     taild   taild   sg13_lv_pmos  w=26u    l=0.4u  ng=2  as=7.54p    ad=4.94p    ps=53.16u   pd=26.76u
 xmdn     vss     inn     taild   taild   sg13_lv_pmos  w=26u    l=0.4u  ng=2  as=7.54p    ad=4.94p    ps=53.16u   pd=26.76u
 
@@ -70,20 +70,20 @@ cw2      taild   vss     10f
 .subckt opamp_gm2 inp inn o1p o1n outp outn on off lg vdd vss
 
 * second-stage pair
-xmat     tail    on      vdd     vdd     sg13_lv_pmos  w=100u   l=0.5u  ng=20 as=20p      ad=19p      ps=118u     pd=107.6u  $ 100 uA: output current at 0.8 Vppd without clipping
+xmat     tail    on      vdd     vdd     sg13_lv_pmos  w=50u    l=0.5u  ng=10 as=10.5p    ad=9.5p     ps=64.2u    pd=53.8u   $ 100 uA: output current at 0.8 Vppd without clipping
 xmap     outp    o1n     tail    tail    sg13_lv_pmos  w=27u    l=0.2u  ng=3  as=6.03p    ad=6.03p    ps=37.34u   pd=37.34u  $ short L keeps the first-stage node light
 xman     outn    o1p     tail    tail    sg13_lv_pmos  w=27u    l=0.2u  ng=3  as=6.03p    ad=6.03p    ps=37.34u   pd=37.34u
 
 * feedforward pair
-xmft     tailf   on      vdd     vdd     sg13_lv_pmos  w=130u   l=0.5u  ng=26 as=25.7p    ad=24.7p    ps=150.3u   pd=139.9u   $ 130 uA: sets the loop bandwidth
+xmft     tailf   on      vdd     vdd     sg13_lv_pmos  w=65u    l=0.5u  ng=13 as=12.85p   ad=12.85p   ps=75.14u   pd=75.14u  $ 130 uA: sets the loop bandwidth
 xmfp     outp    inn     tailf   tailf   sg13_lv_pmos  w=52u    l=0.2u  ng=6  as=11.61p   ad=9.88p    ps=72.01u   pd=54.28u  $ L 0.2 for input capacitance
 xmfn     outn    inp     tailf   tailf   sg13_lv_pmos  w=52u    l=0.2u  ng=6  as=11.61p   ad=9.88p    ps=72.01u   pd=54.28u
 
 * dummy pairs
-xmdt     taild   off     vdd     vdd     sg13_lv_pmos  w=100u   l=0.5u  ng=20 as=20p      ad=19p      ps=118u     pd=107.6u
+xmdt     taild   off     vdd     vdd     sg13_lv_pmos  w=50u    l=0.5u  ng=10 as=10.5p    ad=9.5p     ps=64.2u    pd=53.8u
 xmdp     vss     o1n     taild   taild   sg13_lv_pmos  w=27u    l=0.2u  ng=3  as=6.03p    ad=6.03p    ps=37.34u   pd=37.34u
 xmdn     vss     o1p     taild   taild   sg13_lv_pmos  w=27u    l=0.2u  ng=3  as=6.03p    ad=6.03p    ps=37.34u   pd=37.34u
-xmet     taile   off     vdd     vdd     sg13_lv_pmos  w=130u   l=0.5u  ng=26 as=25.7p    ad=24.7p    ps=150.3u   pd=139.9u
+xmet     taile   off     vdd     vdd     sg13_lv_pmos  w=65u    l=0.5u  ng=13 as=12.85p   ad=12.85p   ps=75.14u   pd=75.14u
 xmep     vss     inn     taile   taile   sg13_lv_pmos  w=52u    l=0.2u  ng=6  as=11.61p   ad=9.88p    ps=72.01u   pd=54.28u
 xmen     vss     inp     taile   taile   sg13_lv_pmos  w=52u    l=0.2u  ng=6  as=11.61p   ad=9.88p    ps=72.01u   pd=54.28u
 
@@ -106,20 +106,20 @@ cw4      taile   vss     10f
 .subckt opamp_gmx inp inn o1p o1n outp outn on off lg vdd vss
 
 * second-stage pair
-xmat     tail    on      vdd     vdd     sg13_lv_pmos  w=50u    l=0.5u  ng=10 as=10.5p    ad=9.5p     ps=64.2u    pd=53.8u   $ 50 uA
+xmat     tail    on      vdd     vdd     sg13_lv_pmos  w=25u    l=0.5u  ng=5  as=5.25p    ad=5.25p    ps=32.1u    pd=32.1u   $ 50 uA
 xmap     outp    o1n     tail    tail    sg13_lv_pmos  w=14u    l=0.2u  ng=2  as=4.06p    ad=2.66p    ps=29.16u   pd=14.76u
 xman     outn    o1p     tail    tail    sg13_lv_pmos  w=14u    l=0.2u  ng=2  as=4.06p    ad=2.66p    ps=29.16u   pd=14.76u
 
 * feedforward pair
-xmft     tailf   on      vdd     vdd     sg13_lv_pmos  w=50u    l=0.5u  ng=10 as=10.5p    ad=9.5p     ps=64.2u    pd=53.8u   $ 50 uA
+xmft     tailf   on      vdd     vdd     sg13_lv_pmos  w=25u    l=0.5u  ng=5  as=5.25p    ad=5.25p    ps=32.1u    pd=32.1u   $ 50 uA
 xmfp     outp    inn     tailf   tailf   sg13_lv_pmos  w=20u    l=0.2u  ng=2  as=5.8p     ad=3.8p     ps=41.16u   pd=20.76u
 xmfn     outn    inp     tailf   tailf   sg13_lv_pmos  w=20u    l=0.2u  ng=2  as=5.8p     ad=3.8p     ps=41.16u   pd=20.76u
 
 * dummy pairs
-xmdt     taild   off     vdd     vdd     sg13_lv_pmos  w=50u    l=0.5u  ng=10 as=10.5p    ad=9.5p     ps=64.2u    pd=53.8u
+xmdt     taild   off     vdd     vdd     sg13_lv_pmos  w=25u    l=0.5u  ng=5  as=5.25p    ad=5.25p    ps=32.1u    pd=32.1u
 xmdp     vss     o1n     taild   taild   sg13_lv_pmos  w=14u    l=0.2u  ng=2  as=4.06p    ad=2.66p    ps=29.16u   pd=14.76u
 xmdn     vss     o1p     taild   taild   sg13_lv_pmos  w=14u    l=0.2u  ng=2  as=4.06p    ad=2.66p    ps=29.16u   pd=14.76u
-xmet     taile   off     vdd     vdd     sg13_lv_pmos  w=50u    l=0.5u  ng=10 as=10.5p    ad=9.5p     ps=64.2u    pd=53.8u
+xmet     taile   off     vdd     vdd     sg13_lv_pmos  w=25u    l=0.5u  ng=5  as=5.25p    ad=5.25p    ps=32.1u    pd=32.1u
 xmep     vss     inn     taile   taile   sg13_lv_pmos  w=20u    l=0.2u  ng=2  as=5.8p     ad=3.8p     ps=41.16u   pd=20.76u
 xmen     vss     inp     taile   taile   sg13_lv_pmos  w=20u    l=0.2u  ng=2  as=5.8p     ad=3.8p     ps=41.16u   pd=20.76u
 
@@ -142,7 +142,7 @@ cw4      taile   vss     10f
 .subckt opamp_core inp inn outp outn vocm ibias en u1 u2 fix vdd vss cm1 cm1g cm2 cm2g
 
 * bias
-xmbias   ibias   ibias   vdd     vdd     sg13_lv_pmos  w=20u    l=0.5u  ng=4  as=4.8p     ad=3.8p     ps=31.92u   pd=21.52u  $ 1 uA/um for tail headroom at slow_cold
+xmbias   ibias   ibias   vdd     vdd     sg13_lv_pmos  w=10u    l=0.5u  ng=2  as=2.9p     ad=1.9p     ps=21.16u   pd=10.76u  $ 5 um fingers: bias line low for switch overdrive
 cw1      ibias   vss     20f             $ wire estimate
 
 * unit enables
@@ -187,14 +187,14 @@ xb3     inp     inn     o1p     o1n     outp    outn    on2     off2    lg22    
 xbx     inp     inn     o1p     o1n     outp    outn    onx     offx    lg2x    vdd     vss     opamp_gmx
 
 * cascode bias
-xmvt     vcn     on0     vdd     vdd     sg13_lv_pmos  w=10u    l=0.5u  ng=2  as=2.9p     ad=1.9p     ps=21.16u   pd=10.76u
+xmvt     vcn     on0     vdd     vdd     sg13_lv_pmos  w=5u     l=0.5u  ng=1  as=1.45p    ad=1.45p    ps=10.58u   pd=10.58u
 xmvd     vcn     vcn     vss     vss     sg13_lv_nmos  w=0.25u  l=0.2u  ng=1  as=0.0725p  ad=0.0725p  ps=1.08u    pd=1.08u   $ narrow: 0.17 V across the lower loads
 cw15     vcn     vss     10f             $ wire estimate
 
 * first-stage common-mode loop
 * The diode takes 40 uA more through a device like a pair side, which lowers
 * the loop gain and raises its pole without a mirror error at vocm.
-xmct1    ct1     on0     vdd     vdd     sg13_lv_pmos  w=10u    l=0.5u  ng=2  as=2.9p     ad=1.9p     ps=21.16u   pd=10.76u  $ 10 uA
+xmct1    ct1     on0     vdd     vdd     sg13_lv_pmos  w=5u     l=0.5u  ng=1  as=1.45p    ad=1.45p    ps=10.58u   pd=10.58u  $ 10 uA
 xmcs1a   cs1     o1p     ct1     ct1     sg13_lv_pmos  w=1u     l=0.3u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u   $ narrow: low sense gain for margin at 20 MHz
 xmcs1b   cs1     o1n     ct1     ct1     sg13_lv_pmos  w=1u     l=0.3u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 xmcr1a   cm1     vocm    ct1     ct1     sg13_lv_pmos  w=1u     l=0.3u  ng=1  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
@@ -203,7 +203,7 @@ xmck1a   cs1     vcn     ns1     vss     sg13_lv_nmos  w=1u     l=0.2u  ng=1  as
 xmck1b   cm1     vcn     nr1     vss     sg13_lv_nmos  w=9u     l=0.2u  ng=3  as=2.01p    ad=2.01p    ps=13.34u   pd=13.34u
 xmcd1a   ns1     cs1     vss     vss     sg13_lv_nmos  w=2u     l=1u    ng=1  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
 xmcd1b   nr1     cm1     vss     vss     sg13_lv_nmos  w=18u    l=1u    ng=9  as=3.62p    ad=3.62p    ps=23.62u   pd=23.62u  $ 45 uA in fingers of the lower loads
-xmcx1    cx1     on0     vdd     vdd     sg13_lv_pmos  w=40u    l=0.5u  ng=8  as=8.6p     ad=7.6p     ps=53.44u   pd=43.04u
+xmcx1    cx1     on0     vdd     vdd     sg13_lv_pmos  w=20u    l=0.5u  ng=4  as=4.8p     ad=3.8p     ps=31.92u   pd=21.52u
 xmcy1    cm1     vocm    cx1     cx1     sg13_lv_pmos  w=40u    l=0.4u  ng=4  as=9.6p     ad=7.6p     ps=61.92u   pd=41.52u
 * n-well and wire estimates
 cw2      ct1     vss     10f
@@ -215,7 +215,7 @@ xrs1     outp    cms     vss     rppd  w=0.5u  l=200u  b=0 $ 104 kohm, ten times
 xrs2     outn    cms     vss     rppd  w=0.5u  l=200u  b=0
 xcs1     outp    cms     cap_cmim  w=5.8u  l=5.8u $ lead across the sense resistor
 xcs2     outn    cms     cap_cmim  w=5.8u  l=5.8u
-xmct2    ct2     on0     vdd     vdd     sg13_lv_pmos  w=20u    l=0.5u  ng=4  as=4.8p     ad=3.8p     ps=31.92u   pd=21.52u  $ 20 uA
+xmct2    ct2     on0     vdd     vdd     sg13_lv_pmos  w=10u    l=0.5u  ng=2  as=2.9p     ad=1.9p     ps=21.16u   pd=10.76u  $ 20 uA
 xmcs2    cs2     cms     ct2     ct2     sg13_lv_pmos  w=10u    l=0.3u  ng=1  as=2.9p     ad=2.9p     ps=20.58u   pd=20.58u
 xmcr2    cm2     vocm    ct2     ct2     sg13_lv_pmos  w=10u    l=0.3u  ng=1  as=2.9p     ad=2.9p     ps=20.58u   pd=20.58u
 xmcd2a   cs2     cs2     vss     vss     sg13_lv_nmos  w=2u     l=1u    ng=2  as=0.58p    ad=0.38p    ps=5.16u    pd=2.76u
