@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER  ?= tt
 CONFIG  ?= signoff/kitrac.toml
 
-.PHONY: setup cosim test whole signoff fit clean
+.PHONY: setup cosim layout picture test whole signoff fit crossings hd3-floor clean
 
 # ---------------------------------------------------------------------------
 # Set-up on a fresh machine
@@ -32,6 +32,26 @@ build/cosim/kitrac_cal_cosim.vvp: rtl/kitrac_cal_cosim.sv rtl/kitrac_cal.sv
 	iverilog -g2012 -o $@ $^
 
 # ---------------------------------------------------------------------------
+# Opamp layout, its Magic extraction and the merged-finger netlist
+# ---------------------------------------------------------------------------
+layout: build/gds/opamp_core.gds build/pex/opamp_core.spice
+
+$(VENV)/.layout: $(VENV)/.done
+	$(PYTHON) -m pip install --quiet gdstk klayout psutil
+	touch $@
+
+build/gds/opamp_core.gds: layout/opamp_core.py $(VENV)/.layout
+	$(PYTHON) layout/opamp_core.py $@
+
+build/pex/opamp_core.spice: build/gds/opamp_core.gds layout/merge_fingers.py cells/opamp_core.spice
+	signoff extract -D merged= --to build/magic signoff/opamp.toml opamp_core
+	mkdir -p $(@D)
+	$(PYTHON) layout/merge_fingers.py build/magic/opamp_core.spice $@
+
+picture: build/gds/opamp_core.gds
+	$(PYTHON) layout/opamp_core.py --png $< doc/opamp_core.png
+
+# ---------------------------------------------------------------------------
 # Tests of the measurement code, the search and the logic
 # ---------------------------------------------------------------------------
 test: setup
@@ -40,17 +60,34 @@ test: setup
 # ---------------------------------------------------------------------------
 # Main job: the whole filter calibrating and filtering at one corner
 # ---------------------------------------------------------------------------
-whole: setup
+whole: setup layout
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
 # Capacitor fit at tt; prints the .param lines of kitrac_core
 # ---------------------------------------------------------------------------
-fit: setup
+fit: setup layout
 	$(PYTHON) tools/fit_caps.py
+
+# ---------------------------------------------------------------------------
+# Shortest bench of each block at the crossings, outside CI
+# ---------------------------------------------------------------------------
+CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
+BLOCKS    := startup opamp_loop rbank_dc comparator
+
+crossings: setup layout
+	for corner in $(CROSSINGS); do for bench in $(BLOCKS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
+
+# ---------------------------------------------------------------------------
+# HD3 measurement floor at tt: tighter reltol, then half the swing
+# ---------------------------------------------------------------------------
+hd3-floor: setup layout
+	signoff sim $(CONFIG) hd3 --corner tt --at hd3_reltol=1e-5 --out build/signoff/hd3_reltol
+	signoff sim $(CONFIG) hd3 --corner tt --at hd3_swing=0.5 --out build/signoff/hd3_half
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ opamp_hd3
 * opamp_hd3.sp    opamp HD3 in a lossy integrator at 0.8 Vppd
 * ---------------------------------------------------------------------
 
+.include $ROOT/cells/opamp.spice
+
 * ---------------------------------------------------------------------
 * Settings and integrator values
 * ---------------------------------------------------------------------

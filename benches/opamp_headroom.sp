@@ -4,6 +4,8 @@ opamp_headroom
 * ---------------------------------------------------------------------
 * Schematic only: the devices are probed by their hierarchical names.
 
+.include $ROOT/cells/opamp.spice
+
 * ---------------------------------------------------------------------
 * Settings and integrator values
 * ---------------------------------------------------------------------

@@ -48,23 +48,25 @@ if time[npts-1] < 0.999*tstop
   quit 1
 end
 
+* A bias that never starts is reported as settling at the run length,
+* which fails its row instead of voiding the run.
 if ifinal < 1u
   echo "bias did not start, settling set to the run length"
   let settle = tstop
 else
   let outside = abs(ibias/ifinal - 1) gt 0.02
   let settle  = vecmax(outside*time)
-end
-
-if settle > tstop/3
-  echo "error: run shorter than three settling times"
-  quit 1
+  if settle > tstop/3
+    echo "error: run shorter than three settling times"
+    quit 1
+  end
 end
 
 let settle_us = settle*1e6
 let ibias1_ua = ifinal*1e6
 let vocm_v    = vfinal
 print settle_us ibias1_ua vocm_v
+rusage time
 .endc
 
 .end

@@ -12,7 +12,7 @@ from pathlib import Path
 from kitrac import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["rbank", "replica", "calpath", "kitrac_core"]
+LEVELS = ["opamp", "rbank", "replica", "calpath", "kitrac_core"]
 SETTINGS = {"5mhz": (0, 0, 5e6), "10mhz": (1, 0, 10e6), "20mhz": (1, 1, 20e6)}
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                         r"no such command|unable to open|undefined parameter|too (few|many) parameters")
@@ -40,6 +40,7 @@ class Run:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not math.isfinite(self.vdd):
             raise BenchError("SIGNOFF_VDD is not set")
+        require_flat(self.netlist)
 
     def deck(self, name, parts, params, control=(), levels=None):
         lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",

@@ -20,8 +20,9 @@ from kitrac import ladder, measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 CODE = 14
-CELLS = ["opamp", "gm_bias", "rbranch", "trimdrv", "comparator", "replica_front",
+CELLS = ["opamp", "gm_bias", "rbranch", "trimdrv", "unitdrv", "comparator", "replica_front",
          "rbank", "replica", "calpath", "kitrac_core"]
+EXTRACTED = ROOT / "build" / "pex" / "opamp_core.spice"
 SETTINGS = {"5mhz": 5e6, "10mhz": 10e6, "20mhz": 20e6}
 AREA_F = 1.5e-15
 EDGE_F = 40e-18
@@ -39,6 +40,9 @@ def deck(folder, sides):
              f".lib {KIT}/models/cornerRES.lib res_typ",
              f".lib {KIT}/models/cornerCAP.lib cap_typ",
              ".temp 27", ".param vdd=1.2", ".options reltol=1e-4 method=gear"]
+    if not EXTRACTED.exists():
+        raise SystemExit(f"no extracted opamp in {EXTRACTED}; run make layout first")
+    lines.append(f".include {EXTRACTED}")
     lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS]
     lines += [f".param side_c{k + 1} = {s:.4e}" for k, s in enumerate(sides)]
     lines += [f".param code={CODE} u1v=0 u2v=0 amp=0 tone=1e6"]
