@@ -77,3 +77,35 @@ The return ratio at OA1's input passes the filter's own resonances, and unwrappi
 ## 19. HD3 measured at 0.73 Vppd
 
 The filter loses 0.75 dB in the passband (entry 5), so a 0.8 Vppd input gave 0.73 Vppd out. The HD3 bench now runs twice and sets the input from the first run's output swing.
+
+## 20. Whole deck operating point at slow_cold with the unit drivers
+
+With u1 and u2 buffered in the analog top, the transient operating point of the whole deck failed at slow_cold ("timestep too small" at the bias node nb of gm_bias). Without the drivers it had converged only through source stepping, after gmin stepping failed, so the drivers did not cause the fragility but tipped it. The cause is in the bias core (entry 21), where the mismatch samples of the first sign-off failed the same way.
+
+## 21. PMOS implant spacing in the opamp layout
+
+The kit's KLayout deck found 21 pSD.b errors. Each transistor PCell draws its own p implant 0.18 um beyond its active, so PMOS devices 0.6 um apart left 0.24 um between implants against 0.31 um. One pSD shape now covers each PMOS group.
+
+## 22. Via4 end cap at the trunks
+
+The deck found 125 V4.c1 errors because every Metal4 stub stopped at the edge of its Metal5 trunk. The stubs now run 0.15 um past the via.
+
+## 23. Differential wires side by side
+
+Tracks and trunks in alphabetical order put each differential pair next to each other, with 180 fF from o1p to o1n, 192 fF from inp to inn and 192 fF from outp to outn. Each signal now runs between quiet nets, which gives 3.4, 5.2 and 12 fF.
+
+## 24. Long gate risers
+
+Tracks were placed apart from their pins, so gate risers ran about 10 um over the pair wells and put 14 fF from inp onto each well of every output unit. Each track now sits near its pins, which cut inp from 335 to 201 fF and o1p and o1n from about 165 to 122 fF. The wiring total fell from 3772 to 3369 fF, and the unity-gain frequency at tt (5 MHz setting) rose from 68.6 to 72.5 MHz.
+
+## 25. Merged fingers mixed drain and source areas
+
+Fingers drawn the other way round added their source area to the drain of the merged device. The merge now swaps them back, which moved the unity-gain frequency by 0.1 %.
+
+## 26. Planted layout fault counted as no catch
+
+The fault's build ran `make layout`, which also rebuilt the merged netlist, and `signoff extract` refuses a layout that does not match its schematic, so the build failed instead of LVS. The fault's build now remakes only the GDS.
+
+## 27. signoff extract returned the project's own netlist
+
+With `extracted` set, `signoff extract` wrote the merged netlist back instead of Magic's. The make step blanks the `merged` variable while it extracts and writes Magic's netlist to build/magic.
