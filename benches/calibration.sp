@@ -65,10 +65,13 @@ rcref     cref   0      1g
 .control
 set num_threads=1
 option method=gear reltol=1e-3
-save v(vdd) v(vocm) v(en) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(cref) i(vref0) i(vref31)
+save v(vdd) v(en) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(cref) i(vref0) i(vref31)
 + v(xcal.rampp) v(xcal.rampn) v(xcal.xrep.outp) v(xcal.xrep.outn)
 + v(xcal.xrep.xfront.res) v(xcal.xcmp.sb)
-tran 100p 5.6u
+
+* Without a largest step the run takes 100 ps steps throughout. The clock
+* edges stay breakpoints, so 1 ns leaves the code and the window as they were.
+tran 100p 5.6u 0 1n
 
 let half = v(vdd)[0]/2
 meas tran t_en   when v(en)=$&half rise=1
