@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# calsweep.py    mismatch sweep of the calibration deck
+# ---------------------------------------------------------------------------
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "tools/calsweep.toml"
+BENCH = "calibration"
+STEP = 0.0177
+MOST_JOBS = 3
+FIGURES = ["trim_code", "cal_ideal_code", "code_error_steps"]
+
+
+class SweepError(Exception):
+    """A sample did not run or printed no figures."""
+
+
+def read_sample(log):
+    """The figures that one sample printed as 'name = number'."""
+    if not log.exists():
+        raise SweepError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    figures = {}
+    for name in FIGURES:
+        values = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        if len(values) != 1:
+            raise SweepError(f"{len(values)} values of {name} in {log}")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            figures[name] = math.nan
+        if not math.isfinite(figures[name]):
+            raise SweepError(f"{name} = {values[0]} in {log} is not a number")
+    return figures
+
+
+def summary(errors):
+    """Mean, sigma and worst of the code errors in steps, and the cutoff error they imply.
+
+    A code one step high leaves every resistor one step long, so the cutoff
+    moves by -STEP for each step of code error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise SweepError("fewer than two samples ran")
+    mean = float(errors.mean())
+    sigma = float(errors.std(ddof=1))
+    worst = float(errors[np.argmax(np.abs(errors))])
+    low, high = sorted((-100 * STEP * (mean - 3 * sigma), -100 * STEP * (mean + 3 * sigma)))
+    return {"mean": mean, "sigma": sigma, "worst": worst, "cutoff_low_pct": low, "cutoff_high_pct": high,
+            "worst_cutoff_pct": -100 * STEP * worst}
+
+
+def sample_log(out, corner, sample):
+    found = sorted(Path(out).glob(f"**/{BENCH}/{corner}_sample_{sample}/command.log"))
+    return found[0] if found else Path(out) / BENCH / f"{corner}_sample_{sample}" / "command.log"
+
+
+# ---------------------------------------------------------------------------
+# Sweep
+# ---------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fixed-seed mismatch sweep of the calibration deck")
+    parser.add_argument("--corners", default="tt,slow_cold")
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--jobs", type=int, default=MOST_JOBS)
+    parser.add_argument("--out", default="build/calsweep")
+    args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= MOST_JOBS:
+        parser.error(f"--jobs must be 1 to {MOST_JOBS}")
+    if args.samples < 2:
+        parser.error("--samples must be at least 2")
+
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", args.corners, "--samples", str(args.samples),
+               "-j", str(args.jobs), "--out", args.out]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT)
+
+    failed = []
+    lines = ["| Corner | Samples run | Code error mean | Sigma | Worst | Cutoff error at 3 sigma | Worst cutoff error |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in args.corners.split(","):
+        errors, samples = [], []
+        for sample in range(1, args.samples + 1):
+            try:
+                errors.append(read_sample(sample_log(ROOT / args.out, corner, sample))["code_error_steps"])
+                samples.append(sample)
+            except SweepError as error:
+                failed.append(f"{corner} sample {sample}: {error}")
+        try:
+            result = summary(errors)
+        except SweepError as error:
+            failed.append(f"{corner}: {error}")
+            continue
+        lines.append(f"| {corner} | {len(errors)} of {args.samples} | {result['mean']:+.3f} step | "
+                     f"{result['sigma']:.3f} step | {result['worst']:+.3f} step | "
+                     f"{result['cutoff_low_pct']:+.2f} to {result['cutoff_high_pct']:+.2f} % | "
+                     f"{result['worst_cutoff_pct']:+.2f} % |")
+        table = "\n".join(f"{corner},{sample},{value:.4f}" for sample, value in zip(samples, errors))
+        (ROOT / args.out / f"errors_{corner}.csv").write_text("corner,sample,code_error_steps\n" + table + "\n")
+
+    print("\n".join(lines))
+    for line in failed:
+        print(f"failed: {line}")
+    if done.returncode != 0 and not failed:
+        print(f"failed: signoff exited {done.returncode}")
+        return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
