@@ -121,6 +121,12 @@ def check_probe(calibration_probe, filter_text):
         raise BenchError(f"mismatch draws differ between decks: {calibration_probe:.6g} V against {probe:.6g} V")
 
 
+def calibration_bench(run, figures):
+    code, _ = calibrate(run, figures)
+    figures["trim_code"] = code
+    figures["code_error_steps"] = code - figures["cal_ideal_code"]
+
+
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -276,32 +282,106 @@ def loop_core(run):
     return path, ports
 
 
+def loop_lines(prefix, name, ports, tag, start="1k"):
+    """Double injection of each loop of one opamp, written to loop_TAG_LOOP.dat."""
+    lines = []
+    for loop in LOOPS:
+        sources = [f"{name}_{end}" for end in LOOP_SOURCES[loop]]
+        for injection in ("v", "i"):
+            for source in sources:
+                other = "i" if injection == "v" else "v"
+                lines.append(f"alter @{injection}.{prefix}.{injection}{source}[acmag] = 1")
+                lines.append(f"alter @{other}.{prefix}.{other}{source}[acmag] = 0")
+            lines += [f"ac dec 30 {start} 20g", f"set run_{injection} = $curplot"]
+        voltage, current = LOOP_RATIO[loop]
+        voltage = voltage.replace("xcore.", prefix + ".").format(**ports).replace("v(", "{$run_v}.v(")
+        current = current.replace("xcore.", prefix + ".").format(**ports).replace("i(", "{$run_i}.i(")
+        lines += [f"let tv = {voltage}", f"let ip = {current}",
+                  "let ti = -ip/(ip + 1)" if loop == "diff" else "let ti = ip/(1 - ip)",
+                  "let tloop = (tv*ti - 1)/(tv + ti + 2)",
+                  "let loop_re = real(tloop)", "let loop_im = imag(tloop)",
+                  f"wrdata loop_{tag}_{loop}.dat loop_re loop_im"]
+        lines += [f"alter @i.{prefix}.i{source}[acmag] = 0" for source in sources]
+    return lines
+
+
+PROBE_LINES = ["let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto]"
+               " + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]", "print probe_v"]
+
+
 def loop_control(ports):
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "op", "let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto]"
-             " + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]", "print probe_v"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"] + PROBE_LINES
     for key, (u1, u2, _) in SETTINGS.items():
         lines += [f"alterparam u1v={u1}", f"alterparam u2v={u2}", "reset", "op"]
         for name in OPAMPS:
-            for loop in LOOPS:
-                sources = [f"{name}_{end}" for end in LOOP_SOURCES[loop]]
-                for injection in ("v", "i"):
-                    for source in sources:
-                        lines.append(f"alter @{injection}.xcore.{injection}{source}[acmag] = 1")
-                        other = "i" if injection == "v" else "v"
-                        lines.append(f"alter @{other}.xcore.{other}{source}[acmag] = 0")
-                    lines += ["ac dec 30 1k 20g", f"set run_{injection} = $curplot"]
-                voltage, current = LOOP_RATIO[loop]
-                voltage = voltage.format(**ports[name]).replace("v(", "{$run_v}.v(")
-                current = current.format(**ports[name]).replace("i(", "{$run_i}.i(")
-                lines += [f"let tv = {voltage}", f"let ip = {current}",
-                          "let ti = -ip/(ip + 1)" if loop == "diff" else "let ti = ip/(1 - ip)",
-                          "let tloop = (tv*ti - 1)/(tv + ti + 2)",
-                          "let loop_re = real(tloop)", "let loop_im = imag(tloop)",
-                          f"wrdata loop_{key}_{name}_{loop}.dat loop_re loop_im"]
-                for source in sources:
-                    lines += [f"alter @i.xcore.i{source}[acmag] = 0"]
+            lines += loop_lines("xcore", name, ports[name], f"{key}_{name}")
     return lines + ["quit", ".endc"]
+
+
+REPLICA = "xcore.xcal.xrep"
+
+# Phase: level of the reset flop, resistance of the DC path, lowest frequency.
+# The ramp sweep starts at 100 kHz because below it the capacitors open and
+# the integrator's loop gain falls under 1 with about +90 degrees of phase.
+REPLICA_PHASES = {"reset": (1, 1e12, "1k"), "ramp": (0, 1e-3, "100k")}
+REPLICA_HOLD = """
+* ramp phase: a DC path across each capacitor keeps the integrator at an
+* operating point, and is open above 1 Hz
+lhold_p  rampp hold_p 1e9
+rhold_p  hold_p inn {hold_r}
+lhold_n  rampn hold_n 1e9
+rhold_n  hold_n inp {hold_r}
+"""
+REPLICA_FORCE = f"""
+* The clock is held, so the reset flop output is forced to the phase
+* through its flattened node name.
+vheld    held_level 0 dc {{held_v}}
+rheld    held_level {REPLICA}.xfront.held 100
+.param held_v = 0 hold_r = 1e12
+"""
+
+
+def loop_replica(run):
+    """The replica level with its opamp opened for double injection."""
+    text = (ROOT / "cells" / "replica.spice").read_text()
+    line = re.search(r"(?m)^(xamp)\s+(\S+)\s+(\S+)\s+(.*?)\s+opamp\s*$", text)
+    if not line:
+        raise BenchError("no opamp xamp in the replica")
+    ports = {"name": line[1], "ip": line[2], "in_": line[3], "rest": line[4]}
+    text = text.replace(line[0], LOOP_BREAKS.format(**ports) + REPLICA_HOLD)
+    path = run.folder / "replica_loops.spice"
+    path.write_text(text)
+    return path, ports
+
+
+def replica_control(run, ports):
+    """Both phases of the replica, its opamp powered by cal_en, the filter idle."""
+    lines = REPLICA_FORCE.split("\n") + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                         "op"] + PROBE_LINES
+    for phase, (held, hold_r, start) in REPLICA_PHASES.items():
+        lines += [f"alterparam held_v={held * run.vdd}", f"alterparam hold_r={hold_r}",
+                  "reset", f"alter vcal dc = {run.vdd}", "op"]
+        lines += loop_lines(REPLICA, "xamp", ports, f"replica_{phase}", start)
+    return lines + ["quit", ".endc"]
+
+
+def replica_margins(run, code):
+    """Phase margin of every loop of the replica opamp in both phases."""
+    replica, ports = loop_replica(run)
+    levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != "replica"] + [replica]
+    outputs = [f"loop_replica_{phase}_{loop}.dat" for phase in REPLICA_PHASES for loop in LOOPS]
+    text = run.simulate("stability_replica", ["filter_fixture.cir"],
+                        {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
+                        outputs, replica_control(run, ports), levels)
+    return text, margins_of(run, outputs)
+
+
+def margins_of(run, outputs):
+    margins = {}
+    for output in outputs:
+        table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=100)
+        margins[output] = measure.phase_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
+    return margins
 
 
 def stability_bench(run, figures):
@@ -313,16 +393,21 @@ def stability_bench(run, figures):
                         outputs, loop_control(ports), levels)
     check_probe(probe, text)
     figures["trim_code"] = code
-    margins = {}
-    for output in outputs:
-        table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=100)
-        margins[output] = measure.phase_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
+    margins = margins_of(run, outputs)
+
+    text, replica = replica_margins(run, code)
+    check_probe(probe, text)
+    for phase in REPLICA_PHASES:
+        figures[f"pm_replica_{phase}_deg"] = min(value for key, value in replica.items() if f"_{phase}_" in key)
+    margins.update(replica)
+
     for loop in LOOPS:
         figures[f"pm_{loop}_deg"] = min(value for key, value in margins.items() if key.endswith(f"_{loop}.dat"))
     figures["pm_min_deg"] = min(margins.values())
 
 
-BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "hd3": hd3_bench, "stability": stability_bench}
+BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "hd3": hd3_bench,
+           "stability": stability_bench, "calibration": calibration_bench}
 
 
 def main(argv=None):
