@@ -66,7 +66,7 @@ rcref     cref   0      1g
 set num_threads=1
 option method=gear reltol=1e-3
 save v(vdd) v(en) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(cref) i(vref0) i(vref31)
-+ v(xcal.rampp) v(xcal.rampn) v(xcal.xrep.outp) v(xcal.xrep.outn)
++ v(xcal.rampp) v(xcal.rampn) v(xcal.xrep.outp) v(xcal.xrep.outn) v(xcal.xrep.inp) v(xcal.xrep.inn)
 + v(xcal.xrep.xfront.res) v(xcal.xcmp.sb)
 
 * Without a largest step the run takes 100 ps steps throughout. The clock
@@ -117,6 +117,41 @@ let ramp_max  = (rampp_max + rampn_max + abs(rampp_max - rampn_max))/2
 let out_max   = (outp_max + outn_max + abs(outp_max - outn_max))/2
 let rep_max_v = (ramp_max + out_max + abs(ramp_max - out_max))/2
 print rep_min_v rep_max_v
+
+* Swing inside the ramp windows alone, and the drift of the stored
+* threshold over the last 10 ns of each reset. The excursions of the reset
+* transitions cost no accuracy if the stored value has settled by then.
+let ramp_lo_v = 10
+let ramp_hi_v = 0
+let drift_mv = 0
+let bit = 1
+while bit le 5
+  meas tran release when v(xcal.xrep.xfront.res)=$&half fall=$&bit
+  meas tran strobe  when v(xcal.xcmp.sb)=$&half fall=$&bit
+  let held_end = release - 0.3e-9
+  let held_ten = release - 10.3e-9
+  meas tran rp_end find v(xcal.rampp)     at=$&held_end
+  meas tran rn_end find v(xcal.rampn)     at=$&held_end
+  meas tran ip_end find v(xcal.xrep.inp)  at=$&held_end
+  meas tran in_end find v(xcal.xrep.inn)  at=$&held_end
+  meas tran rp_ten find v(xcal.rampp)     at=$&held_ten
+  meas tran rn_ten find v(xcal.rampn)     at=$&held_ten
+  meas tran ip_ten find v(xcal.xrep.inp)  at=$&held_ten
+  meas tran in_ten find v(xcal.xrep.inn)  at=$&held_ten
+  let step_mv  = 1e3*abs((rp_end - in_end - rn_end + ip_end) - (rp_ten - in_ten - rn_ten + ip_ten))
+  let drift_mv = (drift_mv + step_mv + abs(drift_mv - step_mv))/2
+
+  meas tran window_lo min v(xcal.xrep.outp) from=$&release to=$&strobe
+  let ramp_lo_v = (ramp_lo_v + window_lo - abs(ramp_lo_v - window_lo))/2
+  meas tran window_lo min v(xcal.xrep.outn) from=$&release to=$&strobe
+  let ramp_lo_v = (ramp_lo_v + window_lo - abs(ramp_lo_v - window_lo))/2
+  meas tran window_hi max v(xcal.xrep.outp) from=$&release to=$&strobe
+  let ramp_hi_v = (ramp_hi_v + window_hi + abs(ramp_hi_v - window_hi))/2
+  meas tran window_hi max v(xcal.xrep.outn) from=$&release to=$&strobe
+  let ramp_hi_v = (ramp_hi_v + window_hi + abs(ramp_hi_v - window_hi))/2
+  let bit = bit + 1
+end
+print ramp_lo_v ramp_hi_v drift_mv
 
 * ideal code: four branches on 2.5 pF give 200 ns
 meas tran cref_1us find v(cref) at=1.1u

@@ -95,7 +95,8 @@ def printed(text, name):
 # ---------------------------------------------------------------------------
 # Calibration
 # ---------------------------------------------------------------------------
-CALIBRATION_FIGURES = ["done_us", "window_ns", "window_last_ns", "rep_min_v", "rep_max_v", "ideal_code"]
+CALIBRATION_FIGURES = ["done_us", "window_ns", "window_last_ns", "rep_min_v", "rep_max_v", "ramp_lo_v", "ramp_hi_v",
+                       "drift_mv", "ideal_code"]
 
 
 def calibrate(run, figures=None):

@@ -40,6 +40,7 @@ def test_code_error_against_the_ideal_code(tmp_path):
     bench.calibration_bench(FakeRun(tmp_path), figures)
     assert figures["trim_code"] == 15
     assert figures["code_error_steps"] == pytest.approx(0.524)
+    assert figures["cal_drift_mv"] == pytest.approx(0.01)
 
 
 def test_code_error_below_the_ideal_code(tmp_path):
