@@ -36,3 +36,15 @@ The deck's transient has a largest step of 1 ns. Without it the run took 100 ps 
 | fast_hot | 27 | 26.972 | 199.99 / 199.99 ns | 255 s |
 
 The codes and ideal codes are those of the sign-off run without a largest step (15, 3 and 27 against 14.48, 3.51 and 26.97). The CPU times were taken with the other benches of the machine running beside the deck.
+
+## 4. Replica swing
+
+The replica outputs reach 0.66 V at tt and 0.73 V at slow_cold, but only in the reset transitions, when the feedback gates close onto the outputs that the ramp has left. The deck now also prints the swing inside the ramp windows and the drift of the stored threshold over the last 10 ns of each reset, which are given in the following table for tt (`signoff sim tools/calsweep.toml calibration --corner tt`, schematic). slow_cold and fast_hot have not been run with these figures yet.
+
+| Figure | tt |
+|---|---|
+| output range inside the ramp windows | 0.209 to 0.594 V (vocm 0.400 V) |
+| drift of the stored threshold, last 10 ns of reset | 0.016 mV |
+| trim code (ideal code) | 15 (14.476) |
+
+The stored threshold has settled to 0.004 % of the 0.4 V threshold before each release, so the excursions of the reset transitions cost no accuracy at tt.
