@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER  ?= tt
 CONFIG  ?= signoff/kitrac.toml
 
-.PHONY: setup cosim layout picture test whole signoff fit crossings hd3-floor clean
+.PHONY: setup cosim layout picture test whole signoff fit crossings hd3-floor calsweep clean
 
 # ---------------------------------------------------------------------------
 # Set-up on a fresh machine
@@ -81,6 +81,12 @@ BLOCKS    := startup opamp_loop rbank_dc comparator
 crossings: setup layout
 	for corner in $(CROSSINGS); do for bench in $(BLOCKS); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
+
+# ---------------------------------------------------------------------------
+# Mismatch sweep of the calibration deck, outside CI (about 85 min, 3 cores)
+# ---------------------------------------------------------------------------
+calsweep: setup layout
+	$(PYTHON) tools/calsweep.py --corners tt,slow_cold --samples 30 --jobs 3
 
 # ---------------------------------------------------------------------------
 # HD3 measurement floor at tt: tighter reltol, then half the swing
