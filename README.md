@@ -61,7 +61,7 @@ The pins of the analog top kitrac_core, with the logic kitrac_cal beside it, are
 
 ## 4. Use
 
-Two commands do all of the set-up on a fresh machine and run the work. The main job simulates the whole filter on transistors at the typical corner, calibrating and then filtering, and prints its figures:
+Two commands do all of the set-up on a fresh machine and run the work. The main job draws and extracts the opamp, then simulates the whole filter on transistors at the typical corner, calibrating and then filtering, and prints its figures:
 
     make whole
 
@@ -69,11 +69,21 @@ The tests of the measurement code, the search and the logic are run with:
 
     make test
 
-Other targets are `make signoff` (the whole sign-off, 56 minutes on 8 cores in the sign-off run, over the 30-minute aim) and `make fit` (the capacitor fit at tt, a few minutes). Each target installs what it needs first.
+The other targets are listed in the following table. Each installs what it needs first.
+
+| Target | Work |
+|---|---|
+| `make layout` | opamp_core GDS from layout/opamp_core.py, Magic's extraction and the merged-finger netlist in build/ |
+| `make picture` | doc/opamp_core.png from the GDS |
+| `make signoff` | the sign-off of one configuration (`CONFIG=signoff/opamp.toml` for the drawn opamp) |
+| `make crossings` | the shortest bench of each block at the crossings of benches/crossings.toml, outside CI |
+| `make calsweep` | 30 fixed-seed mismatch samples of the calibration deck at tt and slow_cold, outside CI |
+| `make hd3-floor` | the hd3 bench at tt with reltol 1e-5 and at half the swing |
+| `make fit` | the capacitor fit at tt on the extracted opamp; prints the .param lines of kitrac_core |
 
 ## 5. Sign-off
 
-The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/kitrac.limits.toml (copied unchanged from the project's lock). `signoff run signoff/kitrac.toml` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows. Only SIGNOFF PASS, its last line, is signed off. Rows not met yet, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the CPU time of every bench and their sum. Rows not met yet, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## 6. Files
 
@@ -81,11 +91,12 @@ The files are described in the following table.
 
 | Path | Content |
 |---|---|
-| cells/ | one SPICE file a block: opamp, gm_bias, rbranch, rbank, trimdrv, comparator, replica_front, replica, calpath, kitrac_core |
+| cells/ | one SPICE file a block: opamp_core (drawn), gm_bias, rbranch, trimdrv, unitdrv, comparator, replica_front, and the levels opamp, rbank, replica, calpath and kitrac_core |
+| layout/ | opamp_core.py, the gdstk script of the drawn opamp, and merge_fingers.py, which merges the extracted fingers |
 | rtl/ | kitrac_cal.sv, the search logic, and its d_cosim wrapper |
-| benches/ | ngspice decks of the blocks and of the filter |
-| kitrac/ | measurement code and the command benches (Python) |
-| tools/ | the capacitor fit |
-| tests/ | pytest tests of known answers, and the logic's Icarus benches |
-| doc/ | design review table and design failures |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks of the blocks and of the filter, and the crossing corners |
+| kitrac/ | measurement code, the command benches and the CPU table (Python) |
+| tools/ | the capacitor fit, the calibration sweep and the response plot |
+| tests/ | pytest tests of known answers, the logic's Icarus benches and the planted faults |
+| doc/ | design review table, design failures, calibration under mismatch, crossings and plots |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
