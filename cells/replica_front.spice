@@ -96,6 +96,14 @@ xfpp      outp   resb   inn    vdd    sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.580
 xfnn      outn   res    inp    vss    sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u
 xfnp      outn   resb   inp    vdd    sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u
 
+* Bypass capacitors across the feedback gates. In reset the gate
+* resistance and the opamp's input capacitance made a pole inside the
+* follower loop (32 degrees with the extracted opamp). The bypass holds
+* the loop at higher frequencies and, being parallel to the integrating
+* capacitor in the ramp, moves no charge at the crossing.
+xcbp      outp   inn    cap_cmim w=18.2u l=18.2u   $ 0.5 pF, a fifth of the integrating capacitor
+xcbn      outn   inp    cap_cmim w=18.2u l=18.2u
+
 * Tap gates. The hi tap sits at vdd/2, where neither device of a plain
 * gate has overdrive at slow_cold (46 kohm for 2/4 um). Wide devices with
 * the PMOS well on the tap give 3 kohm there and settle the 0.4 V step of
