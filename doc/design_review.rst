@@ -145,6 +145,88 @@ fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
        offset limits are not yet rescaled for the 0.36 V threshold at 1.08 V
        (open, listed).
 
+   * - 14
+     - HD3 at slow_cold is lost at the filter level: -41.0 and -41.5 dBc at
+       1.08 V and -40 C against -45 dBc, with OA1's and OA2's outputs the most
+       distorted.
+     - high
+     - Runs at slow_cold, 5 MHz setting, code 3, found the bank switches as the
+       source: raising only the enable gates of the always-on branches to
+       1.2 V gave -48.9 dBc and only the trim gates -46.4 dBc, while OA1 or
+       OA2 alone on 1.2 V changed nothing and the tails moved by 1 mV over
+       the swing. The enable and trim switches of every branch are widened.
+     - hd3 bench at every corner; opamp_headroom (schematic) for the tails
+     - RES_14
+   * - 15
+     - A layout key alone left the benches on the schematic, since a listed
+       opamp brought the schematic opamp_core with it.
+     - high
+     - opamp_core is the listed leaf with its layout and merged-finger
+       extraction, the wrapper opamp is a level that every deck includes, and
+       every command bench fails unless its netlist holds opamp_core flat.
+       The capacitor fit reads the same extraction.
+     - tests/test_measure.py (require_flat); every command bench
+     - The noise, stability and whole benches of this change ran on the
+       extraction ("Schematic of gm_bias, rbranch, trimdrv, unitdrv,
+       comparator and replica_front" in their logs, no opamp).
+   * - 16
+     - The drawn opamp's own row could not be measured on a flat extraction:
+       opamp_loop probed inner nodes by name and took an ideal 20 uA bias.
+     - high
+     - opamp_loop probes ports only, takes its bias from gm_bias at the trim
+       code of its corner and prints pm_min_deg over every setting with the
+       fixed-load unit off and on. Inner probes moved to opamp_headroom,
+       which runs on the schematic.
+     - signoff/opamp.toml, phase_margin row
+     - RES_16
+   * - 17
+     - The sign-off took 287 CPU-min, so a two-core machine would overrun CI's
+       two hours.
+     - high
+     - The calibration deck has a 1 ns largest step and saves only what it
+       reads, mismatch samples of the cutoff bench skip the untrimmed run,
+       the extraction merges fingers, and CI prints the CPU of every bench
+       and their sum against 180 CPU-min.
+     - kitrac/cpu.py in CI; calibration deck at each corner
+     - RES_17
+   * - 18
+     - The replica's reset loop, a follower through its feedback gates, had
+       41 degrees on the schematic and 32 degrees with the extracted opamp.
+     - medium
+     - A 0.5 pF bypass capacitor across each feedback gate. In the ramp it is
+       parallel to the integrating capacitor, so it adds no charge at the
+       crossing; the units that ramp are unchanged.
+     - stability bench, which now opens both replica phases
+     - RES_18
+   * - 19
+     - The cutoff spread between settings was 3.2 % against 0.5 % budgeted.
+     - medium
+     - Integrator phase at unity gain, from AC runs at tt: ideal resistors
+       give 0.66 degrees of excess lag at every setting, real branches 1.05,
+       1.29 and 1.83 degrees, a fixed delay of about 220 ps from the trim
+       string's switch capacitance behind the segments. A cap_cmim across
+       each branch body cancels it.
+     - cutoff bench at each corner
+     - RES_19
+   * - 20
+     - u1 and u2 reached the enable switches of all sixteen banks straight from
+       the logic's output bridge.
+     - medium
+     - unitdrv buffers both lines in the analog top.
+     - whole bench, switch_od_min_v
+     - RES_20
+   * - 21
+     - Mismatch samples at slow_cold failed at the filter deck's operating
+       point (gm_bias node nb).
+     - medium
+     - Not found. The bias starts with the same draws from a supply ramp, so
+       the fault is in finding the DC solution; a nodeset on the bias nodes,
+       reltol 1e-4 and 200 fF on the start-up node did not help. The whole
+       deck, whose bias is off at its operating point, converges with a
+       nodeset of the bias nodes.
+     - cutoff mismatch rows
+     - Open, listed.
+
 2. Results of the runs
 ======================
 

@@ -63,6 +63,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", metavar="NAME=TIMEFILE",
                         help="sign-off name (build/signoff/NAME) and its GNU time record")
     parser.add_argument("--limit", type=float, help="CPU-min that the sum must not exceed")
+    parser.add_argument("--budget", type=float, help="CPU-min that the sum is printed against")
     args = parser.parse_args(argv)
     grand = 0.0
     try:
@@ -83,6 +84,9 @@ def main(argv=None):
         print(f"cpu: {error}", file=sys.stderr)
         return 1
     print(f"CPU of all sign-off runs: {grand / 60:.1f} CPU-min")
+    if args.budget is not None:
+        verdict = "within" if grand / 60 <= args.budget else "over"
+        print(f"{verdict} the budget of {args.budget:g} CPU-min")
     if args.limit is not None and grand / 60 > args.limit:
         print(f"over the budget of {args.limit:g} CPU-min", file=sys.stderr)
         return 1

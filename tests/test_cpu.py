@@ -55,3 +55,10 @@ def test_budget_gates_the_sum(spec, tmp_path, monkeypatch):
     assert cpu.main(["kitrac=time.txt", "--limit", "180"]) == 0
     write(tmp_path / "time.txt", "10000 900\n")
     assert cpu.main(["kitrac=time.txt", "--limit", "180"]) == 1
+
+
+def test_budget_is_printed_without_failing(spec, tmp_path, monkeypatch, capsys):
+    write(tmp_path / "time.txt", "10000 900\n")
+    monkeypatch.chdir(tmp_path)
+    assert cpu.main(["kitrac=time.txt", "--budget", "180"]) == 0
+    assert "over the budget of 180 CPU-min" in capsys.readouterr().out
