@@ -80,7 +80,7 @@ The filter loses 0.75 dB in the passband (entry 5), so a 0.8 Vppd input gave 0.7
 
 ## 20. Whole deck operating point at slow_cold with the unit drivers
 
-With u1 and u2 buffered in the analog top, the transient operating point of the whole deck failed at slow_cold ("timestep too small" at the bias node nb of gm_bias). Without the drivers it had converged only through source stepping, after gmin stepping failed, so the drivers did not cause the fragility but tipped it. The cause is in the bias core (entry 21), where the mismatch samples of the first sign-off failed the same way.
+With u1 and u2 buffered in the analog top, the transient operating point of the whole deck failed at slow_cold ("timestep too small" at the bias node nb of gm_bias). Without the drivers it had converged only through source stepping, after gmin stepping failed, so the drivers tipped a fragile solution rather than causing it. en is low at that operating point and the bias core is off, so the deck now gives the solver the off state of nb and pb as a nodeset, and converges. The same signature in the filter decks under mismatch is open (entry 31).
 
 ## 21. PMOS implant spacing in the opamp layout
 
@@ -109,3 +109,19 @@ The fault's build ran `make layout`, which also rebuilt the merged netlist, and 
 ## 27. signoff extract returned the project's own netlist
 
 With `extracted` set, `signoff extract` wrote the merged netlist back instead of Magic's. The make step blanks the `merged` variable while it extracts and writes Magic's netlist to build/magic.
+
+## 28. Replica reset loop at 32 degrees with the extracted opamp
+
+During reset the replica opamp is a follower through its feedback gates, and the gate resistance with the opamp's input capacitance puts a pole inside that loop: 41 degrees on the schematic and 32 degrees with the extracted opamp at tt. Four times wider gates gave 48 degrees on the schematic but broke the slow_cold operating point, and 1 pF across the outputs gave 3 degrees. A 0.5 pF cap_cmim across each feedback gate now carries the loop at high frequency, for 66 degrees in reset and 55 degrees in the ramp at tt. In the ramp the bypass is parallel to the integrating capacitor and held no charge at the release, so the crossing time keeps its charge balance and the code at tt stays 15.
+
+## 29. HD3 at slow_cold from the bank switches, not the opamps
+
+The plan put the slow_cold HD3 loss on the opamp tails. Runs of the slow_cold hd3 deck showed the tails moving by 1 mV over the swing, and halving the tail current density (entry 30) left HD3 at -42.6 dBc. Raising only the enable gates of the always-on branches to 1.2 V gave -48.9 dBc, and only the trim gates -46.4 dBc, while OA1 or OA2 alone on a 1.2 V supply changed nothing. At 1.08 V the switches carry 4.4 to 5.9 kohm of the 20 kohm branch, and their resistance moves with the signal. The branch switches are widened.
+
+## 30. Tail headroom against switch overdrive
+
+Halving the opamp tail current density gave the tails 30 to 71 mV beyond saturation at slow_cold, but raised the bias line, which took the NMOS pass switch of the tail gates from 0.173 to 0.121 V of overdrive, below the plan's 0.15 V. It did not move HD3, and the filter deck's operating point at slow_cold failed with it. The opamp went back to its first sizes, and the 50 mV tail margin is listed as open.
+
+## 31. Filter deck operating point under mismatch at slow_cold
+
+Sample 3 at slow_cold fails at the filter deck's operating point at code 3 ("timestep too small" at gm_bias node nb). The bias starts with the same draw from a 1 us ramp of supply and enables, the calibration path alone has a DC solution at the same draw and code, and the same deck converges at codes 16 and 31. A nodeset of the bias nodes, reltol 1e-4 and 200 fF on the start-up node each left it failing. The bistable latches of the idle calibration path (the replica's reset flop and the comparator's output latch, with the clock held low) are the next suspects. Open.
