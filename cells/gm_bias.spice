@@ -28,20 +28,20 @@ xmn2e  pb     nb     rs     vss  sg13_lv_nmos  w=4u    l=2u    ng=1  as=1.16p   
 * ---------------------------------------------------------------------
 * Bias resistor, a copy of rbranch with b at vss
 * ---------------------------------------------------------------------
-xrbody rs     rbody  vss    rppd  w=1u  l=45.535u  b=0
-xren   rbody  en     rn5    vss  sg13_lv_nmos  w=3.5u  l=0.3u  ng=1  as=1.015p  ad=1.015p  ps=7.58u   pd=7.58u
+xrbody rs     rbody  vss    rppd  w=1u  l=51.738u  b=0
+xren   rbody  en     rn5    vss  sg13_lv_nmos  w=7u    l=0.3u  ng=1  as=2.03p   ad=2.03p   ps=14.58u  pd=14.58u
 
-xrseg0 rn1    vss    vss    rppd  w=1u  l=1.856u   b=0
-xrseg1 rn2    rn1    vss    rppd  w=1u  l=3.337u   b=0
-xrseg2 rn3    rn2    vss    rppd  w=1u  l=6.144u   b=0
-xrseg3 rn4    rn3    vss    rppd  w=1u  l=12.798u  b=0
-xrseg4 rn5    rn4    vss    rppd  w=1u  l=26.535u  b=0
+xrseg0 rn1    vss    vss    rppd  w=1u  l=1.53u    b=0
+xrseg1 rn2    rn1    vss    rppd  w=1u  l=2.94u    b=0
+xrseg2 rn3    rn2    vss    rppd  w=1u  l=5.694u   b=0
+xrseg3 rn4    rn3    vss    rppd  w=1u  l=11.791u  b=0
+xrseg4 rn5    rn4    vss    rppd  w=1u  l=24.219u  b=0
 
-xrsw0  rn1    tm0    vss    vss  sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
-xrsw1  rn2    tm1    rn1    vss  sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
-xrsw2  rn3    tm2    rn2    vss  sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
-xrsw3  rn4    tm3    rn3    vss  sg13_lv_nmos  w=3u    l=0.3u  ng=1  as=0.87p   ad=0.87p   ps=6.58u   pd=6.58u
-xrsw4  rn5    tm4    rn4    vss  sg13_lv_nmos  w=1.5u  l=0.3u  ng=1  as=0.435p  ad=0.435p  ps=3.58u   pd=3.58u
+xrsw0  rn1    tm0    vss    vss  sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
+xrsw1  rn2    tm1    rn1    vss  sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
+xrsw2  rn3    tm2    rn2    vss  sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
+xrsw3  rn4    tm3    rn3    vss  sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
+xrsw4  rn5    tm4    rn4    vss  sg13_lv_nmos  w=3u    l=0.3u  ng=1  as=0.87p   ad=0.87p   ps=6.58u   pd=6.58u
 
 * ---------------------------------------------------------------------
 * Trim mux, code 16 until load

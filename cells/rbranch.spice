@@ -11,29 +11,29 @@
 * ---------------------------------------------------------------------
 * body: code 0 totals 15.0 kohm with the six switches; lead=1 makes the
 * branch half a trim step (177 ohm) short, for the replica
-xbody  a      nbody  vss    rppd  w=1u  l={45.535u - lead*0.69u}  b=0
+xbody  a      nbody  vss    rppd  w=1u  l={51.738u - lead*0.69u}  b=0
 
-* enable: 0.64 kohm, L 0.3 keeps 0.26 V overdrive at slow_cold
-xen    nbody  on     n5     vss   sg13_lv_nmos  w=3.5u  l=0.3u  ng=1  as=1.015p  ad=1.015p  ps=7.58u   pd=7.58u
+* enable: 0.32 kohm, wide for HD3 at slow_cold, where it carries the
+* signal current at 0.26 V overdrive
+xen    nbody  on     n5     vss   sg13_lv_nmos  w=7u    l=0.3u  ng=1  as=2.03p   ad=2.03p   ps=14.58u  pd=14.58u
 
 * ---------------------------------------------------------------------
 * Trim string, LSB at b
 * ---------------------------------------------------------------------
-xseg0  n1     b      vss    rppd  w=1u  l=1.856u   b=0
-xseg1  n2     n1     vss    rppd  w=1u  l=3.337u   b=0
-xseg2  n3     n2     vss    rppd  w=1u  l=6.144u   b=0
-xseg3  n4     n3     vss    rppd  w=1u  l=12.798u  b=0
-xseg4  n5     n4     vss    rppd  w=1u  l=26.535u  b=0
+xseg0  n1     b      vss    rppd  w=1u  l=1.53u    b=0
+xseg1  n2     n1     vss    rppd  w=1u  l=2.94u    b=0
+xseg2  n3     n2     vss    rppd  w=1u  l=5.694u   b=0
+xseg3  n4     n3     vss    rppd  w=1u  l=11.791u  b=0
+xseg4  n5     n4     vss    rppd  w=1u  l=24.219u  b=0
 
-* Widths fall with the bit weight above bit 2 so that the string stays
-* near 0.12 pF on the virtual ground. On-resistance at tt in kohm is
-* 0.34, 0.34, 0.34, 0.72 and 1.55, so bits 0 and 1 rely on the length
-* correction and move by up to 0.4 LSB at slow_cold.
-xsw0   n1     tn0    b      vss   sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
-xsw1   n2     tn1    n1     vss   sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
-xsw2   n3     tn2    n2     vss   sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
-xsw3   n4     tn3    n3     vss   sg13_lv_nmos  w=3u    l=0.3u  ng=1  as=0.87p   ad=0.87p   ps=6.58u   pd=6.58u
-xsw4   n5     tn4    n4     vss   sg13_lv_nmos  w=1.5u  l=0.3u  ng=1  as=0.435p  ad=0.435p  ps=3.58u   pd=3.58u
+* Twice the widths that met the trim step, for HD3 at slow_cold. Widths
+* fall with the bit weight above bit 2 to keep the string's capacitance
+* on the virtual ground down.
+xsw0   n1     tn0    b      vss   sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
+xsw1   n2     tn1    n1     vss   sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
+xsw2   n3     tn2    n2     vss   sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
+xsw3   n4     tn3    n3     vss   sg13_lv_nmos  w=6u    l=0.3u  ng=1  as=1.74p   ad=1.74p   ps=12.58u  pd=12.58u
+xsw4   n5     tn4    n4     vss   sg13_lv_nmos  w=3u    l=0.3u  ng=1  as=0.87p   ad=0.87p   ps=6.58u   pd=6.58u
 
 * ---------------------------------------------------------------------
 * Wire estimates
