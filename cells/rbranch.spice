@@ -7,11 +7,17 @@
 .subckt rbranch a b tn0 tn1 tn2 tn3 tn4 on vss lead=0
 
 * ---------------------------------------------------------------------
-* Body and enable switch
+* Body, lead capacitor and enable switch
 * ---------------------------------------------------------------------
 * body: code 0 totals 15.0 kohm with the six switches; lead=1 makes the
 * branch half a trim step (177 ohm) short, for the replica
 xbody  a      nbody  vss    rppd  w=1u  l={51.738u - lead*0.69u}  b=0
+
+* The lead capacitor cancels the delay of the trim string's switch
+* capacitance behind its segments, which would otherwise pull the 5 MHz
+* cutoff low against the 20 MHz one. Its size is set on the cutoff bench
+* at tt and must follow any change of the switches.
+xlead  a      nbody  cap_cmim  w=5.4u  l=5.4u  $ about 37 fF, least spread of the three cutoffs
 
 * enable: 0.32 kohm, wide for HD3 at slow_cold, where it carries the
 * signal current at 0.26 V overdrive
