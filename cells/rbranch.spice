@@ -17,10 +17,10 @@ xbody  a      nbody  vss    rppd  w=1u  l={51.738u - lead*0.69u}  b=0
 * capacitance behind its segments, which would otherwise pull the 5 MHz
 * cutoff low against the 20 MHz one. Its size is set on the cutoff bench
 * at tt and must follow any change of the switches.
-xlead  a      nbody  cap_cmim  w=5.4u  l=5.4u  $ about 37 fF, least spread of the three cutoffs
+xlead  a      nbody  cap_cmim  w=5.4u  l=5.4u  $ 45 fF, least spread of the three cutoffs
 
-* enable: 0.32 kohm, wide for HD3 at slow_cold, where it carries the
-* signal current at 0.26 V overdrive
+* enable: 0.28 kohm at tt, wide for HD3 at slow_cold, where it carries
+* the signal current at 0.26 V overdrive
 xen    nbody  on     n5     vss   sg13_lv_nmos  w=7u    l=0.3u  ng=1  as=2.03p   ad=2.03p   ps=14.58u  pd=14.58u
 
 * ---------------------------------------------------------------------
@@ -32,9 +32,10 @@ xseg2  n3     n2     vss    rppd  w=1u  l=5.694u   b=0
 xseg3  n4     n3     vss    rppd  w=1u  l=11.791u  b=0
 xseg4  n5     n4     vss    rppd  w=1u  l=24.219u  b=0
 
-* Twice the widths that met the trim step, for HD3 at slow_cold. Widths
-* fall with the bit weight above bit 2 to keep the string's capacitance
-* on the virtual ground down.
+* Widths fall with the bit weight above bit 2 to keep the string's
+* capacitance on the virtual ground down, and are twice those first
+* chosen because their on-resistance set HD3 at slow_cold. On-resistance
+* at tt in kohm is 0.16, 0.16, 0.16, 0.34 and 0.71.
 xsw0   n1     tn0    b      vss   sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
 xsw1   n2     tn1    n1     vss   sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
 xsw2   n3     tn2    n2     vss   sg13_lv_nmos  w=12u   l=0.3u  ng=1  as=3.48p   ad=3.48p   ps=24.58u  pd=24.58u
