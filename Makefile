@@ -75,12 +75,9 @@ fit: setup layout
 # ---------------------------------------------------------------------------
 # Shortest bench of each block at the crossings, outside CI
 # ---------------------------------------------------------------------------
-CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
-BLOCKS    := startup opamp_loop rbank_dc comparator
-
 crossings: setup layout
-	for corner in $(CROSSINGS); do for bench in $(BLOCKS); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
+	signoff sim benches/crossings.toml startup opamp_loop rbank_dc comparator \
+	    --corner slow_cold,fast_hot_low,slow_low_rc,fast_high_rc --out build/crossings -j 2
 
 # ---------------------------------------------------------------------------
 # Mismatch sweep of the calibration deck, outside CI (about 85 min, 3 cores)

@@ -12,6 +12,11 @@ xcore   inp inn outp outn clk en t0 t1 t2 t3 t4 load cal_en rst cmp_en cmp
 +       u1 u2 vdd 0 kitrac_core
 vsup    vdd 0 {vdd}
 
+* en is low at the operating point, so the bias core is off. Without these
+* guesses the operating point at slow_cold wandered into the core's
+* start-up region and failed.
+.nodeset v(xcore.xcal.xbias.nb)=0 v(xcore.xcal.xbias.pb)={vdd}
+
 * ---------------------------------------------------------------------------
 * Source: 0.6 V common mode, 100 ohm per side, two tones
 * ---------------------------------------------------------------------------
