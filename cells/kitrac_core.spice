@@ -10,10 +10,12 @@
 * Fitted by tools/fit_caps.py to the transistor AC response at tt, code 14,
 * all three settings at once (0.16 dB rms from the ladder). The ladder alone
 * gives 1.140, 2.402 and 2.408 pF; the opamps' excess phase needs less C1
-* and more C3.
-.param side_c1 = 25.54u    $ 0.983 pF, 0.8618 of the ladder
-.param side_c2 = 38.82u    $ 2.266 pF, 0.9437 of the ladder
-.param side_c3 = 41.60u    $ 2.603 pF, 1.0808 of the ladder
+* and more C3. All three were then scaled by 0.9825 by hand: with the lead
+* capacitor in every branch the cutoff bench at tt, extracted opamp, gave
+* -3.3 % at each setting, and the scale centres it over the corners.
+.param side_c1 = 25.32u    $ 0.965 pF, 0.8467 of the ladder
+.param side_c2 = 38.48u    $ 2.227 pF, 0.9271 of the ladder
+.param side_c3 = 41.23u    $ 2.557 pF, 1.0619 of the ladder
 
 .subckt kitrac_core inp inn outp outn clk en t0 t1 t2 t3 t4 load cal_en rst cmp_en cmp
 + u1 u2 vdd vss
