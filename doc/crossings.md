@@ -1,0 +1,32 @@
+# Crossings
+
+The shortest bench of each block was run once, outside CI, at the crossings that the specification's ranges allow, with `make crossings` on 2026-12-23 (benches/crossings.toml). The opamp is its extraction and the other blocks are schematics with wire estimates. The crossing corners are given in the following table.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.08 V | -40 C | wcs |
+| fast_hot_low | ff | 1.08 V | 85 C | bcs |
+| slow_low_rc | ss | 1.08 V | -40 C | bcs |
+| fast_high_rc | ff | 1.32 V | 85 C | wcs |
+
+## 1. Results
+
+The figures of each block are given in the following table.
+
+| Block, bench | slow_cold | fast_hot_low | slow_low_rc | fast_high_rc |
+|---|---|---|---|---|
+| gm_bias, startup: settling from a 1 us supply ramp | 1.00 us | 0.96 us | 0.97 us | 0.95 us |
+| gm_bias, startup: output current | 11.7 uA | 25.6 uA | 14.6 uA | 23.5 uA |
+| opamp_core, opamp_loop: least phase margin | 53.3 deg | 53.7 deg | 52.5 deg | 55.3 deg |
+| rbank, rbank_dc: 5 MHz bank at codes 0 / 31 | 16.6 / 28.3 kohm | 14.2 / 23.7 kohm | 14.0 / 23.3 kohm | 16.4 / 28.7 kohm |
+| rbank, rbank_dc: largest trim step error | 13.7 % | 18.4 % | 45.1 % | 39.5 % |
+| rbank, rbank_dc: steps that go the wrong way | 0 | 0 | 0 | 0 |
+| comparator: decisions at -1, +1 and -1 mV | right | right | right | right |
+| comparator: clock to output, rise / fall | 5.6 / 5.7 ns | 5.0 / 5.0 ns | 5.6 / 5.7 ns | 3.8 / 3.9 ns |
+
+Every block works at every crossing, and the startup bench stays inside its 3 us row. The opamp's margin stays above the 50 degrees of its row.
+
+## 2. Cases kept open
+
+- The trim steps of a bank lose their even size where the switches and the rppd bodies move apart: the largest step is 45 % off at ss with low passives and 40 % off at ff with high passives, against 14 % and 18 % at the two other crossings. No step goes the wrong way, so the search still converges, but the rounding of the found code grows with the largest step (up to 0.73 step, 1.3 % of cutoff). This is listed in signoff/pending as trim_steps.
+- The bias of opamp_loop follows the trim code of the sign-off corner that has the same supply, so at fast_hot_low it runs at code 3 with 36 uA instead of the trimmed current. The margin there is a stress case, not the trimmed operating point.
