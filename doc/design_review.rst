@@ -10,13 +10,15 @@ Design review
 ===========
 
 The plan was read against the specification for failing cases before any
-circuit was designed, and a second reading added cases 11 to 13. Each case was
-recomputed when it was found. The table below gives each failing case, its
-severity, the fix or the reason for none, and the test or run that covers it
-with its present result. Every result is a schematic simulation; "sign-off run"
-is ``signoff run signoff/kitrac.toml`` of 2026-12-22 (tt, slow_cold and
-fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
-``signoff sim signoff/kitrac.toml whole --corner tt`` of the same day.
+circuit was designed, a second reading added cases 11 to 13, and a review of
+the first circuit added cases 14 to 21. Each case was recomputed when it was
+found. The table below gives each failing case, its severity, the fix or the
+reason for none, and the test or run that covers it with its present result.
+Results up to case 13 are schematic simulations; from case 14 on, each result
+says whether the opamp was extracted. "sign-off run" is ``signoff run
+signoff/kitrac.toml`` of 2026-12-22 (tt, slow_cold and fast_hot, five mismatch
+samples for the cutoff rows), and "whole at tt" is ``signoff sim
+signoff/kitrac.toml whole --corner tt`` of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +158,10 @@ fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
        OA2 alone on 1.2 V changed nothing and the tails moved by 1 mV over
        the swing. The enable and trim switches of every branch are widened.
      - hd3 bench at every corner; opamp_headroom (schematic) for the tails
-     - RES_14
+     - At slow_cold with the extracted opamp: -51.4 and -55.0 dBc at 0.80 Vppd
+       (hd3 bench at slow_cold of this change, before the capacitor scale).
+       The tails keep 4.8 and 11.1 mV beyond saturation there, and the
+       50 mV aim is open (listed).
    * - 15
      - A layout key alone left the benches on the schematic, since a listed
        opamp brought the schematic opamp_core with it.
@@ -178,7 +183,8 @@ fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
        fixed-load unit off and on. Inner probes moved to opamp_headroom,
        which runs on the schematic.
      - signoff/opamp.toml, phase_margin row
-     - RES_16
+     - Met on the extraction: 53.4 degrees at tt (opamp_loop), and 52.5 to
+       55.3 degrees at the crossings (doc/crossings.md).
    * - 17
      - The sign-off took 287 CPU-min, so a two-core machine would overrun CI's
        two hours.
@@ -188,7 +194,10 @@ fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
        the extraction merges fingers, and CI prints the CPU of every bench
        and their sum against 180 CPU-min.
      - kitrac/cpu.py in CI; calibration deck at each corner
-     - RES_17
+     - The calibration deck takes 236 to 255 CPU-s instead of 6.2 CPU-min,
+       with the same codes, ideal codes and window at the three corners
+       (doc/calibration_mismatch.md). The sum is over 180 CPU-min; see the
+       README and the pending list (cpu_budget).
    * - 18
      - The replica's reset loop, a follower through its feedback gates, had
        41 degrees on the schematic and 32 degrees with the extracted opamp.
@@ -197,7 +206,9 @@ fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
        parallel to the integrating capacitor, so it adds no charge at the
        crossing; the units that ramp are unchanged.
      - stability bench, which now opens both replica phases
-     - RES_18
+     - Reset and ramp loops 66.3 and 54.9 degrees at tt, 70.6 and 52.6 at
+       slow_cold, 60.9 and 57.1 at fast_hot (stability bench, extracted
+       opamp, before the branch change); the code at tt stays 15.
    * - 19
      - The cutoff spread between settings was 3.2 % against 0.5 % budgeted.
      - medium
@@ -207,14 +218,18 @@ fast_hot, five mismatch samples for the cutoff rows), and "whole at tt" is
        string's switch capacitance behind the segments. A cap_cmim across
        each branch body cancels it.
      - cutoff bench at each corner
-     - RES_19
+     - Cutoff errors at tt -3.30, -3.31 and -3.30 % at 5, 10 and 20 MHz
+       (cutoff bench, extracted opamp), a spread of 0.01 %. The capacitors
+       were then scaled by 0.9825 to centre the cutoff over the corners.
    * - 20
      - u1 and u2 reached the enable switches of all sixteen banks straight from
        the logic's output bridge.
      - medium
      - unitdrv buffers both lines in the analog top.
      - whole bench, switch_od_min_v
-     - RES_20
+     - The least overdrive of a closed bank switch is 0.172 V at slow_cold,
+       where the function row gives -2.49 dB (whole bench, extracted opamp,
+       before the branch change).
    * - 21
      - Mismatch samples at slow_cold failed at the filter deck's operating
        point (gm_bias node nb).
