@@ -22,31 +22,33 @@ The opamp core is drawn by layout/opamp_core.py (39,478 µm², below) with the k
 
 ## 2. Results
 
-Every figure below is a schematic simulation with junction areas and estimated wire loads; no layout is extracted and no model exists yet. The sign-off run is `signoff run signoff/kitrac.toml` of 2026-12-22 (tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows); each command bench first runs the calibration deck on transistors and holds the run's own trim code. The limits are the specification's. The figures are listed in the following table.
+Every figure below comes from the CI run of 2026-12-23 on a clean clone (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. The limits are the specification's. The figures are listed in the following table.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -3.14 dB | -2.67 dB | -3.13 dB | whole, sign-off run |
-| trim code found (ideal, from reference copies) | | 15 (14.48) | 3 (3.51) | 27 (26.97) | cutoff, sign-off run |
-| done after en | | 4.93 us | 4.93 us | 4.93 us | cutoff, sign-off run |
-| cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | -3.3 / -2.3 / -0.1 % | -0.7 / +0.3 / +2.3 % | -3.3 / -2.2 / -0.1 % | cutoff, sign-off run |
-| cutoff error under mismatch, worst of 5 samples | +/-5 % | -3.7 % | +2.4 % (2 of 5 samples did not run: the filter deck's operating point failed) | -3.8 % | cutoff, sign-off run |
-| cutoff error before trim, code 16 (reported) | | -5.3 % | -21.7 % | +18.5 % | cutoff, sign-off run |
-| gain spread at half cutoff over the settings | 0.4 dB | 0.023 dB | 0.040 dB | 0.039 dB | cutoff, sign-off run |
-| HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -53.0 / -53.7 dBc | -41.0 / -41.5 dBc (unmet) | -51.0 / -58.8 dBc | hd3, sign-off run |
-| output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 251 / 233 uV | 222 / 205 uV | 278 / 262 uV | noise, sign-off run |
-| least phase margin, OA1 to OA3, every loop and setting | 50 deg | 57.2 deg | 57.1 deg | 56.8 deg | stability, sign-off run |
-| supply current after done, 20 MHz setting | 8 mA | 4.01 mA | 3.11 mA | 4.84 mA | whole, sign-off run |
-| bias settling from a 1 us supply ramp | 3 us | 0.96 us | 0.97 us | 0.96 us | startup, sign-off run |
-| model against transistors | +/-3 % | not built | | | |
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -3.33 dB | -3.82 dB | -2.79 dB |
+| trim code found (ideal, from reference copies) | | 15 (14.26) | 5 (4.24) | 27 (26.67) |
+| done after en | | 4.93 us | 4.93 us | 4.95 us |
+| cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | -1.5 / -1.5 / -1.5 % | -1.5 / -2.5 / -4.6 % | -0.3 / +0.4 / +1.6 % |
+| cutoff error under mismatch, worst of 5 samples | +/-5 % | -1.9 % | -5.3 % (unmet; sample 3 did not run) | -1.6 % |
+| cutoff error before trim, code 16 (reported) | | -3.7 % | -20.1 % | +19.2 % |
+| gain spread at half cutoff over the settings | 0.4 dB | 0.124 dB | 0.237 dB | 0.028 dB |
+| HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -58.4 / -60.7 dBc | -51.0 / -54.4 dBc | -51.0 / -60.3 dBc |
+| output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 257 / 236 uV | 229 / 207 uV | 289 / 271 uV |
+| least phase margin, OA1 to OA3 and the replica, every loop and setting | 50 deg | 55.5 deg | 53.6 deg | 57.3 deg |
+| least phase margin of the drawn opamp alone (opamp.toml, extracted) | 50 deg | 54.2 deg | 53.3 deg | |
+| supply current after done, 20 MHz setting | 8 mA | 3.89 mA | 2.78 mA | 4.78 mA |
+| least overdrive of a closed bank switch (whole) | | 0.34 V | 0.20 V | 0.50 V |
+| bias settling from a 1 us supply ramp | 3 us | 0.96 us | 1.00 us | 0.95 us |
+| model against transistors | +/-3 % | not built | | |
 
-The calibrated response at tt is shown below (cutoff bench of the sign-off run, drawn by tools/plot_response.py).
+The drawn opamp passes DRC, LVS and its phase margin row: signoff/opamp.toml ends SIGNOFF PASS, and signoff/kitrac.toml ends SIGNOFF OPEN. The CPU time of all benches was 211 CPU-min (CI wall time 35 minutes on 8 cores), over the 180 CPU-min that a two-core machine needs to finish CI in two hours. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
+
+The calibrated response at tt of the first circuit is shown below (drawn by tools/plot_response.py from a schematic run before this layout).
 
 ![Response at tt](doc/response_tt.png)
 
-The passband gain is 0.74 dB below the ideal 0 dB at tt. The input bank carries the DC current from the 0.6 V input common mode and rppd's resistance rises with the voltage across it, which is described in doc/failures.md. The cutoff is measured against the gain at 100 kHz, and the function row against a 2 MHz tone. The rppd resistors were checked to give their thermal noise in .noise (13.9 nV/rtHz for 11.6 kohm).
-
-The rows that are not met, and the parts not built yet (opamp layout, Verilog-A model, logic bench and flow, planted faults), are in signoff/pending.
+The rows that are not met, and the parts not built yet (Verilog-A model, logic bench and flow, two planted faults, datasheet), are in signoff/pending.
 
 ## 3. Pins
 
