@@ -71,7 +71,9 @@ save v(vdd) v(en) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(cref) i(vref0) i(vref3
 
 * Without a largest step the run takes 100 ps steps throughout. The clock
 * edges stay breakpoints, so 1 ns leaves the code and the window as they were.
-tran 100p 5.6u 0 1n
+* done rises 4.925 or 4.950 us after en (one clock later for some draws), so
+* the run ends 100 ns after the later one and reads the code 30 ns earlier.
+tran 100p 5.25u 0 1n
 
 let half = v(vdd)[0]/2
 meas tran t_en   when v(en)=$&half rise=1
@@ -79,11 +81,11 @@ meas tran t_done when v(done)=$&half rise=1
 let done_us = (t_done - t_en)*1e6
 print done_us
 
-meas tran bit4 find v(t4) at=5.55u
-meas tran bit3 find v(t3) at=5.55u
-meas tran bit2 find v(t2) at=5.55u
-meas tran bit1 find v(t1) at=5.55u
-meas tran bit0 find v(t0) at=5.55u
+meas tran bit4 find v(t4) at=5.22u
+meas tran bit3 find v(t3) at=5.22u
+meas tran bit2 find v(t2) at=5.22u
+meas tran bit1 find v(t1) at=5.22u
+meas tran bit0 find v(t0) at=5.22u
 let trim_code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 print trim_code
 

@@ -5,6 +5,11 @@
 .csparam tone_hz = {tone}
 .control
 set num_threads=1
+* When Newton, gmin and source stepping all miss the operating point (some
+* mismatch draws at slow_cold), ngspice takes it from a transient: the
+* supplies ramp in 1 us as the chip's do, in 10 ns steps to 4 us, and the
+* bias settles within 1 us of the ramp in the startup bench.
+optran 1 1 1 10n 4u 1u
 set wr_singlescale
 set wr_vecnames
 op

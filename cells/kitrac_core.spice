@@ -10,12 +10,15 @@
 * Fitted by tools/fit_caps.py to the transistor AC response at tt, code 14,
 * all three settings at once (0.16 dB rms from the ladder). The ladder alone
 * gives 1.140, 2.402 and 2.408 pF; the opamps' excess phase needs less C1
-* and more C3. All three were then scaled by 0.9825 by hand: with the lead
-* capacitor in every branch the cutoff bench at tt, extracted opamp, gave
-* -3.3 % at each setting, and the scale centres it over the corners.
-.param side_c1 = 25.32u    $ 0.965 pF, 0.8467 of the ladder
-.param side_c2 = 38.48u    $ 2.227 pF, 0.9271 of the ladder
-.param side_c3 = 41.23u    $ 2.557 pF, 1.0619 of the ladder
+* and more C3. All three were then scaled by hand, twice, on the cutoff
+* bench with the extracted opamp: by 0.9825 for the lead capacitor in every
+* branch (-3.3 % at tt before), and by 0.985 after the CI run of 2026-12-23,
+* which gave -1.5 % at tt at all three settings with the code that the
+* calibration finds there (15, against an ideal code of 14.26), and -4.6 to
+* +1.6 % over the three corners. The second scale centres that range on 0.
+.param side_c1 = 25.13u    $ 0.951 pF, 0.8342 of the ladder
+.param side_c2 = 38.19u    $ 2.194 pF, 0.9135 of the ladder
+.param side_c3 = 40.92u    $ 2.518 pF, 1.0455 of the ladder
 
 .subckt kitrac_core inp inn outp outn clk en t0 t1 t2 t3 t4 load cal_en rst cmp_en cmp
 + u1 u2 vdd vss

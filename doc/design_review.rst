@@ -64,8 +64,13 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - Input and threshold both 0.4 V differential from one divider,
        transmission-gate reset, four branches per side for 200 ns.
      - cutoff bench, cal_rep_min_v and cal_rep_max_v
-     - Ramp nodes stay inside 0.2 V of vocm, but the opamp outputs reach
-       0.66 V at tt during the reset transitions (section 2). Open.
+     - Ramp nodes stay inside 0.2 V of vocm. With the extracted opamp and
+       the reset bypass the opamp outputs reach 0.61, 0.62 and 0.68 V at tt,
+       slow_cold and fast_hot, but inside the ramp windows they stay at 0.23
+       to 0.56, 0.22 to 0.50 and 0.26 to 0.61 V, and the stored threshold
+       moves by at most 0.018, 0.24 and 0.006 mV in the last 10 ns of a reset
+       (cutoff bench of the CI run of 2026-12-23, every sample), 0.07 % of
+       the 0.36 V threshold at worst. The excursions cost no accuracy.
    * - 5
      - The 0.6 V input pulls OA1's virtual ground to 0.47 V, which leaves OA1's
        tail 0.06 V at slow_cold.
@@ -196,8 +201,13 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - kitrac/cpu.py in CI; calibration deck at each corner
      - The calibration deck takes 236 to 255 CPU-s instead of 6.2 CPU-min,
        with the same codes, ideal codes and window at the three corners
-       (doc/calibration_mismatch.md). The sum is over 180 CPU-min; see the
-       README and the pending list (cpu_budget).
+       (doc/calibration_mismatch.md). The CI run of 2026-12-23 took
+       211.3 CPU-min, 19 of them in a failing slow_cold sample (case 21).
+       The deck now ends 100 ns after done (192 instead of 205 CPU-s at tt,
+       same code and figures), the stability bench sweeps 15 points a decade
+       from 10 kHz, the hd3 bench sets its input from the AC gain at the tone
+       and the whole bench takes a 0.6 us window. The README gives the sum
+       of the last CI run.
    * - 18
      - The replica's reset loop, a follower through its feedback gates, had
        41 degrees on the schematic and 32 degrees with the extracted opamp.
@@ -220,7 +230,9 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - cutoff bench at each corner
      - Cutoff errors at tt -3.30, -3.31 and -3.30 % at 5, 10 and 20 MHz
        (cutoff bench, extracted opamp), a spread of 0.01 %. The capacitors
-       were then scaled by 0.9825 to centre the cutoff over the corners.
+       were then scaled by 0.9825 and by 0.985 to centre the cutoff over the
+       corners. The spread returns at slow_cold (3.25 %) and fast_hot
+       (1.9 %), where the switches move against the rppd bodies (listed).
    * - 20
      - u1 and u2 reached the enable switches of all sixteen banks straight from
        the logic's output bridge.
@@ -234,13 +246,14 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - Mismatch samples at slow_cold failed at the filter deck's operating
        point (gm_bias node nb).
      - medium
-     - Not found. The bias starts with the same draws from a supply ramp, so
-       the fault is in finding the DC solution; a nodeset on the bias nodes,
-       reltol 1e-4 and 200 fF on the start-up node did not help. The whole
-       deck, whose bias is off at its operating point, converges with a
-       nodeset of the bias nodes.
+     - The bias starts with the same draws from a supply ramp, so the fault
+       was in finding the DC solution. A nodeset on the bias nodes, reltol
+       1e-4 and 200 fF on the start-up node did not help. The filter decks
+       now take such an operating point from ngspice's transient fallback
+       with a 1 us supply ramp, as the chip starts.
      - cutoff mismatch rows
-     - Open, listed.
+     - Samples 1 to 3 at slow_cold run, worst -3.76 % at 20 MHz (cutoff
+       bench, slow_cold, three samples, extracted opamp).
 
 2. Results of the runs
 ======================

@@ -18,6 +18,11 @@ LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation
                         r"no such command|unable to open|undefined parameter|too (few|many) parameters")
 PROBE_TOLERANCE_V = 1e-9
 
+# the transient operating point of the filter decks (see filter_ac.cir)
+OPTRAN = "optran 1 1 1 10n 4u 1u"
+PROBE_LINES = ["let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto]"
+               " + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]", "print probe_v"]
+
 
 class BenchError(Exception):
     """A simulation failed or its results cannot be read."""
@@ -197,10 +202,25 @@ def noise_bench(run, figures):
 
 HD3_PERIODS = 4
 HD3_OUTPUT_PEAK = 0.4
+HD3_SWING_TOLERANCE = 0.01
+
+
+def tone_gains(run, code, probe, tones):
+    """Small-signal differential gain of each setting at its tone."""
+    control = [".control", "set num_threads=1", OPTRAN, "op"] + PROBE_LINES
+    for key, tone in tones.items():
+        u1, u2, _ = SETTINGS[key]
+        control += [f"alterparam u1v={u1}", f"alterparam u2v={u2}", "reset", f"ac lin 1 {tone:g} {tone:g}",
+                    f"let gain_{key} = mag(v(outp) - v(outn))", f"print gain_{key}"]
+    text = run.simulate("filter_gain", ["filter_fixture.cir"], {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
+                        [], control + ["quit", ".endc"])
+    check_probe(probe, text)
+    return {key: printed(text, f"gain_{key}") for key in tones}
 
 
 def hd3_bench(run, figures):
-    """HD3 at 0.8 Vppd out: a first run finds the gain, a second sets the level.
+    """HD3 at 0.8 Vppd out. The input comes from the small-signal gain at the
+    tone, and a second run corrects it if the output misses by over 1 %.
 
     The floor check sets hd3_reltol and hd3_swing (a fraction of 0.8 Vppd)
     through `signoff sim --at`, which reach the bench as SIGNOFF_HD3_*."""
@@ -220,10 +240,11 @@ def hd3_bench(run, figures):
 
     code, probe = calibrate(run)
     figures["trim_code"] = code
-    for key in ("5mhz", "20mhz"):
-        u1, u2, nominal = SETTINGS[key]
-        tone = nominal / 3
-        amp = peak
+    tones = {key: SETTINGS[key][2] / 3 for key in ("5mhz", "20mhz")}
+    gains = tone_gains(run, code, probe, tones)
+    for key, tone in tones.items():
+        u1, u2, _ = SETTINGS[key]
+        amp = peak / gains[key]
         for attempt in range(2):
             text = run.simulate(f"filter_hd3_{key}_{attempt}", ["filter_fixture.cir", "filter_hd3.cir"],
                                 {"code": code, "u1v": u1, "u2v": u2, "amp": amp, "tone": tone}, ["hd3.dat"], options)
@@ -231,13 +252,17 @@ def hd3_bench(run, figures):
             table = measure.read_table(run.folder / "hd3.dat", ["time", "out"], rows=400)
             last = table["out"][-64 * HD3_PERIODS:]
             swing = float(last.max() - last.min())
+            if abs(swing / (2 * peak) - 1) <= HD3_SWING_TOLERANCE:
+                break
             amp *= 2 * peak / swing
         figures[f"hd3_{key}_dbc"] = measure.hd3(table["time"], table["out"], tone, HD3_PERIODS)
         figures[f"out_{key}_vppd"] = swing
 
 
-WHOLE_STOP_US = 6.7
-WHOLE_WINDOW_US = 1.0
+# done rises near 5.15 us; the window starts 0.55 us later and holds 1.2
+# periods of the 2 MHz tone, which the least-squares fit of both tones takes
+WHOLE_STOP_US = 6.3
+WHOLE_WINDOW_US = 0.6
 WHOLE_TONES = [2e6, 20e6]
 WHOLE_AMP = 0.1
 WHOLE_CONTROL = """.control
@@ -348,8 +373,12 @@ def loop_core(run):
     return path, ports
 
 
-def loop_lines(prefix, name, ports, tag, start="1k"):
-    """Double injection of each loop of one opamp, written to loop_TAG_LOOP.dat."""
+def loop_lines(prefix, name, ports, tag, start="10k"):
+    """Double injection of each loop of one opamp, written to loop_TAG_LOOP.dat.
+
+    15 points a decade from 10 kHz: every loop is flat or above 5 there, and
+    the CI run of 2026-12-23 (30 a decade from 1 kHz) gives the same least
+    margin within 0.11 degree when cut to these points."""
     lines = []
     for loop in LOOPS:
         sources = [f"{name}_{end}" for end in LOOP_SOURCES[loop]]
@@ -358,7 +387,7 @@ def loop_lines(prefix, name, ports, tag, start="1k"):
                 other = "i" if injection == "v" else "v"
                 lines.append(f"alter @{injection}.{prefix}.{injection}{source}[acmag] = 1")
                 lines.append(f"alter @{other}.{prefix}.{other}{source}[acmag] = 0")
-            lines += [f"ac dec 30 {start} 20g", f"set run_{injection} = $curplot"]
+            lines += [f"ac dec 15 {start} 20g", f"set run_{injection} = $curplot"]
         voltage, current = LOOP_RATIO[loop]
         voltage = voltage.replace("xcore.", prefix + ".").format(**ports).replace("v(", "{$run_v}.v(")
         current = current.replace("xcore.", prefix + ".").format(**ports).replace("i(", "{$run_i}.i(")
@@ -371,12 +400,10 @@ def loop_lines(prefix, name, ports, tag, start="1k"):
     return lines
 
 
-PROBE_LINES = ["let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto]"
-               " + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]", "print probe_v"]
 
 
 def loop_control(ports):
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"] + PROBE_LINES
+    lines = [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "set wr_vecnames", "op"] + PROBE_LINES
     for key, (u1, u2, _) in SETTINGS.items():
         lines += [f"alterparam u1v={u1}", f"alterparam u2v={u2}", "reset", "op"]
         for name in OPAMPS:
@@ -389,7 +416,7 @@ REPLICA = "xcore.xcal.xrep"
 # Phase: level of the reset flop, resistance of the DC path, lowest frequency.
 # The ramp sweep starts at 100 kHz because below it the capacitors open and
 # the integrator's loop gain falls under 1 with about +90 degrees of phase.
-REPLICA_PHASES = {"reset": (1, 1e12, "1k"), "ramp": (0, 1e-3, "100k")}
+REPLICA_PHASES = {"reset": (1, 1e12, "10k"), "ramp": (0, 1e-3, "100k")}
 REPLICA_HOLD = """
 * ramp phase: a DC path across each capacitor keeps the integrator at an
 * operating point, and is open above 1 Hz
@@ -422,7 +449,7 @@ def loop_replica(run):
 
 def replica_control(run, ports):
     """Both phases of the replica, its opamp powered by cal_en, the filter idle."""
-    lines = REPLICA_FORCE.split("\n") + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines = REPLICA_FORCE.split("\n") + [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "set wr_vecnames",
                                          "op"] + PROBE_LINES
     for phase, (held, hold_r, start) in REPLICA_PHASES.items():
         lines += [f"alterparam held_v={held * run.vdd}", f"alterparam hold_r={hold_r}",

@@ -124,4 +124,8 @@ Halving the opamp tail current density gave the tails 30 to 71 mV beyond saturat
 
 ## 31. Filter deck operating point under mismatch at slow_cold
 
-Sample 3 at slow_cold fails at the filter deck's operating point at code 3 ("timestep too small" at gm_bias node nb). The bias starts with the same draw from a 1 us ramp of supply and enables, the calibration path alone has a DC solution at the same draw and code, and the same deck converges at codes 16 and 31. A nodeset of the bias nodes, reltol 1e-4 and 200 fF on the start-up node each left it failing. The bistable latches of the idle calibration path (the replica's reset flop and the comparator's output latch, with the clock held low) are the next suspects. Open.
+Sample 3 at slow_cold failed at the filter deck's operating point at code 5 ("timestep too small" at gm_bias node nb), at the 10 and 20 MHz settings. Newton, dynamic and true gmin stepping and source stepping all missed it, and ngspice's own transient fallback, which starts with the supplies already on and takes 100 ns steps, stopped too. The bias starts with the same draw from a 1 us supply ramp. A nodeset of the bias nodes, reltol 1e-4 and 200 fF on the start-up node each left it failing. The filter decks now set that fallback to start as the chip does (`optran 1 1 1 10n 4u 1u`: supplies ramped in 1 us, 10 ns steps, 4 us), so a draw that defeats the DC methods takes its operating point from a start-up. Samples 1 to 3 at slow_cold then ran, and sample 3 gave +0.50, -0.63 and -2.88 % at 5, 10 and 20 MHz against +0.14, -0.95 and -3.11 % without mismatch (cutoff bench, slow_cold, three samples, extracted opamp, with the capacitors of entry 32).
+
+## 32. Cutoff centred below the middle of the corners
+
+The CI run of 2026-12-23 gave -1.5 % at tt at all three settings and -4.6 to +1.6 % over the corners, so sample 2 at slow_cold reached -5.31 % at 20 MHz. The calibration ends on code 15 at tt for an ideal code of 14.26, and the capacitors had been fitted at code 14. All three capacitors were scaled by 0.985, which moves every cutoff up by 1.5 %. Sample 2 at slow_cold then gave -3.76 % (cutoff bench, slow_cold, three samples, extracted opamp).
