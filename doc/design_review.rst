@@ -112,9 +112,11 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - medium
      - A 120-clock wait, the bias resistor held at code 16 until load, and en
        cycled after a stop.
-     - startup bench; tests/logic/en_cycle_tb.sv
-     - settle_us 0.96 at tt (startup bench). The mid-ramp clock stop is not
-       in a logic bench yet.
+     - startup bench; tests/logic/en_cycle_tb.sv; logic bench
+     - settle_us 0.96 at tt (startup bench). The logic bench stops the clock
+       for 1 us at eight points of the search, two of them inside a ramp
+       (code 16 or 6 where 5 is nearest), and the search after en is cycled
+       ends on the nearest code (failures 0).
    * - 10
      - About 780 transistors at 27 us each made CI overrun 30 minutes.
      - medium
@@ -129,9 +131,10 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - medium
      - en low clears all of kitrac_cal at once, and only the release of en is
        synchronised.
-     - tests/logic/en_cycle_tb.sv, run by pytest in Icarus
+     - tests/logic/en_cycle_tb.sv, run by pytest in Icarus; logic bench
      - Passes: done and trim clear with the clock stopped, and a fresh search
-       ends on the same code.
+       ends on the same code. The logic bench repeats this at eight points of
+       the search and after done (failures 0).
    * - 12
      - OA3 needs an extra output unit, but one drawn opamp must serve all
        three.
