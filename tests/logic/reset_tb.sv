@@ -77,9 +77,9 @@ module reset_case #(
     // -----------------------------------------------------------------------
     // Power-up, en rising and the search
     // -----------------------------------------------------------------------
-    // en enters unknown and is driven low 1 ns later, as the bridge of the
-    // co-simulation drives it. Held low from time zero by an initialiser, en
-    // would give the asynchronous clear no edge in Icarus.
+    // en enters unknown and is driven low 1 ns later. Held low from time
+    // zero by an initialiser, en would give the asynchronous clear no edge in
+    // Icarus, and every register would stay unknown.
     initial begin : sequence_of_case
         int clocks;
 
