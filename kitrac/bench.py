@@ -472,7 +472,7 @@ def replica_margins(run, code):
 def margins_of(run, outputs):
     margins = {}
     for output in outputs:
-        table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=100)
+        table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=80)
         margins[output] = measure.phase_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
     return margins
 

@@ -129,3 +129,11 @@ Sample 3 at slow_cold failed at the filter deck's operating point at code 5 ("ti
 ## 32. Cutoff centred below the middle of the corners
 
 The CI run of 2026-12-23 gave -1.5 % at tt at all three settings and -4.6 to +1.6 % over the corners, so sample 2 at slow_cold reached -5.31 % at 20 MHz. The calibration ends on code 15 at tt for an ideal code of 14.26, and the capacitors had been fitted at code 14. All three capacitors were scaled by 0.985, which moves every cutoff up by 1.5 %. Sample 2 at slow_cold then gave -3.76 % (cutoff bench, slow_cold, three samples, extracted opamp).
+
+## 33. Search logic unknown when en starts low without an edge
+
+In Icarus, with en held low from time zero, every register and output of kitrac_cal stayed unknown and the search never started, even with the clock running. The clear is written on the falling edge of en, as the flops' asynchronous clear, so the RTL needs an edge where the gates act on the level. The reset test drives en from unknown to low at 1 ns, and the RTL is unchanged.
+
+## 34. Reset test sampled rst one delta early
+
+rst is assigned from a register, so it settles one delta after the other outputs, and a check on the same event saw a mixed state. The monitor of the reset test now checks 10 ps after each event.
