@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER  ?= tt
 CONFIG  ?= signoff/kitrac.toml
 
-.PHONY: setup cosim layout picture test whole signoff fit crossings hd3-floor calsweep clean
+.PHONY: setup cosim layout picture test whole signoff fit crossings hd3-floor calsweep flow clean
 
 # ---------------------------------------------------------------------------
 # Set-up on a fresh machine
@@ -91,6 +91,12 @@ calsweep: setup layout
 hd3-floor: setup layout
 	signoff sim $(CONFIG) hd3 --corner tt --at hd3_reltol=1e-5 --out build/signoff/hd3_reltol
 	signoff sim $(CONFIG) hd3 --corner tt --at hd3_swing=0.5 --out build/signoff/hd3_half
+
+# ---------------------------------------------------------------------------
+# kitrac_cal through the stock OpenROAD flow, in build/flow
+# ---------------------------------------------------------------------------
+flow:
+	flow/run_flow.sh
 
 clean:
 	rm -rf build
