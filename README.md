@@ -48,7 +48,7 @@ The calibrated response at tt of the first circuit is shown below (drawn by tool
 
 ![Response at tt](doc/response_tt.png)
 
-The rows that are not met, and the parts not built yet (Verilog-A model, logic bench and flow, two planted faults, datasheet), are in signoff/pending.
+The rows that are not met, and the parts not built yet (Verilog-A model, logic bench, two planted faults, datasheet), are in signoff/pending.
 
 ## 3. Pins
 
@@ -86,10 +86,13 @@ The other targets are listed in the following table. Each installs what it needs
 | `make calsweep` | 30 fixed-seed mismatch samples of the calibration deck at tt and slow_cold, outside CI |
 | `make hd3-floor` | the hd3 bench at tt with reltol 1e-5 and at half the swing |
 | `make fit` | the capacitor fit at tt on the extracted opamp; prints the .param lines of kitrac_core |
+| `make flow` | kitrac_cal through the stock OpenROAD flow and the kit's DRC deck, in build/flow |
 
 ## 5. Sign-off
 
 The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the CPU time of every bench and their sum. Rows not met yet, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 127 CPU-s (114 s wall, two threads) on this machine.
 
 ## 6. Files
 
@@ -100,6 +103,7 @@ The files are described in the following table.
 | cells/ | one SPICE file a block: opamp_core (drawn), gm_bias, rbranch, trimdrv, unitdrv, comparator, replica_front, and the levels opamp, rbank, replica, calpath and kitrac_core |
 | layout/ | opamp_core.py, the gdstk script of the drawn opamp, and merge_fingers.py, which merges the extracted fingers |
 | rtl/ | kitrac_cal.sv, the search logic, and its d_cosim wrapper |
+| flow/ | the OpenROAD flow script of kitrac_cal, its settings, constraints and the report of the routed result |
 | benches/ | ngspice decks of the blocks and of the filter, and the crossing corners |
 | kitrac/ | measurement code, the command benches and the CPU table (Python) |
 | tools/ | the capacitor fit, the calibration sweep and the response plot |
