@@ -373,12 +373,8 @@ def loop_core(run):
     return path, ports
 
 
-def loop_lines(prefix, name, ports, tag, start="10k"):
-    """Double injection of each loop of one opamp, written to loop_TAG_LOOP.dat.
-
-    15 points a decade from 10 kHz: every loop is flat or above 5 there, and
-    the CI run of 2026-12-23 (30 a decade from 1 kHz) gives the same least
-    margin within 0.11 degree when cut to these points."""
+def loop_lines(prefix, name, ports, tag, start="1k"):
+    """Double injection of each loop of one opamp, written to loop_TAG_LOOP.dat."""
     lines = []
     for loop in LOOPS:
         sources = [f"{name}_{end}" for end in LOOP_SOURCES[loop]]
@@ -387,7 +383,7 @@ def loop_lines(prefix, name, ports, tag, start="10k"):
                 other = "i" if injection == "v" else "v"
                 lines.append(f"alter @{injection}.{prefix}.{injection}{source}[acmag] = 1")
                 lines.append(f"alter @{other}.{prefix}.{other}{source}[acmag] = 0")
-            lines += [f"ac dec 15 {start} 20g", f"set run_{injection} = $curplot"]
+            lines += [f"ac dec 30 {start} 20g", f"set run_{injection} = $curplot"]
         voltage, current = LOOP_RATIO[loop]
         voltage = voltage.replace("xcore.", prefix + ".").format(**ports).replace("v(", "{$run_v}.v(")
         current = current.replace("xcore.", prefix + ".").format(**ports).replace("i(", "{$run_i}.i(")
@@ -416,7 +412,7 @@ REPLICA = "xcore.xcal.xrep"
 # Phase: level of the reset flop, resistance of the DC path, lowest frequency.
 # The ramp sweep starts at 100 kHz because below it the capacitors open and
 # the integrator's loop gain falls under 1 with about +90 degrees of phase.
-REPLICA_PHASES = {"reset": (1, 1e12, "10k"), "ramp": (0, 1e-3, "100k")}
+REPLICA_PHASES = {"reset": (1, 1e12, "1k"), "ramp": (0, 1e-3, "100k")}
 REPLICA_HOLD = """
 * ramp phase: a DC path across each capacitor keeps the integrator at an
 * operating point, and is open above 1 Hz
@@ -472,7 +468,7 @@ def replica_margins(run, code):
 def margins_of(run, outputs):
     margins = {}
     for output in outputs:
-        table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=80)
+        table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=100)
         margins[output] = measure.phase_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
     return margins
 

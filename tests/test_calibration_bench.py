@@ -84,4 +84,4 @@ def test_both_replica_phases_are_opened(tmp_path):
     for phase in ("reset", "ramp"):
         for loop in bench.LOOPS:
             assert f"wrdata loop_replica_{phase}_{loop}.dat loop_re loop_im" in lines
-    assert any(line.startswith("ac dec 15 100k") for line in lines)
+    assert any(line.startswith("ac dec 30 100k") for line in lines)
