@@ -270,7 +270,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(xcore.tn0) v(xcore.tn1) v(xcore.tn2)
-+ v(xcore.tn3) v(xcore.tn4) v(sp) v(sn) v(outp) v(outn) i(vsup)
++ v(xcore.tn3) v(xcore.tn4) v(sp) v(sn) v(outp) v(outn) i(vsup) v(xcore.xcal.rampp) v(xcore.xcal.rampn)
 tran 0.5n {stop}u 0 1n
 let half = {vdd} / 2
 meas tran t_en when v(en)=half rise=1
@@ -287,7 +287,10 @@ print trim_code bank_code
 linearize
 let input = v(sp) - v(sn)
 let output = v(outp) - v(outn)
-wrdata whole.dat input output
+let ramp = v(xcore.xcal.rampp) - v(xcore.xcal.rampn)
+let code = 16*(v(t4) gt {half}) + 8*(v(t3) gt {half}) + 4*(v(t2) gt {half}) + 2*(v(t1) gt {half}) + (v(t0) gt {half})
+let ready = v(done) gt {half}
+wrdata whole.dat input output ramp code ready
 quit
 .endc"""
 
@@ -313,7 +316,7 @@ def overdrive_lines(quiet, stop):
 
 def whole_bench(run, figures):
     quiet = WHOLE_STOP_US - WHOLE_WINDOW_US
-    control = WHOLE_CONTROL.format(stop=WHOLE_STOP_US, quiet=quiet, vdd=run.vdd).split("\n")
+    control = WHOLE_CONTROL.format(stop=WHOLE_STOP_US, quiet=quiet, vdd=run.vdd, half=run.vdd / 2).split("\n")
     saves = " ".join(f"@n.xcore.{switch}.nsg13_lv_nmos[{name}]" for switch in WHOLE_SWITCHES for name in ("vgs", "vth"))
     control.insert(control.index("linearize"), "\n".join(overdrive_lines(quiet, WHOLE_STOP_US)))
     control.insert(control.index("tran 0.5n {stop}u 0 1n".format(stop=WHOLE_STOP_US)), f"save {saves}")
