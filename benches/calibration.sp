@@ -65,6 +65,11 @@ rcref     cref   0      1g
 .control
 set num_threads=1
 option method=gear reltol=1e-3
+
+* XSPICE cuts trtol to 1 in a deck with A devices, which doubles the time
+* points. 7, the analog default that every other deck runs with, gives the
+* same codes, ideal codes and windows within 0.06 ns at the three corners.
+set xtrtol=7
 save v(vdd) v(en) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(cref) i(vref0) i(vref31)
 + v(xcal.rampp) v(xcal.rampn) v(xcal.xrep.outp) v(xcal.xrep.outn) v(xcal.xrep.inp) v(xcal.xrep.inn)
 + v(xcal.xrep.xfront.res) v(xcal.xcmp.sb)

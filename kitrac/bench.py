@@ -267,6 +267,7 @@ WHOLE_TONES = [2e6, 20e6]
 WHOLE_AMP = 0.1
 WHOLE_CONTROL = """.control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(en) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(xcore.tn0) v(xcore.tn1) v(xcore.tn2)
