@@ -207,9 +207,13 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        (doc/calibration_mismatch.md). The CI run of 2026-12-23 took
        211.3 CPU-min, 19 of them in a failing slow_cold sample (case 21).
        The deck now ends 100 ns after done (192 instead of 205 CPU-s at tt,
-       same code and figures), the hd3 bench sets its input from the AC gain
-       at the tone (311 instead of 368 CPU-s at tt) and the whole bench takes
-       a 0.6 us window. The README gives the sum of the last CI run.
+       same code and figures). XSPICE had cut trtol from 7 to 1 in the two
+       decks with A devices; back at 7 the calibration deck takes 122, 104
+       and 151 CPU-s at tt, slow_cold and fast_hot with the same codes and
+       ideal codes and windows within 0.06 ns, and the whole bench 593
+       instead of 977 CPU-s at tt. The hd3 bench sets its input from the AC
+       gain at the tone (311 instead of 368 CPU-s at tt) and the whole bench
+       takes a 0.6 us window. The README gives the sum of the last CI run.
    * - 18
      - The replica's reset loop, a follower through its feedback gates, had
        41 degrees on the schematic and 32 degrees with the extracted opamp.

@@ -72,12 +72,13 @@ def calibration(run):
     top.plot(time, table["ramp"], linewidth=0.6)
     top.set_ylabel("replica ramp (V)")
     bottom.step(time, table["code"], where="post", label="trim code")
-    bottom.plot(time, 31 * table["ready"], linewidth=0.8, label="done")
+    bottom.plot(time, 31 * table["ready"], linewidth=0.8, label="done (high at 31)")
     bottom.set_ylim(-1, 33)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("code")
     bottom.legend(loc="upper left", fontsize=8)
     top.grid(True, linewidth=0.3)
+    top.set_title("Calibration at tt, whole circuit on transistors, extracted opamps", fontsize=10)
     save(figure, bottom, "", "calibration.png")
 
 

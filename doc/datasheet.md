@@ -1,0 +1,76 @@
+# Kitrac datasheet
+
+Kitrac is a self-calibrating third-order opamp-RC lowpass filter in IHP SG13G2 for the receive path of an optical link. It is a leapfrog of a singly terminated 0.1 dB Chebyshev ladder with a -3 dB cutoff of 5, 10 or 20 MHz. At start-up a replica RC integrator is timed against the 40 MHz clock, and a successive-approximation search sets a five-bit trim of every filter resistor, so the cutoff holds within 5 % over process, supply from 1.08 to 1.32 V and temperature from -40 to 85 C. The bandwidth moves by constant-capacitance scaling, so the integrated output noise is the same at every setting.
+
+## 1. Description
+
+### 1.1 Features
+
+- Cutoff 5, 10 or 20 MHz by a two-bit code, within 5 % after calibration at every corner and under mismatch
+- Calibration in 4.93 us from enable, with no capacitor switched and no recalibration when the bandwidth changes
+- HD3 below -50 dBc at 0.8 Vppd output, tone at a third of cutoff
+- Integrated output noise below 300 uVrms at every setting
+- Drives 1 pF and 10 kohm per side
+- Supply current below 5 mA at the 20 MHz setting
+
+### 1.2 Block diagram
+
+The signal path and the calibration path are shown below.
+
+```
+ inp,inn ─100 Ω─[Rin]─┐            ┌─[R12]─┐           ┌─[R23]─┐
+                      │ ┌─C1─┐     │       │ ┌─C2─┐    │       │ ┌─C3─┐
+                      └─┤OA1 ├──┬──┘       └─┤OA2 ├─┬──┘       └─┤OA3 ├──┬── outp,outn
+                        └────┘  │            └────┘ │            └────┘  │   (1 pF, 10 kΩ)
+                   [Rg] [Rd]  ──┘  [R21] <──────────┘  [R32] <───────────┘
+ gm_bias ─ ibias, vocm ─> OA1..OA3, replica
+ replica integrator ─> comparator ─> kitrac_cal ─> trim[4:0], done, u1, u2
+```
+
+Every filter resistor is a bank of unit branches, each an rppd body with a 45 fF lead capacitor across it, an enable switch and a five-bit trim string at the virtual ground. Every opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage. A setting enables 1, 2 or 4 units of both, so the product of transconductance and resistance is the same at every setting. A unit that is off steers its current into a dummy pair, so the opamp's input capacitance stays constant. The integrating capacitors are cap_cmim squares of 0.951, 2.194 and 2.518 pF per side. The constant-gm bias takes the same trim as the filter once done rises.
+
+The blocks are listed in the following table.
+
+| Block | Cell | Content |
+|---|---|---|
+| analog top | kitrac_core | three opamps, sixteen banks per side, capacitors, calibration path, trim and unit drivers |
+| opamp | opamp_core (drawn), opamp | two stages of unit transconductors (weights 1, 1, 2), feedforward, two common-mode loops, a fixed-load output unit strapped on in OA3 |
+| resistor bank | rbank, rbranch | three unit branches (weights 1, 1, 2), rppd body, enable switch, binary trim string |
+| bias | gm_bias | constant-gm bias with start-up, its resistor a trimmed unit branch, vocm divider |
+| replica | replica, replica_front | fully differential RC integrator, 2.5 pF and four unit branches per side, reset flop |
+| comparator | comparator | dynamic latch with an output latch |
+| search | kitrac_cal | SystemVerilog successive-approximation search, bandwidth decode |
+
+## 2. Pins
+
+The pins of kitrac_core and kitrac_cal together are listed in the following table.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | supply and ground |
+| inp, inn | input | 0.6 V common mode | differential signal, 100 ohm source per side |
+| outp, outn | output | vocm, 0.4 V at 1.2 V | differential output, up to 1 pF and 10 kohm per side |
+| clk | input | CMOS | 40 MHz clock, running from en until done |
+| en | input | CMOS | high starts the calibration; low powers the filter down and clears trim and done at once |
+| bw[1:0] | input | CMOS | 00 is 5 MHz, 01 is 10 MHz, 10 and 11 are 20 MHz |
+| trim[4:0] | output | CMOS | trim code, binary; a higher code is more resistance |
+| done | output | CMOS | high once the trim is loaded |
+
+## 3. Operation
+
+### 3.1 Calibration sequence
+
+The filter runs once en is high and done has risen. The sequence from en is given in the following table, at 40 MHz.
+
+| Phase | Clocks | Time |
+|---|---|---|
+| release of en, synchronised, replica powered | 3 | 75 ns |
+| bias and replica settling, bias held at code 16 | 120 | 3.0 us |
+| each of five trial bits: set the bit, settle, reset, ramp 8 clocks, decide | 15 | 375 ns |
+| done, trim loaded into the bias, replica and comparator powered down | 198 in all | 4.93 to 4.95 us after en |
+
+For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimmed unit branches into 2.5 pF, and the comparator is strobed 200 ns after the reset release. The bit is kept when the ramp has crossed zero, because the product of resistance and capacitance is then at or below its target. The replica's branches are half a trim step short, so the search ends on the nearest code. One trim step is 1.77 % of resistance, and codes 0 to 31 span 0.75 to 1.30 of the nominal resistance.
+
+### 3.2 Bandwidth, enable and clock
+
+The trim is a ratio that serves every setting, so bw can change at any time after done and needs no new calibration. Code 11 selects 20 MHz. en low powers the filter and the calibration path down and clears trim and done at once, with or without a clock, and only its release is synchronised. The clock must run from en until done. A stop of the clock during a ramp leaves a wrong code, so en must then be cycled. The logic bench stops the clock for 1 us at eight points of the search and shows that a search after en is cycled ends on the nearest code.
