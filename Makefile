@@ -9,12 +9,12 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER  ?= tt
 CONFIG  ?= signoff/kitrac.toml
 
-.PHONY: setup cosim layout picture test whole signoff fit crossings hd3-floor calsweep clean
+.PHONY: setup cosim model layout picture test whole signoff fit model-sweep crossings hd3-floor calsweep clean
 
 # ---------------------------------------------------------------------------
 # Set-up on a fresh machine
 # ---------------------------------------------------------------------------
-setup: $(VENV)/.done cosim
+setup: $(VENV)/.done cosim model
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -30,6 +30,15 @@ cosim: build/cosim/kitrac_cal_cosim.vvp
 build/cosim/kitrac_cal_cosim.vvp: rtl/kitrac_cal_cosim.sv rtl/kitrac_cal.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Verilog-A model of the filter for ngspice (OSDI)
+# ---------------------------------------------------------------------------
+model: build/model/kitrac_filter.osdi
+
+build/model/kitrac_filter.osdi: model/kitrac_filter.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------------------
 # Opamp layout, its Magic extraction and the merged-finger netlist
@@ -67,10 +76,16 @@ signoff: setup layout
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
-# Capacitor fit at tt; prints the .param lines of kitrac_core
+# Capacitor fit on the model at tt; prints the .param lines of kitrac_core
 # ---------------------------------------------------------------------------
 fit: setup layout
 	$(PYTHON) tools/fit_caps.py
+
+# ---------------------------------------------------------------------------
+# Long records of the model at tt, outside CI: plots and a table in build/
+# ---------------------------------------------------------------------------
+model-sweep: setup layout
+	$(PYTHON) tools/model_sweep.py
 
 # ---------------------------------------------------------------------------
 # Shortest bench of each block at the crossings, outside CI
