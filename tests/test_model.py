@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# test_model.py    known answers of the model's parameters and fit
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from kitrac import bench, fit, measure, model
+
+CODE = 15
+
+class ModelRun(bench.Run):
+    """A run folder for decks of the model alone, which need no PDK."""
+
+    def __init__(self, folder):
+        self.folder, self.sample, self.vdd = folder, 0, 1.2
+        self.header = folder / "header.spice"
+        self.header.write_text(".temp 27\n.param vdd=1.2\n")
+        self.netlist = folder / "netlist.spice"
+        self.netlist.write_text("* nothing\n")
+
+
+def ideal_parameters():
+    params = {"r0": 20e3, "c1": 1e-12, "c2": 2e-12, "c3": 2e-12}
+    for case, (kind, key) in model.OPAMP_CASES.items():
+        values = {"gm": 1e3, "kf": 0.5, "fp1": 1e12, "fp3": 1e13, "go": 1e-3, "co": 0, "cin": 0, "cx": 0}
+        params.update({f"{name}_{kind}_{model.SUFFIX[key]}": value for name, value in values.items()})
+    return params
+
+
+# ---------------------------------------------------------------------------
+# Opamp and bank parameters
+# ---------------------------------------------------------------------------
+def opamp_table(freq, gm, kf, fp1, fp3, go, co, cx, fixed=False, key="5mhz"):
+    """Gain, input current and output impedance of the model opamp in the
+    block deck's load, written as the deck writes them."""
+    omega = 2 * np.pi * freq
+    units = model.UNITS[key]
+    load = (1 / (model.LOAD_R / units) + 1j * omega * model.LOAD_C) / 2
+    if fixed:
+        load = load + (1 / model.FIXED_R + 1j * omega * model.FIXED_C) / 2
+    total = go + 1j * omega * co + load + 0.5j * omega * cx
+    gain = (model.gm_shape(freq, gm, kf, fp1, fp3) - 0.5j * omega * cx) / total
+    zout = 1 / total
+    yrev = 0.5j * omega * cx * zout
+    yin = 1j * omega * (1e-12 + cx * (1 + gain))
+    columns = {"frequency": freq, "gain": gain, "zout": zout, "yin": yin, "yrev": yrev}
+    table = {"frequency": freq}
+    for name in ("gain", "yin", "zout", "yrev"):
+        table[f"{name}_re"], table[f"{name}_im"] = columns[name].real, columns[name].imag
+    return table
+
+
+FREQ = np.logspace(4, np.log10(3e9), 56)
+
+
+@pytest.mark.parametrize("fixed", [False, True])
+def test_opamp_parameters_come_back(fixed):
+    found = model.fit_opamp(opamp_table(FREQ, 0.024, 0.023, 1.85e6, 2.4e9, 5e-5, 0.23e-12, 62e-15, fixed), "5mhz", fixed)
+    assert found["gm"] == pytest.approx(0.024, rel=1e-3)
+    assert found["kf"] == pytest.approx(0.023, rel=1e-2)
+    assert found["fp1"] == pytest.approx(1.85e6, rel=1e-2)
+    assert found["fp3"] == pytest.approx(2.4e9, rel=1e-2)
+    assert found["go"] == pytest.approx(5e-5, rel=1e-2)
+    assert found["co"] == pytest.approx(0.23e-12, rel=1e-2)
+    assert found["cx"] == pytest.approx(62e-15, rel=1e-3)
+    assert found["cin"] == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_a_pole_moved_by_half_is_found():
+    slow = model.fit_opamp(opamp_table(FREQ, 0.024, 0.023, 0.9e6, 2.4e9, 5e-5, 0.23e-12, 62e-15), "5mhz", False)
+    assert slow["fp1"] == pytest.approx(0.9e6, rel=1e-2)
+
+
+def test_an_inverted_opamp_fails():
+    table = opamp_table(FREQ, 0.024, 0.023, 1.85e6, 2.4e9, 5e-5, 0.23e-12, 62e-15)
+    table["gain_re"], table["gain_im"] = -table["gain_re"], -table["gain_im"]
+    with pytest.raises(bench.BenchError):
+        model.fit_opamp(table, "5mhz", False)
+
+
+def test_bank_values():
+    freq = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    omega = 2 * np.pi * freq
+    g, cross, ca, cb = 1 / 5e3, 2e-15, 40e-15, 400e-15
+    table = {"frequency": freq, "yaa_re": g + 0 * freq, "yaa_im": omega * (ca + cross), "yba_re": -g + 0 * freq,
+             "yba_im": -omega * cross, "ybb_re": g + 0 * freq, "ybb_im": omega * (cb + cross)}
+    found = model.bank_values(table)
+    assert found["r"] == pytest.approx(5e3)
+    assert found["cross"] == pytest.approx(cross)
+    assert found["ca"] == pytest.approx(ca)
+    assert found["cb"] == pytest.approx(cb)
+
+
+def test_core_topology():
+    topology = model.core_topology()
+    assert topology["vg1"] == (4, 20e-15)
+    assert topology["vg2"] == (2, 15e-15)
+    assert topology["vg3"] == (1, 10e-15)
+    assert topology["out3"] == (1, 40e-15)
+
+
+# ---------------------------------------------------------------------------
+# Capacitor fit
+# ---------------------------------------------------------------------------
+def test_ideal_opamp_gives_the_ladder_capacitors(tmp_path):
+    params = ideal_parameters()
+    capacitors, _, rms = fit.fit_capacitors(ModelRun(tmp_path), params, CODE, start=[0.8, 1.2, 1.1])
+    assert capacitors == pytest.approx(fit.ladder_capacitors(params, CODE), rel=3e-3)
+    assert rms < 0.01
+
+
+def test_model_cutoff_of_the_ladder(tmp_path):
+    params = ideal_parameters()
+    c1, c2, c3 = fit.ladder_capacitors(params, CODE)
+    params.update(c1=c1, c2=c2, c3=c3)
+    run = ModelRun(tmp_path)
+    model.simulate_model(run, params, CODE)
+    for key, table in model.model_responses(run).items():
+        found = measure.cutoff(table["frequency"], table["gain_db"])
+        assert found == pytest.approx(bench.SETTINGS[key][2], rel=3e-3)
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "text"])
+def test_missing_or_garbled_response_fails(tmp_path, garble):
+    good = "frequency gain_db gain_re gain_im\n" + "".join(f"{1e5 * k} -0.1 0.9 -0.1\n" for k in range(1, 120))
+    for key in bench.SETTINGS:
+        (tmp_path / f"model_ac_{key}.dat").write_text(good)
+    path = tmp_path / "model_ac_10mhz.dat"
+    if garble == "missing":
+        path.unlink()
+    elif garble == "short":
+        path.write_text(good[:200])
+    else:
+        path.write_text(good.replace("-0.1 0.9", "-0.1 nan", 1).replace("0.9 -0.1\n", "x -0.1\n", 1))
+    with pytest.raises(measure.MeasureError):
+        model.model_responses(ModelRun(tmp_path))
