@@ -195,6 +195,8 @@ def block_parameters(run, code):
     # Every trim string loads its virtual ground at every setting; the bodies
     # that a setting enables add 5 % at 20 MHz, which the 5 MHz values leave out.
     params["r0"] = banks["5mhz"]["r"] / trim
+    params["tbank"] = banks["5mhz"]["cross"] * banks["5mhz"]["r"]
+    figures["bank_tau_ps"] = params["tbank"] * 1e12
     topology = core_topology()
     for k in (1, 2, 3):
         count, wire = topology[f"vg{k}"]

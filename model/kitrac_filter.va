@@ -10,8 +10,8 @@
 // ---------------------------------------------------------------------------
 // Opamp of unit transconductors
 // ---------------------------------------------------------------------------
-// Gm(s) = gm [kf + (1 - kf)/(1 + s/wp1)] / (1 + s/wp3), cubic on the state q,
-// output conductance go and capacitance co, input capacitance cin a side,
+// Gm(s) = gm [kf + (1 - kf)/(1 + s/wp1)] / (1 + s/wp3), cubic term a3 on
+// the state q (saturating, see compress below), output conductance go and capacitance co, input capacitance cin a side,
 // feedthrough cx from each output to the opposite input, input-referred
 // white noise en. The output common mode is held at vocm.
 `define OPAMP(ip, in, op, on, noise, p, q, gm, kf, fp1, fp3, go, co, cin, cx, a3, en) \
@@ -21,7 +21,7 @@
     I(p) <+ ddt(V(p)) / (`M_TWO_PI * fp1); \
     I(q) <+ V(q) - kf * (V(ip, in) + V(noise)) - (1 - kf) * V(p); \
     I(q) <+ ddt(V(q)) / (`M_TWO_PI * fp3); \
-    I(on, op) <+ gm * (V(q) - a3 * V(q) * V(q) * V(q)); \
+    I(on, op) <+ gm * compress(V(q), a3); \
     I(op, on) <+ go * V(op, on) + co * ddt(V(op, on)); \
     I(op) <+ gcm * (0.5 * (V(op) + V(on)) - vocm); \
     I(on) <+ gcm * (0.5 * (V(op) + V(on)) - vocm); \
@@ -30,10 +30,24 @@
     I(op, in) <+ cx * ddt(V(op, in)); \
     I(on, ip) <+ cx * ddt(V(on, ip));
 
-// resistor with its thermal noise
+// bank with its time constant and thermal noise
 `define RES(a, b, r) \
-    I(a, b) <+ V(a, b) / (r); \
+    I(a, b) <+ V(a, b) / (r) + tbank / (r) * ddt(V(a, b)); \
     I(a, b) <+ white_noise(4 * `P_K * $temperature / (r), "thermal");
+
+// x - a3 x^3 near zero; a bare cubic folds over at large x and lets a
+// transient run away, so it is written as the tanh with that cubic term
+`define COMPRESS \
+    analog function real compress; \
+        input x, a3; \
+        real x, a3; \
+        begin \
+            if (a3 > 0) \
+                compress = tanh(x * sqrt(3 * a3)) / sqrt(3 * a3); \
+            else \
+                compress = x; \
+        end \
+    endfunction
 
 module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1, trim0, vdd, vss);
     inout inp, inn, outp, outn;
@@ -48,6 +62,7 @@ module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1,
     // Passives
     // -----------------------------------------------------------------------
     parameter real r0   = 20e3;       // unit branch at T = 1
+    parameter real tbank = 0;         // bank time constant: lead capacitor less the trim string's delay
     parameter real c1   = 0.951e-12;  // integrating capacitors, a side
     parameter real c2   = 2.194e-12;
     parameter real c3   = 2.518e-12;
@@ -83,6 +98,8 @@ module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1,
     parameter real cx_x_5 = 0, cx_x_10 = 0, cx_x_20 = 0;
     parameter real a3_x_5 = 0, a3_x_10 = 0, a3_x_20 = 0;
     parameter real en_x_5 = 0, en_x_10 = 0, en_x_20 = 0;
+
+    `COMPRESS
 
     real b0, b1, w5, w10, w20, unit_count, code, trim, r, vocm;
     real gm_a, kf_a, fp1_a, fp3_a, go_a, co_a, cin_a, cx_a, a3_a, en_a;
@@ -193,6 +210,8 @@ module kitrac_opamp(inp, inn, outp, outn, vdd, vss);
     parameter real gcm = 1e-3;
 
     real vocm;
+
+    `COMPRESS
 
     analog begin
         vocm = V(vdd, vss) / 3;
