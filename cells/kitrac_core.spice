@@ -7,18 +7,14 @@
 * ---------------------------------------------------------------------------
 * Integrating capacitors, cap_cmim squares
 * ---------------------------------------------------------------------------
-* Fitted by tools/fit_caps.py to the transistor AC response at tt, code 14,
-* all three settings at once (0.16 dB rms from the ladder). The ladder alone
-* gives 1.140, 2.402 and 2.408 pF; the opamps' excess phase needs less C1
-* and more C3. All three were then scaled by hand, twice, on the cutoff
-* bench with the extracted opamp: by 0.9825 for the lead capacitor in every
-* branch (-3.3 % at tt before), and by 0.985 after the CI run of 2026-12-23,
-* which gave -1.5 % at tt at all three settings with the code that the
-* calibration finds there (15, against an ideal code of 14.26), and -4.6 to
-* +1.6 % over the three corners. The second scale centres that range on 0.
-.param side_c1 = 25.13u    $ 0.951 pF, 0.8342 of the ladder
-.param side_c2 = 38.19u    $ 2.194 pF, 0.9135 of the ladder
-.param side_c3 = 40.92u    $ 2.518 pF, 1.0455 of the ladder
+* Fitted by tools/fit_caps.py on the filter's model at tt and code 15,
+* the code that the calibration finds there, with the model's
+* parameters from the extracted opamp, all three settings at once
+* (0.021 dB rms from the ladder). The ladder alone gives 1.140,
+* 2.402 and 2.408 pF for 5 kohm.
+.param side_c1 = 26.39u    $ 1.049 pF, 0.9202 of the ladder
+.param side_c2 = 38.96u    $ 2.282 pF, 0.9504 of the ladder
+.param side_c3 = 40.58u    $ 2.477 pF, 1.0285 of the ladder
 
 .subckt kitrac_core inp inn outp outn clk en t0 t1 t2 t3 t4 load cal_en rst cmp_en cmp
 + u1 u2 vdd vss

@@ -85,11 +85,15 @@ The other targets are listed in the following table. Each installs what it needs
 | `make crossings` | the shortest bench of each block at the crossings of benches/crossings.toml, outside CI |
 | `make calsweep` | 30 fixed-seed mismatch samples of the calibration deck at tt and slow_cold, outside CI |
 | `make hd3-floor` | the hd3 bench at tt with reltol 1e-5 and at half the swing |
-| `make fit` | the capacitor fit at tt on the extracted opamp; prints the .param lines of kitrac_core |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model/kitrac_filter.osdi (also part of `make setup`) |
+| `make fit` | the capacitor fit on the model at tt and code 15, with the model's parameters from the extracted opamp; prints the .param lines of kitrac_core |
+| `make model-sweep` | the model's response, noise density, HD3 and IM3 against swing at tt, as plots and a table in build/model_sweep |
 
 ## 5. Sign-off
 
 The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the CPU time of every bench and their sum. Rows not met yet, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+The model bench compares the Verilog-A model of the filter (model/kitrac_filter.va, compiled by OpenVAF) with the transistors at the run's own trim code and corner. Its parameters come from block decks of the same run: each opamp's transconductance, poles, output admittance, input capacitance, feedthrough and input-referred noise from AC and noise runs of the extracted opamp at the bias after done and the unit count of each setting, and each bank's resistance, time constant and capacitances from one bank at the code. The cubic term makes the model opamp's HD3 in a lossy integrator equal to the transistor opamp's at the 20 MHz setting. The model's noise holds every resistor's thermal noise and each opamp's white input noise, so its dynamic range is a .noise estimate.
 
 ## 6. Files
 
@@ -101,8 +105,9 @@ The files are described in the following table.
 | layout/ | opamp_core.py, the gdstk script of the drawn opamp, and merge_fingers.py, which merges the extracted fingers |
 | rtl/ | kitrac_cal.sv, the search logic, and its d_cosim wrapper |
 | benches/ | ngspice decks of the blocks and of the filter, and the crossing corners |
-| kitrac/ | measurement code, the command benches and the CPU table (Python) |
-| tools/ | the capacitor fit, the calibration sweep and the response plot |
+| model/ | kitrac_filter.va, the state-space model of the filter, and the opamp model of its block decks |
+| kitrac/ | measurement code, the command benches, the model's parameters, the capacitor fit and the CPU table (Python) |
+| tools/ | the capacitor fit, the model sweep, the calibration sweep and the response plot |
 | tests/ | pytest tests of known answers, the logic's Icarus benches and the planted faults |
 | doc/ | design review table, design failures, calibration under mismatch, crossings and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
