@@ -194,15 +194,19 @@ def block_parameters(run, code):
         figures[f"bank_cross_{key}_ff"] = banks[key]["cross"] * 1e15
     # Every trim string loads its virtual ground at every setting; the bodies
     # that a setting enables add 5 % at 20 MHz, which the 5 MHz values leave out.
-    params["r0"] = banks["5mhz"]["r"] / trim
-    params["tbank"] = banks["5mhz"]["cross"] * banks["5mhz"]["r"]
+    # A negative time constant is modelled by a capacitor at the bank's middle,
+    # which also loads both ends, so each end gives that share back.
+    bank = banks["5mhz"]
+    params["r0"] = bank["r"] / trim
+    params["tbank"] = bank["cross"] * bank["r"]
     figures["bank_tau_ps"] = params["tbank"] * 1e12
+    share = 2 * min(bank["cross"], 0.0)
     topology = core_topology()
     for k in (1, 2, 3):
         count, wire = topology[f"vg{k}"]
-        params[f"cvg{k}"] = count * banks["5mhz"]["cb"] + wire
+        params[f"cvg{k}"] = count * (bank["cb"] + share) + wire
         count, wire = topology[f"out{k}"]
-        params[f"cout{k}"] = count * banks["5mhz"]["ca"] + wire
+        params[f"cout{k}"] = count * (bank["ca"] + share) + wire
         params[f"c{k}"] = printed(text, f"cap_{k}")
     return params, figures
 

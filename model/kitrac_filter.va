@@ -10,10 +10,11 @@
 // ---------------------------------------------------------------------------
 // Opamp of unit transconductors
 // ---------------------------------------------------------------------------
-// Gm(s) = gm [kf + (1 - kf)/(1 + s/wp1)] / (1 + s/wp3), cubic term a3 on
-// the state q (saturating, see compress below), output conductance go and capacitance co, input capacitance cin a side,
-// feedthrough cx from each output to the opposite input, input-referred
-// white noise en. The output common mode is held at vocm.
+// Gm(s) = gm [kf + (1 - kf)/(1 + s/wp1)] / (1 + s/wp3), with the cubic
+// term a3 on the state q. Output conductance go and capacitance co are
+// differential, the input capacitance cin is a side, and cx feeds each
+// output through to the opposite input. en is the input-referred white
+// noise. The output common mode is held at vocm.
 `define OPAMP(ip, in, op, on, noise, p, q, gm, kf, fp1, fp3, go, co, cin, cx, a3, en) \
     I(noise) <+ V(noise); \
     I(noise) <+ white_noise(en * en, "opamp"); \
@@ -30,10 +31,17 @@
     I(op, in) <+ cx * ddt(V(op, in)); \
     I(on, ip) <+ cx * ddt(V(on, ip));
 
-// bank with its time constant and thermal noise
-`define RES(a, b, r) \
-    I(a, b) <+ V(a, b) / (r) + tbank / (r) * ddt(V(a, b)); \
-    I(a, b) <+ white_noise(4 * `P_K * $temperature / (r), "thermal");
+// Bank of resistance r in two halves with its thermal noise. A positive
+// time constant is the lead capacitor across it, a negative one the trim
+// string's capacitance at its middle; both keep the model passive, where a
+// negative capacitor would stop a transient.
+`define RES(a, b, m, r) \
+    I(a, m) <+ 2 * V(a, m) / (r); \
+    I(m, b) <+ 2 * V(m, b) / (r); \
+    I(a, m) <+ white_noise(8 * `P_K * $temperature / (r), "thermal"); \
+    I(m, b) <+ white_noise(8 * `P_K * $temperature / (r), "thermal"); \
+    I(a, b) <+ max(tbank, 0) / (r) * ddt(V(a, b)); \
+    I(m) <+ 4 * max(-tbank, 0) / (r) * ddt(V(m));
 
 // x - a3 x^3 near zero; a bare cubic folds over at large x and lets a
 // transient run away, so it is written as the tanh with that cubic term
@@ -57,6 +65,9 @@ module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1,
     // virtual grounds, opamp outputs and opamp states
     electrical g1p, g1n, g2p, g2n, g3p, g3n, o1p, o1n, o2p, o2n;
     electrical noise1, noise2, noise3, p1, p2, p3, q1, q2, q3;
+
+    // middles of the banks
+    electrical rin_p, rin_n, rd_p, rd_n, r21_p, r21_n, rg_p, rg_n, r12_p, r12_n, r32_p, r32_n, r23_p, r23_n;
 
     // -----------------------------------------------------------------------
     // Passives
@@ -141,32 +152,32 @@ module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1,
         en_x = w5 * en_x_5 + w10 * en_x_10 + w20 * en_x_20;
 
         // OA1: input, damping, feedback from OA2, 2 R to ground
-        `RES(inp, g1p, r)
-        `RES(inn, g1n, r)
-        `RES(o1p, g1n, r)
-        `RES(o1n, g1p, r)
-        `RES(o2p, g1n, r)
-        `RES(o2n, g1p, r)
-        `RES(g1p, vss, 2 * r)
-        `RES(g1n, vss, 2 * r)
+        `RES(inp, g1p, rin_p, r)
+        `RES(inn, g1n, rin_n, r)
+        `RES(o1p, g1n, rd_p, r)
+        `RES(o1n, g1p, rd_n, r)
+        `RES(o2p, g1n, r21_p, r)
+        `RES(o2n, g1p, r21_n, r)
+        `RES(g1p, vss, rg_p, 2 * r)
+        `RES(g1n, vss, rg_n, 2 * r)
         I(o1p, g1n) <+ c1 * ddt(V(o1p, g1n));
         I(o1n, g1p) <+ c1 * ddt(V(o1n, g1p));
         `OPAMP(g1p, g1n, o1p, o1n, noise1, p1, q1, gm_a, kf_a, fp1_a, fp3_a,
                go_a, co_a, cin_a, cx_a, a3_a, en_a)
 
         // OA2: from OA1 and OA3
-        `RES(o1p, g2p, r)
-        `RES(o1n, g2n, r)
-        `RES(outp, g2n, r)
-        `RES(outn, g2p, r)
+        `RES(o1p, g2p, r12_p, r)
+        `RES(o1n, g2n, r12_n, r)
+        `RES(outp, g2n, r32_p, r)
+        `RES(outn, g2p, r32_n, r)
         I(o2p, g2n) <+ c2 * ddt(V(o2p, g2n));
         I(o2n, g2p) <+ c2 * ddt(V(o2n, g2p));
         `OPAMP(g2p, g2n, o2p, o2n, noise2, p2, q2, gm_a, kf_a, fp1_a, fp3_a,
                go_a, co_a, cin_a, cx_a, a3_a, en_a)
 
         // OA3: output integrator
-        `RES(o2p, g3p, r)
-        `RES(o2n, g3n, r)
+        `RES(o2p, g3p, r23_p, r)
+        `RES(o2n, g3n, r23_n, r)
         I(outp, g3n) <+ c3 * ddt(V(outp, g3n));
         I(outn, g3p) <+ c3 * ddt(V(outn, g3p));
         `OPAMP(g3p, g3n, outp, outn, noise3, p3, q3, gm_x, kf_x, fp1_x, fp3_x,
