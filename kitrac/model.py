@@ -180,6 +180,7 @@ def block_parameters(run, code):
         noise = measure.read_table(run.folder / f"noise_{case}.dat", ["frequency", "density"], rows=15)
         values["en"] = float(np.interp(math.log10(SETTINGS[key][2]), np.log10(noise["frequency"]), noise["density"]))
         figures[f"fit_rms_{case}"] = values.pop("fit_rms")
+        figures[f"opamp_gain_{case}_db"] = 20 * math.log10(values["gm"] / values["go"])
         for name, value in values.items():
             params[f"{name}_{kind}_{SUFFIX[key]}"] = value
 
