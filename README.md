@@ -85,7 +85,9 @@ The other targets are listed in the following table. Each installs what it needs
 | `make crossings` | the shortest bench of each block at the crossings of benches/crossings.toml, outside CI |
 | `make calsweep` | 30 fixed-seed mismatch samples of the calibration deck at tt and slow_cold, outside CI |
 | `make hd3-floor` | the hd3 bench at tt with reltol 1e-5 and at half the swing |
-| `make fit` | the capacitor fit at tt on the extracted opamp; prints the .param lines of kitrac_core |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model/kitrac_filter.osdi (also part of `make setup`) |
+| `make fit` | the capacitor fit on the model at tt and code 15, with the model's parameters from the extracted opamp; prints the .param lines of kitrac_core |
+| `make model-sweep` | the model's response, noise density, HD3 and IM3 against swing at tt, as plots and a table in build/model_sweep |
 | `make flow` | kitrac_cal through the stock OpenROAD flow and the kit's DRC deck, in build/flow |
 
 ## 5. Sign-off
@@ -93,6 +95,8 @@ The other targets are listed in the following table. Each installs what it needs
 The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the CPU time of every bench and their sum. Rows not met yet, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 127 CPU-s (114 s wall, two threads) on this machine.
+
+The model bench compares the Verilog-A model of the filter (model/kitrac_filter.va, compiled by OpenVAF) with the transistors at the run's own trim code and corner. Its parameters come from block decks of the same run: each opamp's transconductance, poles, output admittance, input capacitance, feedthrough and input-referred noise from AC and noise runs of the extracted opamp at the bias after done and the unit count of each setting, and each bank's resistance, time constant and capacitances from one bank at the code. The cubic term makes the model opamp's HD3 in a lossy integrator equal to the transistor opamp's at the 20 MHz setting. The model's noise holds every resistor's thermal noise and each opamp's white input noise, so its dynamic range is a .noise estimate.
 
 ## 6. Files
 
@@ -105,8 +109,9 @@ The files are described in the following table.
 | rtl/ | kitrac_cal.sv, the search logic, and its d_cosim wrapper |
 | flow/ | the OpenROAD flow script of kitrac_cal, its settings, constraints and the report of the routed result |
 | benches/ | ngspice decks of the blocks and of the filter, and the crossing corners |
-| kitrac/ | measurement code, the command benches and the CPU table (Python) |
-| tools/ | the capacitor fit, the calibration sweep and the response plot |
+| model/ | kitrac_filter.va, the state-space model of the filter, and the opamp model of its block decks |
+| kitrac/ | measurement code, the command benches, the model's parameters, the capacitor fit and the CPU table (Python) |
+| tools/ | the capacitor fit, the model sweep, the calibration sweep and the response plot |
 | tests/ | pytest tests of known answers, the logic's Icarus benches and the planted faults |
 | doc/ | design review table, design failures, calibration under mismatch, crossings and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
