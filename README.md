@@ -44,11 +44,7 @@ Every figure below comes from the CI run of 2026-12-23 on a clean clone (`signof
 
 The drawn opamp passes DRC, LVS and its phase margin row: signoff/opamp.toml ends SIGNOFF PASS, and signoff/kitrac.toml ends SIGNOFF OPEN. The CPU time of all benches was 211 CPU-min (CI wall time 35 minutes on 8 cores), over the 180 CPU-min that a two-core machine needs to finish CI in two hours. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
 
-The calibrated response at tt of the first circuit is shown below (drawn by tools/plot_response.py from a schematic run before this layout).
-
-![Response at tt](doc/response_tt.png)
-
-The rows that are not met, and the parts not built yet (Verilog-A model, logic bench, two planted faults, datasheet), are in signoff/pending.
+The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 
 ## 3. Pins
 

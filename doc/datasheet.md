@@ -74,3 +74,50 @@ For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimme
 ### 3.2 Bandwidth, enable and clock
 
 The trim is a ratio that serves every setting, so bw can change at any time after done and needs no new calibration. Code 11 selects 20 MHz. en low powers the filter and the calibration path down and clears trim and done at once, with or without a clock, and only its release is synchronised. The clock must run from en until done. A stop of the clock during a ramp leaves a wrong code, so en must then be cycled. The logic bench stops the clock for 1 us at eight points of the search and shows that a search after en is cycled ends on the nearest code.
+
+## 5. Model
+
+model/kitrac_filter.va is a continuous-time state-space model of the leapfrog for OpenVAF. It holds three integrators, each with an opamp of its own parameters, the sixteen banks per side as resistances R0 T(code) / units with their time constants and capacitances, and the three integrating capacitors. Each opamp's transconductance has a feedforward share kf, a pole fp1 on the main path and a pole fp3 on both, an output conductance and capacitance, an input capacitance, a feedthrough from each output to the opposite input, a cubic term (as the third-order term of a tanh, which saturates) and a white input-referred noise. Every bank carries its resistor's thermal noise. bw and trim are pins, decoded continuously around vdd/2, so one netlist serves every code.
+
+The model's parameters are taken at each corner by the model bench from block decks of the extracted opamp, at the bias after done, the run's own trim code and the unit count of each setting. The parameters are listed in the following table.
+
+| Parameter | Meaning | Block deck |
+|---|---|---|
+| gm_*, kf_*, fp1_*, fp3_* | transconductance and its poles, OA1 and OA2 (a) and OA3 with its fixed-load unit (x), at 5, 10 and 20 MHz | AC of the opamp with its outputs held |
+| go_*, co_*, cin_*, cx_* | output admittance, input capacitance and feedthrough | AC of the opamp driven from its outputs |
+| a3_* | cubic term, set so that the model opamp's HD3 in a lossy integrator equals the transistor opamp's | transient of both at the 20 MHz setting |
+| en_* | white input noise at the cutoff | .noise of the opamp |
+| r0, tbank, cvg*, cout* | unit branch resistance, bank time constant, virtual-ground and output capacitances | AC of one bank at the run's code |
+| c1, c2, c3 | integrating capacitors, a side | kitrac_core |
+
+To use the model, compile it with `make model` (build/model/kitrac_filter.osdi), load it in ngspice with `pre_osdi build/model/kitrac_filter.osdi` in the .control section, and place it as a device with its pins in the order inp, inn, outp, outn, bw1, bw0, trim4 to trim0, vdd, vss. The parameters of a corner are printed by the model bench into its run folder (model_filter.cir).
+
+The capacitors of kitrac_core were fitted on this model with scipy (tools/fit_caps.py, `make fit`), one set for all three settings, at tt and code 15, the code that the calibration finds there. The model's response then lies 0.021 dB rms from the ladder. For an ideal opamp the fit returns the ladder's own capacitors (pytest). The model's long records are drawn by `make model-sweep` and given in the following table (model, tt, code 15, run of `make model-sweep` on 2026-12-23, which also draws the plot below).
+
+| Figure | 5 MHz | 10 MHz | 20 MHz |
+|---|---|---|---|
+| cutoff | 5.003 MHz | 9.998 MHz | 19.972 MHz |
+| output noise, 10 kHz to twice the cutoff | 241 uV | 236 uV | 234 uV |
+| HD3 at 0.8 Vppd, tone at a third of the cutoff | -60.6 dBc | -66.0 dBc | -70.9 dBc |
+| IM3 at 0.8 Vppd, two tones near a third of the cutoff | -65.9 dBc | -67.8 dBc | -69.4 dBc |
+
+HD3 rises by about 12 dB for each doubling of the swing up to 1 Vppd, as a cubic term does.
+
+![Model distortion against swing](model_distortion.png)
+
+The model leaves out the bank switches' nonlinearity, so its HD3 at 20 MHz is about 10 dB better than the transistors' and its IM3 is optimistic. Its opamp noise is white, taken at the cutoff, so at 5 MHz it reads about 6 % below the transistors' .noise, the gap being flicker noise. It uses the bank capacitances of the 5 MHz setting at every setting, which are 5 % smaller than those at 20 MHz.
+
+## 6. Layout
+
+The opamp core is drawn by layout/opamp_core.py with gdstk and the kit's PCells, and the search logic is placed and routed by the stock OpenROAD flow. The other blocks are schematics. The drawn parts are listed in the following table.
+
+| Part | Size | Checks |
+|---|---|---|
+| opamp_core | 39,478 um2 | DRC clean in the kit's KLayout deck, LVS match, capacitance extraction (signoff/opamp.toml) |
+| kitrac_cal | 115.8 um square, 163 cells | routed with no violation, KLayout deck sg13g2_maximal without density rules, no LVS (the flow's make lvs fails as installed) |
+
+Each unit transconductor of the opamp is drawn once and placed as often as the schematic has it. The input pairs are interdigitated with dummies at both ends, every well group has its guard ring, and the common-mode loop points cm1, cm1g, cm2 and cm2g are pins, so the stability bench can open every loop of the extraction. The extraction merges the gate fingers of each device back into one instance and keeps every parasitic capacitor. It is the opamp of every filter bench (OA1 to OA3 and the replica).
+
+![Layout of opamp_core](opamp_core.png)
+
+Antennas of the opamp are not checked. The en, u1, u2 and fix lines run on long Metal5 trunks into 0.13 um gates, and a protection diode at each must be placed at the chip level or the rule checked there.

@@ -137,3 +137,19 @@ In Icarus, with en held low from time zero, every register and output of kitrac_
 ## 34. Reset test sampled rst one delta early
 
 rst is assigned from a register, so it settles one delta after the other outputs, and a check on the same event saw a mixed state. The monitor of the reset test now checks 10 ps after each event.
+
+## 35. Model 1.8 % high with the open-loop input admittance
+
+The model took the opamp's input capacitance open loop, which held the feedforward pairs' gate-drain capacitance multiplied by the open-loop gain, and it had no feedthrough. The block deck now also drives the output with the inputs held, which gives 62 fF from each output to the opposite input. The model carries it beside the integrating capacitor, and the transconductance, input and output capacitance leave it out. The agreement at tt went from +1.8 to -0.5 % (model bench at tt).
+
+## 36. Model -3.06 % at fast_hot, 20 MHz, without the banks' phase
+
+The model first took each bank as a plain resistor. The lead capacitor over-compensates the trim string at fast_hot and leaves a delay at slow_cold, so the transistor cutoff moved where the model's did not. The bank deck now gives each bank's time constant from its transfer admittance (+29 ps at tt, +268 ps at slow_cold, -118 ps at fast_hot), and the agreement at fast_hot, 20 MHz, went to -0.45 % (model bench at fast_hot).
+
+## 37. Two-tone transient of the model ran away at slow_cold
+
+The fitted cubic term (2.2e5 /V^2) folded the model opamp's transconductance over at 1.2 mV of input, and the two-tone run stopped with "timestep too small". The cubic term is now the third-order term of a tanh, which saturates instead.
+
+## 38. Negative bank capacitor stopped the model's transient at fast_hot
+
+A negative time constant was modelled as a negative capacitor across the bank, and the transient stopped at 1.2 ns on node o1n. Each bank is now two halves with the capacitance at its middle, which keeps the model passive.
