@@ -213,7 +213,8 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        ideal codes and windows within 0.06 ns, and the whole bench 593
        instead of 977 CPU-s at tt. The hd3 bench sets its input from the AC
        gain at the tone (311 instead of 368 CPU-s at tt) and the whole bench
-       takes a 0.6 us window. The README gives the sum of the last CI run.
+       takes a 0.6 us window. The CI run of 2026-12-23 with the model, logic and
+       flow benches took 162.5 CPU-min, and CI now fails above 180.
    * - 18
      - The replica's reset loop, a follower through its feedback gates, had
        41 degrees on the schematic and 32 degrees with the extracted opamp.
@@ -258,8 +259,9 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        now take such an operating point from ngspice's transient fallback
        with a 1 us supply ramp, as the chip starts.
      - cutoff mismatch rows
-     - Samples 1 to 3 at slow_cold run, worst -3.76 % at 20 MHz (cutoff
-       bench, slow_cold, three samples, extracted opamp).
+     - Every sample at every corner ran in the CI run of 2026-12-23; the
+       cutoff errors under mismatch lie within -3.04 and +3.22 % (cutoff
+       bench, extracted opamp).
 
 2. Results of the runs
 ======================

@@ -22,27 +22,31 @@ The opamp core is drawn by layout/opamp_core.py (39,478 µm², below) with the k
 
 ## 2. Results
 
-Every figure below comes from the CI run of 2026-12-23 on a clean clone (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. The limits are the specification's. The figures are listed in the following table.
+Every figure below comes from the CI run of 2026-12-23 on a clean clone (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -3.33 dB | -3.82 dB | -2.79 dB |
+| gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -2.99 dB | -3.51 dB | -2.43 dB |
 | trim code found (ideal, from reference copies) | | 15 (14.26) | 5 (4.24) | 27 (26.67) |
-| done after en | | 4.93 us | 4.93 us | 4.95 us |
-| cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | -1.5 / -1.5 / -1.5 % | -1.5 / -2.5 / -4.6 % | -0.3 / +0.4 / +1.6 % |
-| cutoff error under mismatch, worst of 5 samples | +/-5 % | -1.9 % | -5.3 % (unmet; sample 3 did not run) | -1.6 % |
-| cutoff error before trim, code 16 (reported) | | -3.7 % | -20.1 % | +19.2 % |
-| gain spread at half cutoff over the settings | 0.4 dB | 0.124 dB | 0.237 dB | 0.028 dB |
-| HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -58.4 / -60.7 dBc | -51.0 / -54.4 dBc | -51.0 / -60.3 dBc |
-| output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 257 / 236 uV | 229 / 207 uV | 289 / 271 uV |
-| least phase margin, OA1 to OA3 and the replica, every loop and setting | 50 deg | 55.5 deg | 53.6 deg | 57.3 deg |
-| least phase margin of the drawn opamp alone (opamp.toml, extracted) | 50 deg | 54.2 deg | 53.3 deg | |
+| done after en | | 4.95 us | 4.95 us | 4.93 us |
+| cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | +0.45 / +0.47 / +0.51 % | +0.48 / -0.46 / -2.43 % | +1.44 / +2.11 / +3.35 % |
+| cutoff error under mismatch, range of 5 samples | +/-5 % | +0.06 to +2.50 % | -3.04 to +2.72 % | +0.13 to +3.22 % |
+| cutoff error before trim, code 16 (reported) | | -1.8 % | -18.4 % | +21.2 % |
+| gain spread at half cutoff over the settings | 0.4 dB | 0.125 dB | 0.237 dB | 0.029 dB |
+| HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -58.4 / -60.6 dBc | -51.1 / -54.4 dBc | -51.0 / -60.1 dBc |
+| output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 263 / 242 uV | 235 / 212 uV | 296 / 278 uV |
+| least phase margin, OA1 to OA3 and the replica, every loop and setting | 50 deg | 55.5 deg | 53.6 deg | 57.4 deg |
+| least phase margin of the drawn opamp alone (opamp.toml, extracted) | 50 deg | 53.6 deg | 53.3 deg | 54.2 deg |
 | supply current after done, 20 MHz setting | 8 mA | 3.89 mA | 2.78 mA | 4.78 mA |
 | least overdrive of a closed bank switch (whole) | | 0.34 V | 0.20 V | 0.50 V |
 | bias settling from a 1 us supply ramp | 3 us | 0.96 us | 1.00 us | 0.95 us |
-| model against transistors | +/-3 % | not built | | |
+| model cutoff against transistors, 5 / 10 / 20 MHz | +/-3 % | -0.39 / -0.49 / -0.65 % | -0.67 / -0.89 / -1.14 % | -0.43 / -0.50 / -0.45 % |
+| dynamic range, 20 MHz setting (model, stretch) | 60 dB | 61.6 dB | 62.9 dB | 60.3 dB |
+| two-tone IM3 at 0.8 Vppd, 20 MHz setting (model, stretch) | -50 dBc | -69.6 dBc | -53.2 dBc | -67.7 dBc |
+| logic bench failures (Icarus) | 0 | 0 | | |
+| routed logic: violations, setup and hold slack, slow and fast corners | 0, 0 ns, 0 ns | 0, 4.64 ns, 0.12 ns | | |
 
-The drawn opamp passes DRC, LVS and its phase margin row: signoff/opamp.toml ends SIGNOFF PASS, and signoff/kitrac.toml ends SIGNOFF OPEN. The CPU time of all benches was 211 CPU-min (CI wall time 35 minutes on 8 cores), over the 180 CPU-min that a two-core machine needs to finish CI in two hours. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
+The CPU time of all benches was 162.5 CPU-min (cutoff 52.8, stability 34.2, whole 31.5, hd3 12.2, model 9.2, noise 7.0, flow 1.9, the faults and loads 10.1, the opamp configuration 3.5), within the 180 CPU-min that a two-core machine carries in two hours, and CI fails above it. The CI wall time was 34 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
 
 The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 
@@ -88,7 +92,7 @@ The other targets are listed in the following table. Each installs what it needs
 
 ## 5. Sign-off
 
-The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the CPU time of every bench and their sum. Rows not met yet, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the CPU time of every bench and their sum. Open cases of the design are listed with their reasons in signoff/pending, which CI prints; no row of the specification and no part is pending.
 
 The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 127 CPU-s (114 s wall, two threads) on this machine.
 
@@ -107,7 +111,7 @@ The files are described in the following table.
 | benches/ | ngspice decks of the blocks and of the filter, and the crossing corners |
 | model/ | kitrac_filter.va, the state-space model of the filter, and the opamp model of its block decks |
 | kitrac/ | measurement code, the command benches, the model's parameters, the capacitor fit and the CPU table (Python) |
-| tools/ | the capacitor fit, the model sweep, the calibration sweep and the response plot |
+| tools/ | the capacitor fit, the model sweep, the calibration sweep and the datasheet plots |
 | tests/ | pytest tests of known answers, the logic's Icarus benches and the planted faults |
-| doc/ | design review table, design failures, calibration under mismatch, crossings and plots |
+| doc/ | datasheet, design review table, design failures, calibration under mismatch, crossings and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |

@@ -7,7 +7,7 @@ Kitrac is a self-calibrating third-order opamp-RC lowpass filter in IHP SG13G2 f
 ### 1.1 Features
 
 - Cutoff 5, 10 or 20 MHz by a two-bit code, within 5 % after calibration at every corner and under mismatch
-- Calibration in 4.93 us from enable, with no capacitor switched and no recalibration when the bandwidth changes
+- Calibration in 4.93 to 4.95 us from enable, with no capacitor switched and no recalibration when the bandwidth changes
 - HD3 below -50 dBc at 0.8 Vppd output, tone at a third of cutoff
 - Integrated output noise below 300 uVrms at every setting
 - Drives 1 pF and 10 kohm per side
@@ -74,6 +74,59 @@ For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimme
 ### 3.2 Bandwidth, enable and clock
 
 The trim is a ratio that serves every setting, so bw can change at any time after done and needs no new calibration. Code 11 selects 20 MHz. en low powers the filter and the calibration path down and clears trim and done at once, with or without a clock, and only its release is synchronised. The clock must run from en until done. A stop of the clock during a ramp leaves a wrong code, so en must then be cycled. The logic bench stops the clock for 1 us at eight points of the search and shows that a search after en is cycled ends on the nearest code.
+
+## 4. Electrical characteristics
+
+Every figure in this section comes from the CI run of 2026-12-23 on a clean clone of the design as committed (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | -40 C | wcs |
+| fast_hot | ff | 1.32 V | 85 C | bcs |
+
+Minimum and maximum are taken over the three corners, and over the five fixed-seed mismatch samples a corner where the row names them. Typical is tt. The characteristics are listed in the following table.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| cutoff error after calibration, 5 MHz | no mismatch | +0.45 | +0.45 | +1.44 | % | cutoff bench, extracted opamp |
+| cutoff error after calibration, 10 MHz | no mismatch | -0.46 | +0.47 | +2.11 | % | cutoff bench, extracted opamp |
+| cutoff error after calibration, 20 MHz | no mismatch | -2.43 | +0.51 | +3.35 | % | cutoff bench, extracted opamp |
+| cutoff error after calibration, every setting | 5 samples a corner | -3.04 | | +3.22 | % | cutoff bench, extracted opamp |
+| cutoff error before calibration, code 16 | no mismatch | -18.4 | -1.8 | +21.2 | % | cutoff bench, extracted opamp |
+| trim code found (ideal code) | no mismatch | 5 (4.24) | 15 (14.26) | 27 (26.67) | | cutoff bench, extracted opamp |
+| gain at the nominal 20 MHz cutoff after done | whole circuit | -3.51 | -2.99 | -2.43 | dB | whole bench, extracted opamp |
+| passband gain, 2 MHz, 20 MHz setting | whole circuit, 100 ohm source | -0.76 | -0.51 | -0.40 | dB | whole bench, extracted opamp |
+| gain spread at half cutoff over the settings | | 0.029 | 0.125 | 0.237 | dB | cutoff bench, extracted opamp |
+| HD3, 5 MHz setting | 0.8 Vppd out, tone at 1.67 MHz | | -58.4 | -51.0 | dBc | hd3 bench, extracted opamp |
+| HD3, 20 MHz setting | 0.8 Vppd out, tone at 6.67 MHz | | -60.6 | -54.4 | dBc | hd3 bench, extracted opamp |
+| IM3, 20 MHz setting | two tones near 6.7 MHz, 0.8 Vppd out | | -69.6 | -53.2 | dBc | model bench, model |
+| output noise, 5 MHz setting | 10 kHz to 10 MHz, .noise estimate | 235 | 263 | 296 | uVrms | noise bench, extracted opamp |
+| output noise, 20 MHz setting | 10 kHz to 40 MHz, .noise estimate | 212 | 242 | 278 | uVrms | noise bench, extracted opamp |
+| dynamic range, 20 MHz setting | 0.8 Vppd over model noise, 10 kHz to 40 MHz | 60.3 | 61.6 | 62.9 | dB | model bench, model |
+| least phase margin, OA1 to OA3 and the replica | every loop and setting | 53.6 | 55.5 | 57.4 | deg | stability bench, extracted opamp |
+| least phase margin of the opamp alone | every loop and setting | 53.3 | 53.6 | 54.2 | deg | opamp_loop, extracted |
+| supply current after done, 20 MHz setting | | 2.78 | 3.89 | 4.78 | mA | whole bench, extracted opamp |
+| least overdrive of a closed bank switch | after done | 0.20 | 0.34 | 0.50 | V | whole bench, extracted opamp |
+| done after en | 40 MHz clock | 4.93 | 4.95 | 4.95 | us | whole bench, extracted opamp |
+| bias settling | from a 1 us supply ramp | 0.95 | 0.96 | 1.00 | us | startup bench, schematic |
+| model cutoff against transistor cutoff | each setting, same trim code | -1.14 | -0.49 | -0.39 | % | model bench, model and extracted opamp |
+
+The limits of the specification are +/-5 % for the cutoff after calibration, -45 dBc for HD3, 300 uVrms for the integrated noise, 0.4 dB for the gain spread, 50 degrees for every phase margin, 8 mA for the supply current at tt, 3 us for the bias settling and +/-3 % for the model's agreement. The dynamic range (60 dB) and IM3 (-50 dBc) are stretch rows of the model. The cutoff spread between settings grows to 2.9 % at slow_cold and 1.9 % at fast_hot, because the switch resistance behind each bank's lead capacitor moves against the rppd bodies; it is listed as open in signoff/pending.
+
+The response at tt after calibration is shown below, with the ladder dotted.
+
+![Response at tt](response.png)
+
+The differential output noise density at tt is shown below.
+
+![Output noise at tt](noise.png)
+
+The calibration of the whole circuit at tt is shown below: the replica's differential ramp for each trial bit, the trim code and done.
+
+![Calibration at tt](calibration.png)
+
+The three plots are drawn by tools/plot_datasheet.py from the tt folders of the CI run.
 
 ## 5. Model
 
