@@ -400,8 +400,6 @@ def loop_lines(prefix, name, ports, tag, start="1k"):
     return lines
 
 
-
-
 def loop_control(ports):
     lines = [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "set wr_vecnames", "op"] + PROBE_LINES
     for key, (u1, u2, _) in SETTINGS.items():
@@ -503,25 +501,31 @@ BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "
            "stability": stability_bench, "calibration": calibration_bench}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m kitrac.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
+def run_bench(name, bench):
+    """Run one command bench in the folder that signoff gives; prints its
+    figures and the CPU of its simulations, and returns the exit status."""
     figures = {}
     status = 0
     try:
-        BENCHES[argv[0]](Run(), figures)
+        bench(Run(), figures)
     except (BenchError, measure.MeasureError) as error:
-        print(f"bench {argv[0]} failed: {error}", file=sys.stderr)
+        print(f"bench {name} failed: {error}", file=sys.stderr)
         figures, status = {}, 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
 
     # printed by failed runs too, for the CPU table of CI
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
     return status
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m kitrac.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    return run_bench(argv[0], BENCHES[argv[0]])
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import math
 import re
-import resource
 import sys
 
 import numpy as np
@@ -404,19 +403,8 @@ def model_bench(run, figures):
     figures["im3_tone_vpk"] = tone_out
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    figures, status = {}, 0
-    try:
-        model_bench(bench.Run(), figures)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"bench model failed: {error}", file=sys.stderr)
-        figures, status = {}, 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
-    return status
+def main():
+    return bench.run_bench("model", model_bench)
 
 
 if __name__ == "__main__":
