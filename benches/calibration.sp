@@ -73,12 +73,14 @@ set xtrtol=7
 save v(vdd) v(en) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(cref) i(vref0) i(vref31)
 + v(xcal.rampp) v(xcal.rampn) v(xcal.xrep.outp) v(xcal.xrep.outn) v(xcal.xrep.inp) v(xcal.xrep.inn)
 + v(xcal.xrep.xfront.res) v(xcal.xcmp.sb)
++ @n.xcal.xbias.xo4a.nsg13_lv_nmos[ids] @n.xcal.xbias.xo4b.nsg13_lv_nmos[ids]
++ @n.xcal.xbias.xo4c.nsg13_lv_nmos[ids] @n.xcal.xbias.xo4d.nsg13_lv_nmos[ids]
 
 * Without a largest step the run takes 100 ps steps throughout. The clock
 * edges stay breakpoints, so 1 ns leaves the code and the window as they were.
-* done rises 4.925 or 4.950 us after en (one clock later for some draws), so
+* done rises 2.925 or 2.950 us after en (one clock later for some draws), so
 * the run ends 100 ns after the later one and reads the code 30 ns earlier.
-tran 100p 5.25u 0 1n
+tran 100p 3.25u 0 1n
 
 let half = v(vdd)[0]/2
 meas tran t_en   when v(en)=$&half rise=1
@@ -86,11 +88,11 @@ meas tran t_done when v(done)=$&half rise=1
 let done_us = (t_done - t_en)*1e6
 print done_us
 
-meas tran bit4 find v(t4) at=5.22u
-meas tran bit3 find v(t3) at=5.22u
-meas tran bit2 find v(t2) at=5.22u
-meas tran bit1 find v(t1) at=5.22u
-meas tran bit0 find v(t0) at=5.22u
+meas tran bit4 find v(t4) at=3.22u
+meas tran bit3 find v(t3) at=3.22u
+meas tran bit2 find v(t2) at=3.22u
+meas tran bit1 find v(t1) at=3.22u
+meas tran bit0 find v(t0) at=3.22u
 let trim_code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 print trim_code
 
@@ -106,6 +108,18 @@ meas tran strobe_last   when v(xcal.xcmp.sb)=$&half fall=5
 let window_ns      = (strobe_first - release_first)*1e9
 let window_last_ns = (strobe_last - release_last)*1e9
 print window_ns window_last_ns
+
+* replica bias current over the first and the last ramp, and its settling
+* from en to within 1 % of the last ramp's value
+let ireplica = @n.xcal.xbias.xo4a.nsg13_lv_nmos[ids] + @n.xcal.xbias.xo4b.nsg13_lv_nmos[ids]
+let ireplica = ireplica + @n.xcal.xbias.xo4c.nsg13_lv_nmos[ids] + @n.xcal.xbias.xo4d.nsg13_lv_nmos[ids]
+meas tran ibias_first avg ireplica from=$&release_first to=$&strobe_first
+meas tran ibias_last  avg ireplica from=$&release_last  to=$&strobe_last
+let bias_first_pct = 100*(ibias_first/ibias_last - 1)
+let ibias_band = (abs(ireplica/ibias_last - 1) gt 0.01)*(time lt strobe_last)
+meas tran t_settled when ibias_band=0.5 fall=last
+let bias_settle_us = (t_settled - t_en)*1e6
+print bias_first_pct bias_settle_us
 
 * replica swing over the search, from the first precharge to done
 let search_start = release_first - 150e-9

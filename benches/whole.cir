@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * whole.cir    whole filter with its search logic, 20 MHz setting
 * ---------------------------------------------------------------------------
-* The clock runs 208 periods from 0 and stops 75 ns after done. Two tones
+* The clock runs 128 periods from 0 and stops 75 ns after done. Two tones
 * at 2 MHz and 20 MHz run throughout; the bench compares their gains over
 * the last 1 us.
 
@@ -38,7 +38,7 @@ cload_n outn 0 1p
 * ---------------------------------------------------------------------------
 * Clock, enable and bandwidth through 100 ohm
 * ---------------------------------------------------------------------------
-vclk    clks 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n 208)
+vclk    clks 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n 128)
 rclk    clks clk 100
 ven     ens  0 pwl(0 0 200n 0 200.5n {vdd})
 ren     ens  en 100

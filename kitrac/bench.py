@@ -47,11 +47,13 @@ class Run:
             raise BenchError("SIGNOFF_VDD is not set")
         require_flat(self.netlist)
 
-    def deck(self, name, parts, params, control=(), levels=None):
+    def deck(self, name, parts, params, control=(), levels=None, nodesets=None):
         lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",
                  f".include {self.header}", f".include {self.netlist}"]
         levels = levels or [ROOT / "cells" / (level + ".spice") for level in LEVELS]
         lines += [f".include {level}" for level in levels]
+        if nodesets:
+            lines.append(f".include {nodesets}")
         lines += [f".param {key} = {value}" for key, value in params.items()]
         for part in parts:
             text = (ROOT / "benches" / part).read_text()
@@ -65,9 +67,9 @@ class Run:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def simulate(self, name, parts, params, outputs, control=(), levels=None):
+    def simulate(self, name, parts, params, outputs, control=(), levels=None, nodesets=None):
         """Run one deck; fail on any ngspice error or a missing output file."""
-        deck = self.deck(name, parts, params, control, levels)
+        deck = self.deck(name, parts, params, control, levels, nodesets)
         log = self.folder / f"{name}.log"
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
@@ -118,10 +120,86 @@ def printed(text, name):
 
 
 # ---------------------------------------------------------------------------
+# Operating points
+# ---------------------------------------------------------------------------
+def operating_point(path):
+    """Node voltages of an ASCII raw file written after op; inner nodes of
+    the kit's devices (named with #) are left out."""
+    try:
+        head, values = path.read_text(errors="replace").split("Values:\n", 1)
+    except (OSError, ValueError):
+        raise BenchError(f"{path.name} is not an operating point file") from None
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t(\S+)\s*$", head)
+    try:
+        numbers = [float(word) for word in values.split()[1:]]
+    except ValueError:
+        raise BenchError(f"{path.name} holds a value that is not a number") from None
+    if not names or len(numbers) != len(names):
+        raise BenchError(f"{path.name} holds {len(numbers)} values for {len(names)} names")
+    voltages = {}
+    for (name, kind), value in zip(names, numbers):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and "#" not in name:
+            voltages[node[1]] = value
+    return voltages
+
+
+def nodeset_lines(cases):
+    """One .nodeset line a node; each value picks its case by the condition
+    on the deck's parameters, and the last case takes the rest."""
+    conditions = [condition for condition, _ in cases]
+    points = [point for _, point in cases]
+    lines = []
+    for node in sorted(set.intersection(*(set(point) for point in points))):
+        value = f"{points[-1][node]:.7g}"
+        for condition, point in zip(conditions[-2::-1], points[-2::-1]):
+            value = f"({condition} ? {point[node]:.7g} : {value})"
+        lines.append(f".nodeset v({node})={{{value}}}")
+    return lines
+
+
+def nodesets(run, name, parts, params, cases, levels=None, netlist=()):
+    """Operating point of each case from scratch, written as nodesets.
+
+    ngspice finds every operating point from scratch, about 400 Newton
+    iterations for the filter with its four opamps, and a bench runs dozens.
+    From these nodesets one takes about five. cases is a list of (condition,
+    setup lines) in the order of nodeset_lines."""
+    control = list(netlist) + [".control", "set num_threads=1", OPTRAN, "set filetype=ascii"]
+    outputs = [f"{name}_{index}.raw" for index in range(len(cases))]
+    for (_, setup), output in zip(cases, outputs):
+        control += list(setup) + ["op", f"write {output}"]
+    run.simulate(name, parts, params, outputs, control + ["quit", ".endc"], levels)
+    points = [(condition, operating_point(run.folder / output)) for (condition, _), output in zip(cases, outputs)]
+    path = run.folder / f"{name}.cir"
+    path.write_text("\n".join(nodeset_lines(points)) + "\n")
+    return path
+
+
+def setting_cases(keys):
+    """The filter's settings as nodeset cases, told apart by u1v and u2v."""
+    conditions = {"20mhz": "u2v > 0.5", "10mhz": "u1v > 0.5", "5mhz": "u1v < 0.5"}
+    return [(conditions[key], [f"alterparam u1v={SETTINGS[key][0]}", f"alterparam u2v={SETTINGS[key][1]}", "reset"])
+            for key in sorted(keys, key=lambda key: -SETTINGS[key][2])]
+
+
+def filter_nodesets(run, code, keys=tuple(SETTINGS), levels=None, name="filter_op"):
+    return nodesets(run, name, ["filter_fixture.cir"], fixture_params(code), setting_cases(keys), levels)
+
+
+def fixture_params(code, u1=0, u2=0, amp=0, tone=1e6):
+    return {"code": code, "u1v": u1, "u2v": u2, "amp": amp, "tone": tone}
+
+
+# ---------------------------------------------------------------------------
 # Calibration
 # ---------------------------------------------------------------------------
-CALIBRATION_FIGURES = ["done_us", "window_ns", "window_last_ns", "rep_min_v", "rep_max_v", "ramp_lo_v", "ramp_hi_v",
+CALIBRATION_FIGURES = ["done_us", "bias_first_pct", "bias_settle_us", "window_ns", "window_last_ns", "rep_min_v", "rep_max_v", "ramp_lo_v", "ramp_hi_v",
                        "drift_mv", "ideal_code"]
+
+
+# kitrac_cal waits 40 clocks of 25 ns after en before the first trial bit
+SEARCH_WAIT_US = 1.0
 
 
 def calibrate(run, figures=None):
@@ -134,6 +212,12 @@ def calibrate(run, figures=None):
         raise BenchError(f"trim code {code} is not a five-bit code")
     if not 0 < printed(text, "done_us") < 10:
         raise BenchError("done did not rise within 10 us in the calibration deck")
+
+    # The search starts on a bias that has settled within half the wait.
+    settle = printed(text, "bias_settle_us")
+    if not 0 < settle <= SEARCH_WAIT_US / 2:
+        raise BenchError(f"the replica bias settles {settle:.3g} us after en, "
+                         f"more than half the {SEARCH_WAIT_US:g} us wait before the search")
     if figures is not None:
         figures.update({f"cal_{name}": printed(text, name) for name in CALIBRATION_FIGURES})
     return int(code), printed(text, "probe_v")
@@ -156,10 +240,9 @@ def calibration_bench(run, figures):
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
-def responses(run, code, name):
-    text = run.simulate(name, ["filter_fixture.cir", "filter_ac.cir"],
-                        {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
-                        [f"ac_{key}.dat" for key in SETTINGS])
+def responses(run, code, name, points=None):
+    text = run.simulate(name, ["filter_fixture.cir", "filter_ac.cir"], fixture_params(code),
+                        [f"ac_{key}.dat" for key in SETTINGS], nodesets=points)
     tables = {key: measure.read_table(run.folder / f"ac_{key}.dat", ["frequency", "gain_db"], rows=100)
               for key in SETTINGS}
     return text, tables
@@ -167,7 +250,8 @@ def responses(run, code, name):
 
 def cutoff_bench(run, figures):
     code, probe = calibrate(run, figures)
-    text, tables = responses(run, code, "filter_ac")
+    points = filter_nodesets(run, code)
+    text, tables = responses(run, code, "filter_ac", points)
     check_probe(probe, text)
     figures["trim_code"] = code
     half = []
@@ -181,7 +265,7 @@ def cutoff_bench(run, figures):
     # A mismatch sample is judged on the trimmed errors alone.
     if run.sample:
         return
-    _, untrimmed = responses(run, 16, "filter_ac_code16")
+    _, untrimmed = responses(run, 16, "filter_ac_code16", points)
     errors = [100 * (measure.cutoff(table["frequency"], table["gain_db"]) / SETTINGS[key][2] - 1)
               for key, table in untrimmed.items()]
     figures["untrimmed_error_pct"] = measure.largest_error(errors)
@@ -189,9 +273,9 @@ def cutoff_bench(run, figures):
 
 def noise_bench(run, figures):
     code, probe = calibrate(run)
-    text = run.simulate("filter_noise", ["filter_fixture.cir", "filter_noise.cir"],
-                        {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
-                        ["noise_5mhz.dat", "noise_20mhz.dat"])
+    points = filter_nodesets(run, code, ("5mhz", "20mhz"))
+    text = run.simulate("filter_noise", ["filter_fixture.cir", "filter_noise.cir"], fixture_params(code),
+                        ["noise_5mhz.dat", "noise_20mhz.dat"], nodesets=points)
     check_probe(probe, text)
     figures["trim_code"] = code
     for key in ("5mhz", "20mhz"):
@@ -205,15 +289,15 @@ HD3_OUTPUT_PEAK = 0.4
 HD3_SWING_TOLERANCE = 0.01
 
 
-def tone_gains(run, code, probe, tones):
+def tone_gains(run, code, probe, tones, points):
     """Small-signal differential gain of each setting at its tone."""
     control = [".control", "set num_threads=1", OPTRAN, "op"] + PROBE_LINES
     for key, tone in tones.items():
         u1, u2, _ = SETTINGS[key]
         control += [f"alterparam u1v={u1}", f"alterparam u2v={u2}", "reset", f"ac lin 1 {tone:g} {tone:g}",
                     f"let gain_{key} = mag(v(outp) - v(outn))", f"print gain_{key}"]
-    text = run.simulate("filter_gain", ["filter_fixture.cir"], {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
-                        [], control + ["quit", ".endc"])
+    text = run.simulate("filter_gain", ["filter_fixture.cir"], fixture_params(code), [], control + ["quit", ".endc"],
+                        nodesets=points)
     check_probe(probe, text)
     return {key: printed(text, f"gain_{key}") for key in tones}
 
@@ -241,13 +325,14 @@ def hd3_bench(run, figures):
     code, probe = calibrate(run)
     figures["trim_code"] = code
     tones = {key: SETTINGS[key][2] / 3 for key in ("5mhz", "20mhz")}
-    gains = tone_gains(run, code, probe, tones)
+    points = filter_nodesets(run, code, tones)
+    gains = tone_gains(run, code, probe, tones, points)
     for key, tone in tones.items():
         u1, u2, _ = SETTINGS[key]
         amp = peak / gains[key]
         for attempt in range(2):
             text = run.simulate(f"filter_hd3_{key}_{attempt}", ["filter_fixture.cir", "filter_hd3.cir"],
-                                {"code": code, "u1v": u1, "u2v": u2, "amp": amp, "tone": tone}, ["hd3.dat"], options)
+                                fixture_params(code, u1, u2, amp, tone), ["hd3.dat"], options, nodesets=points)
             check_probe(probe, text)
             table = measure.read_table(run.folder / "hd3.dat", ["time", "out"], rows=400)
             last = table["out"][-64 * HD3_PERIODS:]
@@ -259,9 +344,9 @@ def hd3_bench(run, figures):
         figures[f"out_{key}_vppd"] = swing
 
 
-# done rises near 5.15 us; the window starts 0.55 us later and holds 1.2
+# done rises near 3.15 us; the window starts 0.55 us later and holds 1.2
 # periods of the 2 MHz tone, which the least-squares fit of both tones takes
-WHOLE_STOP_US = 6.3
+WHOLE_STOP_US = 4.3
 WHOLE_WINDOW_US = 0.6
 WHOLE_TONES = [2e6, 20e6]
 WHOLE_AMP = 0.1
@@ -445,13 +530,18 @@ def loop_replica(run):
     return path, ports
 
 
+def replica_setup(run, phase):
+    held, hold_r, _ = REPLICA_PHASES[phase]
+    return [f"alterparam held_v={held * run.vdd}", f"alterparam hold_r={hold_r}", "reset", f"alter vcal dc = {run.vdd}"]
+
+
 def replica_control(run, ports):
     """Both phases of the replica, its opamp powered by cal_en, the filter idle."""
-    lines = REPLICA_FORCE.split("\n") + [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "set wr_vecnames",
-                                         "op"] + PROBE_LINES
-    for phase, (held, hold_r, start) in REPLICA_PHASES.items():
-        lines += [f"alterparam held_v={held * run.vdd}", f"alterparam hold_r={hold_r}",
-                  "reset", f"alter vcal dc = {run.vdd}", "op"]
+    lines = REPLICA_FORCE.split("\n") + [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "set wr_vecnames"]
+    for phase, (_, _, start) in REPLICA_PHASES.items():
+        lines += replica_setup(run, phase) + ["op"]
+        if phase == "reset":
+            lines += PROBE_LINES
         lines += loop_lines(REPLICA, "xamp", ports, f"replica_{phase}", start)
     return lines + ["quit", ".endc"]
 
@@ -460,10 +550,12 @@ def replica_margins(run, code):
     """Phase margin of every loop of the replica opamp in both phases."""
     replica, ports = loop_replica(run)
     levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != "replica"] + [replica]
+    cases = [("held_v > 0", replica_setup(run, "reset")), ("hold_r < 1", replica_setup(run, "ramp"))]
+    points = nodesets(run, "replica_op", ["filter_fixture.cir"], fixture_params(code), cases, levels,
+                      REPLICA_FORCE.split("\n"))
     outputs = [f"loop_replica_{phase}_{loop}.dat" for phase in REPLICA_PHASES for loop in LOOPS]
-    text = run.simulate("stability_replica", ["filter_fixture.cir"],
-                        {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
-                        outputs, replica_control(run, ports), levels)
+    text = run.simulate("stability_replica", ["filter_fixture.cir"], fixture_params(code),
+                        outputs, replica_control(run, ports), levels, points)
     return text, margins_of(run, outputs)
 
 
@@ -480,8 +572,9 @@ def stability_bench(run, figures):
     core, ports = loop_core(run)
     levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != "kitrac_core"] + [core]
     outputs = [f"loop_{key}_{name}_{loop}.dat" for key in SETTINGS for name in OPAMPS for loop in LOOPS]
-    text = run.simulate("stability", ["filter_fixture.cir"], {"code": code, "u1v": 0, "u2v": 0, "amp": 0, "tone": 1e6},
-                        outputs, loop_control(ports), levels)
+    points = filter_nodesets(run, code, levels=levels, name="stability_op")
+    text = run.simulate("stability", ["filter_fixture.cir"], fixture_params(code), outputs, loop_control(ports), levels,
+                        points)
     check_probe(probe, text)
     figures["trim_code"] = code
     margins = margins_of(run, outputs)

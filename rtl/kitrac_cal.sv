@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module kitrac_cal #(
-    parameter int WAIT_CLOCKS = 120
+    parameter int WAIT_CLOCKS = 40
 ) (
     input  logic       clk,
     input  logic       en,

@@ -5,7 +5,9 @@ import pytest
 
 from kitrac import bench
 
-DECK_LOG = """done_us = 4.9253
+DECK_LOG = """done_us = 2.9253
+bias_first_pct = 0.0002
+bias_settle_us = 0.061
 trim_code = 15
 probe_v = 1.25e-03
 window_ns = 200.0
@@ -28,7 +30,7 @@ class FakeRun:
         self.log = log
         self.vdd = vdd
 
-    def simulate(self, name, parts, params, outputs, control=(), levels=None):
+    def simulate(self, name, parts, params, outputs, control=(), levels=None, nodesets=None):
         return self.log
 
 
@@ -51,10 +53,22 @@ def test_code_error_below_the_ideal_code(tmp_path):
 
 @pytest.mark.parametrize("old, new", [("trim_code = 15\n", ""), ("trim_code = 15", "trim_code = 32"),
                                       ("trim_code = 15", "trim_code = 14.5"), ("ideal_code = 14.476", "ideal_code = x"),
-                                      ("done_us = 4.9253", "done_us = 12")])
+                                      ("done_us = 2.9253", "done_us = 12"), ("bias_settle_us = 0.061\n", ""),
+                                      ("bias_settle_us = 0.061", "bias_settle_us = nan")])
 def test_missing_or_garbled_figures_fail(tmp_path, old, new):
     with pytest.raises(bench.BenchError):
         bench.calibration_bench(FakeRun(tmp_path, DECK_LOG.replace(old, new)), {})
+
+
+def test_bias_settling_within_half_the_wait(tmp_path):
+    figures = {}
+    bench.calibration_bench(FakeRun(tmp_path, DECK_LOG.replace("bias_settle_us = 0.061", "bias_settle_us = 0.49")),
+                            figures)
+    assert figures["cal_bias_settle_us"] == pytest.approx(0.49)
+    for late in ("0.51", "2.9"):
+        with pytest.raises(bench.BenchError):
+            bench.calibration_bench(FakeRun(tmp_path, DECK_LOG.replace("bias_settle_us = 0.061",
+                                                                        f"bias_settle_us = {late}")), {})
 
 
 # ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@ module cal_tb;
     localparam realtime HALF_PERIOD  = 12.5;
     localparam realtime WINDOW_NS    = 200.0;
     localparam realtime WATCHDOG_NS  = 5.0e6;
-    localparam int      WAIT_CLOCKS  = 120;
+    localparam int      WAIT_CLOCKS  = 40;
     localparam int      DONE_CLOCKS  = 2 + 1 + WAIT_CLOCKS + 5 * 15;   // synchroniser, start, wait, bits
     localparam real     T_ZERO       = 0.75;
     localparam real     T_STEP       = 0.0177;
@@ -21,7 +21,7 @@ module cal_tb;
 
     // clocks after en at which en falls or the clock stops, eight bits each
     localparam int          STOPS      = 8;
-    localparam logic [63:0] STOP_ORDER = {8'd1, 8'd3, 8'd60, 8'd124, 8'd131, 8'd137, 8'd178, 8'd197};
+    localparam logic [63:0] STOP_ORDER = {8'd1, 8'd3, 8'd20, 8'd44, 8'd51, 8'd57, 8'd98, 8'd117};
 
     logic       clk     = 1'b0;
     logic       running = 1'b0;
@@ -195,11 +195,11 @@ module cal_tb;
         // a bw change during the search leaves the code alone
         bw = 2'b00;
         raise_en(1.0);
-        repeat (150) @(negedge clk);
+        repeat (70) @(negedge clk);
         bw = 2'b01;
         #1 check_bandwidth("bw changed during the search");
         wait_done(clocks);
-        check_search(1.0, clocks + 150, "bw changed during the search");
+        check_search(1.0, clocks + 70, "bw changed during the search");
         cycle_en("en low after the search with a bw change");
 
         // reserved bw code 11 selects 20 MHz
@@ -226,7 +226,7 @@ module cal_tb;
 
         // en low for 4 ns between two edges
         raise_en(0.8);
-        repeat (150) @(negedge clk);
+        repeat (70) @(negedge clk);
         #3 en = 1'b0;
         #2 check_cleared("4 ns en low pulse");
         #2 en = 1'b1;

@@ -11,7 +11,7 @@ module reset_case #(
 );
 
     localparam realtime HALF_PERIOD = 12.5;
-    localparam int      DONE_CLOCKS = 2 + 1 + 120 + 5 * 15;
+    localparam int      DONE_CLOCKS = 2 + 1 + 40 + 5 * 15;
 
     logic       clk     = 1'b0;
     logic       running = 1'b0;
