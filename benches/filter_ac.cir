@@ -10,15 +10,14 @@ set num_threads=1
 optran 1 1 1 10n 4u 1u
 set wr_singlescale
 set wr_vecnames
-op
-let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
-print probe_v
-alterparam u1v=0
-alterparam u2v=0
-reset
+
+* The deck starts at the 5 MHz setting. Every operating point is found from
+* scratch (about 6 CPU-s), so no op or reset runs before the first sweep.
 ac dec 60 100k 100Meg
 let gain_db = db(v(outp) - v(outn))
 wrdata ac_5mhz.dat gain_db
+let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
+print probe_v
 alterparam u1v=1
 alterparam u2v=0
 reset

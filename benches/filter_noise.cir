@@ -10,16 +10,15 @@ set num_threads=1
 optran 1 1 1 10n 4u 1u
 set wr_singlescale
 set wr_vecnames
-op
-let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
-print probe_v
-alterparam u1v=0
-alterparam u2v=0
-reset
+
+* The deck starts at the 5 MHz setting. Every operating point is found from
+* scratch (about 6 CPU-s), so no op or reset runs before the first analysis.
 noise v(outp,outn) vsig_p dec 40 10k 100Meg
 setplot noise1
 let density = onoise_spectrum
 wrdata noise_5mhz.dat density
+let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
+print probe_v
 alterparam u1v=1
 alterparam u2v=1
 reset

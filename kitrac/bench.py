@@ -240,9 +240,9 @@ def calibration_bench(run, figures):
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
-def responses(run, code, name, points=None):
+def responses(run, code, name):
     text = run.simulate(name, ["filter_fixture.cir", "filter_ac.cir"], fixture_params(code),
-                        [f"ac_{key}.dat" for key in SETTINGS], nodesets=points)
+                        [f"ac_{key}.dat" for key in SETTINGS])
     tables = {key: measure.read_table(run.folder / f"ac_{key}.dat", ["frequency", "gain_db"], rows=100)
               for key in SETTINGS}
     return text, tables
@@ -250,8 +250,7 @@ def responses(run, code, name, points=None):
 
 def cutoff_bench(run, figures):
     code, probe = calibrate(run, figures)
-    points = filter_nodesets(run, code)
-    text, tables = responses(run, code, "filter_ac", points)
+    text, tables = responses(run, code, "filter_ac")
     check_probe(probe, text)
     figures["trim_code"] = code
     half = []
@@ -265,7 +264,7 @@ def cutoff_bench(run, figures):
     # A mismatch sample is judged on the trimmed errors alone.
     if run.sample:
         return
-    _, untrimmed = responses(run, 16, "filter_ac_code16", points)
+    _, untrimmed = responses(run, 16, "filter_ac_code16")
     errors = [100 * (measure.cutoff(table["frequency"], table["gain_db"]) / SETTINGS[key][2] - 1)
               for key, table in untrimmed.items()]
     figures["untrimmed_error_pct"] = measure.largest_error(errors)
@@ -273,9 +272,8 @@ def cutoff_bench(run, figures):
 
 def noise_bench(run, figures):
     code, probe = calibrate(run)
-    points = filter_nodesets(run, code, ("5mhz", "20mhz"))
     text = run.simulate("filter_noise", ["filter_fixture.cir", "filter_noise.cir"], fixture_params(code),
-                        ["noise_5mhz.dat", "noise_20mhz.dat"], nodesets=points)
+                        ["noise_5mhz.dat", "noise_20mhz.dat"])
     check_probe(probe, text)
     figures["trim_code"] = code
     for key in ("5mhz", "20mhz"):
