@@ -22,7 +22,7 @@ def side(capacitance):
 
 def ladder_capacitors(params, code):
     """The ladder's capacitors for the 20 MHz resistor at the code."""
-    resistance = params["r0"] * (0.75 + 0.0177 * code) / model.UNITS["20mhz"]
+    resistance = params["r0_20"] * (0.75 + 0.0177 * code) / model.UNITS["20mhz"]
     return np.array(ladder.capacitors(SETTINGS["20mhz"][2], resistance))
 
 

@@ -148,6 +148,22 @@ def bank_values(table):
             "ca": float(table["yaa_im"][high] / omega - cross), "cb": float(table["ybb_im"][high] / omega - cross)}
 
 
+def bank_parameters(bank, units, trim, topology):
+    """Unit resistance, time constant and node capacitances of one setting's
+    bank, from its values at that setting's unit count.
+
+    A negative time constant is modelled by a capacitor at the bank's middle,
+    which also loads both ends, so each end gives that share back."""
+    values = {"r0": bank["r"] * units / trim, "tbank": bank["cross"] * bank["r"]}
+    share = 2 * min(bank["cross"], 0.0)
+    for k in (1, 2, 3):
+        count, wire = topology[f"vg{k}"]
+        values[f"cvg{k}"] = count * (bank["cb"] + share) + wire
+        count, wire = topology[f"out{k}"]
+        values[f"cout{k}"] = count * (bank["ca"] + share) + wire
+    return values
+
+
 def core_topology():
     """Banks on each virtual ground and opamp output, and the wire estimates,
     read from kitrac_core."""
@@ -184,29 +200,19 @@ def block_parameters(run, code):
             params[f"{name}_{kind}_{SUFFIX[key]}"] = value
 
     trim = 0.75 + 0.0177 * code
-    banks = {}
+    topology = core_topology()
     for key in SETTINGS:
         table = measure.read_table(run.folder / f"bank_{key}.dat",
                                    ["frequency", "yaa_re", "yaa_im", "yba_re", "yba_im", "ybb_re", "ybb_im"], rows=1)
-        banks[key] = bank_values(table)
-        figures[f"bank_r0_{key}_kohm"] = banks[key]["r"] * UNITS[key] / trim / 1e3
-        figures[f"bank_cb_{key}_ff"] = banks[key]["cb"] * 1e15
-        figures[f"bank_cross_{key}_ff"] = banks[key]["cross"] * 1e15
-    # Every trim string loads its virtual ground at every setting; the bodies
-    # that a setting enables add 5 % at 20 MHz, which the 5 MHz values leave out.
-    # A negative time constant is modelled by a capacitor at the bank's middle,
-    # which also loads both ends, so each end gives that share back.
-    bank = banks["5mhz"]
-    params["r0"] = bank["r"] / trim
-    params["tbank"] = bank["cross"] * bank["r"]
-    figures["bank_tau_ps"] = params["tbank"] * 1e12
-    share = 2 * min(bank["cross"], 0.0)
-    topology = core_topology()
+        bank = bank_values(table)
+        values = bank_parameters(bank, UNITS[key], trim, topology)
+        params.update({f"{name}_{SUFFIX[key]}": value for name, value in values.items()})
+        figures[f"bank_r0_{key}_kohm"] = values["r0"] / 1e3
+        figures[f"bank_ca_{key}_ff"] = bank["ca"] * 1e15
+        figures[f"bank_cb_{key}_ff"] = bank["cb"] * 1e15
+        figures[f"bank_cross_{key}_ff"] = bank["cross"] * 1e15
+        figures[f"bank_tau_{key}_ps"] = values["tbank"] * 1e12
     for k in (1, 2, 3):
-        count, wire = topology[f"vg{k}"]
-        params[f"cvg{k}"] = count * (bank["cb"] + share) + wire
-        count, wire = topology[f"out{k}"]
-        params[f"cout{k}"] = count * (bank["ca"] + share) + wire
         params[f"c{k}"] = printed(text, f"cap_{k}")
     return params, figures
 

@@ -72,18 +72,22 @@ module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1,
     // -----------------------------------------------------------------------
     // Passives
     // -----------------------------------------------------------------------
-    parameter real r0   = 20e3;       // unit branch at T = 1
-    parameter real tbank = 0;         // bank time constant: lead capacitor less the trim string's delay
     parameter real c1   = 0.951e-12;  // integrating capacitors, a side
     parameter real c2   = 2.194e-12;
     parameter real c3   = 2.518e-12;
-    parameter real cvg1 = 0;          // virtual grounds, a side: bank strings and wire
-    parameter real cvg2 = 0;
-    parameter real cvg3 = 0;
-    parameter real cout1 = 0;         // opamp outputs, a side: bank bodies and wire
-    parameter real cout2 = 0;
-    parameter real cout3 = 0;
     parameter real gcm  = 1e-3;
+
+    // -----------------------------------------------------------------------
+    // Banks of each setting
+    // -----------------------------------------------------------------------
+    parameter real r0_5 = 20e3, r0_10 = 20e3, r0_20 = 20e3;     // unit branch at T = 1
+    parameter real tbank_5 = 0, tbank_10 = 0, tbank_20 = 0;     // lead capacitor less the trim string's delay
+    parameter real cvg1_5 = 0, cvg1_10 = 0, cvg1_20 = 0;        // virtual grounds, a side: bank strings and wire
+    parameter real cvg2_5 = 0, cvg2_10 = 0, cvg2_20 = 0;
+    parameter real cvg3_5 = 0, cvg3_10 = 0, cvg3_20 = 0;
+    parameter real cout1_5 = 0, cout1_10 = 0, cout1_20 = 0;     // opamp outputs, a side: bank bodies and wire
+    parameter real cout2_5 = 0, cout2_10 = 0, cout2_20 = 0;
+    parameter real cout3_5 = 0, cout3_10 = 0, cout3_20 = 0;
 
     // -----------------------------------------------------------------------
     // Opamps: OA1 and OA2 (a), OA3 with its fixed-load unit (x)
@@ -113,6 +117,7 @@ module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1,
     `COMPRESS
 
     real b0, b1, w5, w10, w20, unit_count, code, trim, r, vocm;
+    real r0, tbank, cvg1, cvg2, cvg3, cout1, cout2, cout3;
     real gm_a, kf_a, fp1_a, fp3_a, go_a, co_a, cin_a, cx_a, a3_a, en_a;
     real gm_x, kf_x, fp1_x, fp3_x, go_x, co_x, cin_x, cx_x, a3_x, en_x;
 
@@ -126,8 +131,18 @@ module kitrac_filter(inp, inn, outp, outn, bw1, bw0, trim4, trim3, trim2, trim1,
         unit_count = w5 + 2 * w10 + 4 * w20;
         code = 16 * `LEVEL(trim4) + 8 * `LEVEL(trim3) + 4 * `LEVEL(trim2) + 2 * `LEVEL(trim1) + `LEVEL(trim0);
         trim = 0.75 + 0.0177 * code;
-        r = r0 * trim / unit_count;
         vocm = V(vdd, vss) / 3;
+
+        // banks of the setting
+        r0 = w5 * r0_5 + w10 * r0_10 + w20 * r0_20;
+        tbank = w5 * tbank_5 + w10 * tbank_10 + w20 * tbank_20;
+        cvg1 = w5 * cvg1_5 + w10 * cvg1_10 + w20 * cvg1_20;
+        cvg2 = w5 * cvg2_5 + w10 * cvg2_10 + w20 * cvg2_20;
+        cvg3 = w5 * cvg3_5 + w10 * cvg3_10 + w20 * cvg3_20;
+        cout1 = w5 * cout1_5 + w10 * cout1_10 + w20 * cout1_20;
+        cout2 = w5 * cout2_5 + w10 * cout2_10 + w20 * cout2_20;
+        cout3 = w5 * cout3_5 + w10 * cout3_10 + w20 * cout3_20;
+        r = r0 * trim / unit_count;
 
         // opamp parameters of the setting
         gm_a = w5 * gm_a_5 + w10 * gm_a_10 + w20 * gm_a_20;
