@@ -1,12 +1,13 @@
 * ---------------------------------------------------------------------------
 * model_bias.cir    bias of the model's block decks
 * ---------------------------------------------------------------------------
-* Parameters set by the bench: code (trim).
+* Parameters set by the bench: code (trim), fixed_r and fixed_c (OA3's
+* fixed load, a side).
 .param nu    = 1
 .param fixon = 0
 .param vcm   = {0.4*vdd/1.2}
-.param rfix  = {fixon > 0.5 ? 10k : 1e12}
-.param cfix  = {fixon*1p + 1e-18}
+.param rfix  = {fixon > 0.5 ? fixed_r : 1e12}
+.param cfix  = {fixon*fixed_c + 1e-18}
 
 * ---------------------------------------------------------------------------
 * Bias after done at the run's code

@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * model_blocks.cir    opamp, bank and capacitors for the model
 * ---------------------------------------------------------------------------
-.param rl    = {10k/nu}
-.param cl    = 2.5p
+* Parameters set by the bench: load_r and load_c (opamp load at one unit,
+* a side).
+.param rl    = {load_r/nu}
 
 * ---------------------------------------------------------------------------
 * Opamp into a resistive load
@@ -15,8 +16,8 @@ vin     inn     0       dc {vcm} ac 0.5 180
 iout    outn    outp    dc 0 ac 0
 rlp     outp    cm      {rl}    noisy=0
 rln     outn    cm      {rl}    noisy=0
-clp     outp    0       {cl}
-cln     outn    0       {cl}
+clp     outp    0       {load_c}
+cln     outn    0       {load_c}
 rfp     outp    0       {rfix}  noisy=0
 rfn     outn    0       {rfix}  noisy=0
 cfp     outp    0       {cfix}

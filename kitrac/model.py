@@ -22,7 +22,10 @@ OPAMP_CASES = {f"{kind}{SUFFIX[key]}": (kind, key) for kind in ("a", "x") for ke
 BENCH_CUBIC_CASES = ["a20", "x20"]
 OPAMP_PARAMETERS = ["gm", "kf", "fp1", "fp3", "go", "co", "cin", "cx", "a3", "en"]
 
-# block deck values, as in model_blocks.cir
+FULL_SCALE_VPPD = 0.8
+NOISE_BAND = (1e4, 40e6)
+
+# block deck loads, a side, and its frequencies
 LOAD_R = 10e3
 LOAD_C = 2.5e-12
 FIXED_R = 10e3
@@ -30,11 +33,12 @@ FIXED_C = 1e-12
 BANK_F = 10e6
 CAP_F = 1e6
 
-# integrator of model_cubic.cir
+# integrator of model_cubic.cir, a side, at one unit
 HD3_R = 20e3
 HD3_CF = 2.4e-12
 HD3_CVG = 1.14e-12
 HD3_CWIRE = 0.1e-12
+HD3_PEAK = FULL_SCALE_VPPD / 2
 HD3_PERIODS = 4
 HD3_SETTLE = 3
 HD3_SAMPLES = 64
@@ -43,8 +47,6 @@ HD3_SAMPLES = 64
 IM3_TONES = (6.4e6, 7.0e6)
 IM3_SETTLE = 1e-6
 IM3_WINDOW = 5e-6
-FULL_SCALE_VPPD = 0.8
-NOISE_BAND = (1e4, 40e6)
 
 
 # ---------------------------------------------------------------------------
@@ -185,7 +187,8 @@ def block_parameters(run, code):
     """Every model parameter but the cubic terms, from the block deck."""
     outputs = [f"opamp_{case}.dat" for case in OPAMP_CASES] + [f"noise_{case}.dat" for case in OPAMP_CASES]
     outputs += [f"bank_{key}.dat" for key in SETTINGS]
-    text = run.simulate("model_blocks", ["model_bias.cir", "model_blocks.cir"], {"code": code}, outputs, block_control())
+    loads = {"code": code, "load_r": LOAD_R, "load_c": LOAD_C, "fixed_r": FIXED_R, "fixed_c": FIXED_C}
+    text = run.simulate("model_blocks", ["model_bias.cir", "model_blocks.cir"], loads, outputs, block_control())
     params, figures = {}, {}
     for case, (kind, key) in OPAMP_CASES.items():
         table = measure.read_table(run.folder / f"opamp_{case}.dat",
@@ -271,7 +274,8 @@ def cubic_control(cases):
         tone = hd3_tone(key)
         step = 1 / tone / HD3_SAMPLES
         stop = (HD3_SETTLE + HD3_PERIODS) / tone
-        lines += [f"alterparam nu={UNITS[key]}", f"alterparam fixon={int(kind == 'x')}", "reset",
+        lines += [f"alterparam nu={UNITS[key]}", f"alterparam fixon={int(kind == 'x')}",
+                  f"alterparam ftone={tone:.9g}", "reset",
                   f"tran {step:.6g} {stop:.6g} 0 {step / 2:.6g}", "linearize",
                   "let tout = v(outp) - v(outn)", f"let mout = v(mop_{case}) - v(mon_{case})",
                   f"wrdata hd3_{case}.dat tout mout"]
@@ -285,11 +289,13 @@ def cubic_terms(run, code, params, cases):
     for case in cases:
         kind, key = OPAMP_CASES[case]
         gm = params[f"gm_{kind}_{SUFFIX[key]}"]
-        current = 0.4 * (2 / (HD3_R / UNITS[key]) + 2 * np.pi * hd3_tone(key) * HD3_CF)
+        current = HD3_PEAK * (2 / (HD3_R / UNITS[key]) + 2 * np.pi * hd3_tone(key) * HD3_CF)
         trial[case] = 0.02 / (current / gm) ** 2
     loops = run.folder / "model_cubic_loops.cir"
     loops.write_text("\n".join(model_loops(params, cases, trial)) + "\n")
-    run.simulate("model_cubic", ["model_bias.cir", "model_cubic.cir"], {"code": code},
+    integrator = {"code": code, "fixed_r": FIXED_R, "fixed_c": FIXED_C, "hd3_r": HD3_R, "hd3_cf": HD3_CF,
+                  "hd3_cvg": HD3_CVG, "hd3_cwire": HD3_CWIRE, "hd3_peak": HD3_PEAK, "ftone": hd3_tone("5mhz")}
+    run.simulate("model_cubic", ["model_bias.cir", "model_cubic.cir"], integrator,
                  [f"hd3_{case}.dat" for case in cases], [f".include {loops}"] + cubic_control(cases))
     figures = {}
     for case in cases:

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_model.py    known answers of the model's parameters and fit
 # ---------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
@@ -221,3 +223,46 @@ def test_a_negative_time_constant_gives_its_share_back():
     assert values["cout1"] == near(3 * 96e-15 + 30e-15)
     bank["cross"] = 2e-15
     assert model.bank_parameters(bank, 4, 1.0, topology)["cvg1"] == near(4 * 400e-15 + 20e-15)
+
+
+# ---------------------------------------------------------------------------
+# Deck values from the Python
+# ---------------------------------------------------------------------------
+FUNCTIONS = {"floor", "sqrt"}
+
+
+def deck_names(parts):
+    """Parameters that the decks use, and those that they and the levels define."""
+    used, defined = set(), set()
+    levels = [bench.ROOT / "cells" / f"{level}.spice" for level in bench.LEVELS]
+    for path in levels + [bench.ROOT / "benches" / part for part in parts]:
+        text = path.read_text()
+        defined |= set(re.findall(r"(?m)^\.param\s+(\w+)", text))
+        for expression in re.findall(r"\{([^}]*)\}", text):
+            if path not in levels:
+                used |= set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression))
+    return used - FUNCTIONS, defined
+
+
+def stop(folder, name, params):
+    raise Stop
+
+
+@pytest.mark.parametrize("deck", ["model_blocks", "model_cubic"])
+def test_deck_values_come_from_the_python(tmp_path, deck):
+    run = StandInRun(tmp_path, stop)
+    with pytest.raises(Stop):
+        if deck == "model_blocks":
+            model.block_parameters(run, CODE)
+        else:
+            model.cubic_terms(run, CODE, ideal_parameters(), model.BENCH_CUBIC_CASES)
+    call = run.calls[0]
+    used, defined = deck_names(call["parts"])
+    assert used - defined - {"vdd"} <= set(call["params"])
+    assert {"fixed_r", "fixed_c"} <= used
+    expected = {"fixed_r": model.FIXED_R, "fixed_c": model.FIXED_C, "load_r": model.LOAD_R, "load_c": model.LOAD_C,
+                "hd3_r": model.HD3_R, "hd3_cf": model.HD3_CF, "hd3_cvg": model.HD3_CVG, "hd3_cwire": model.HD3_CWIRE,
+                "hd3_peak": 0.4}
+    for name in used & set(expected):
+        assert call["params"][name] == expected[name]
+    assert not {"cl", "cf", "cvg", "cwire"} & defined
