@@ -488,13 +488,22 @@ def stability_bench(run, figures):
 
     text, replica = replica_margins(run, code)
     check_probe(probe, text)
-    for phase in REPLICA_PHASES:
-        figures[f"pm_replica_{phase}_deg"] = min(value for key, value in replica.items() if f"_{phase}_" in key)
     margins.update(replica)
+    figures.update(least_margins(margins))
 
-    for loop in LOOPS:
-        figures[f"pm_{loop}_deg"] = min(value for key, value in margins.items() if key.endswith(f"_{loop}.dat"))
-    figures["pm_min_deg"] = min(margins.values())
+
+def least_margins(margins):
+    """Least margin of each replica phase, of each loop and of all, from
+    margins by output file."""
+    picks = {f"pm_replica_{phase}_deg": [value for key, value in margins.items()
+                                         if key.startswith(f"loop_replica_{phase}_")] for phase in REPLICA_PHASES}
+    picks.update({f"pm_{loop}_deg": [value for key, value in margins.items() if key.endswith(f"_{loop}.dat")]
+                  for loop in LOOPS})
+    picks["pm_min_deg"] = list(margins.values())
+    empty = [name for name, values in picks.items() if not values]
+    if empty:
+        raise BenchError(f"no loop margins for {', '.join(empty)}")
+    return {name: min(values) for name, values in picks.items()}
 
 
 BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "hd3": hd3_bench,

@@ -361,6 +361,19 @@ def model_responses(run, keys=tuple(SETTINGS)):
     return tables
 
 
+def dynamic_range_db(rms):
+    """Full-scale sine's rms over the integrated noise."""
+    return 20 * math.log10(FULL_SCALE_VPPD / (2 * math.sqrt(2)) / rms)
+
+
+def two_tone_amplitudes(table, tones):
+    """Differential input peak of each tone for a quarter of full scale out,
+    from the model's own response, and that output peak."""
+    peak = FULL_SCALE_VPPD / 4
+    response = table["gain_re"] + 1j * table["gain_im"]
+    return [peak / abs(np.interp(tone, table["frequency"], response)) for tone in tones], peak
+
+
 def im3_of(run, tones, output_peak):
     table = measure.read_table(run.folder / "model_im3.dat", ["time", "out"], rows=200)
     window = table["time"] >= table["time"][-1] - IM3_WINDOW
@@ -402,12 +415,9 @@ def model_bench(run, figures):
     noise = measure.read_table(run.folder / "model_noise.dat", ["frequency", "density"], rows=100)
     rms = measure.integrated_noise(noise["frequency"], noise["density"], *NOISE_BAND)
     figures["noise_20mhz_uv"] = 1e6 * rms
-    figures["dynamic_range_20mhz_db"] = 20 * math.log10(FULL_SCALE_VPPD / (2 * math.sqrt(2)) / rms)
+    figures["dynamic_range_20mhz_db"] = dynamic_range_db(rms)
 
-    table = model["20mhz"]
-    gains = [abs(np.interp(tone, table["frequency"], table["gain_re"] + 1j * table["gain_im"])) for tone in IM3_TONES]
-    peak = FULL_SCALE_VPPD / 4
-    amplitudes = [peak / gain for gain in gains]
+    amplitudes, peak = two_tone_amplitudes(model["20mhz"], IM3_TONES)
     step = 1 / max(IM3_TONES) / 64
     simulate_model(run, params, code, name="model_im3", settings=("20mhz",),
                    im3=(amplitudes, step, IM3_SETTLE + IM3_WINDOW))

@@ -266,3 +266,110 @@ def test_deck_values_come_from_the_python(tmp_path, deck):
     for name in used & set(expected):
         assert call["params"][name] == expected[name]
     assert not {"cl", "cf", "cvg", "cwire"} & defined
+
+
+# ---------------------------------------------------------------------------
+# Cubic terms
+# ---------------------------------------------------------------------------
+def trial_cubics(folder):
+    """The trial a3 of each case, as the stand-in deck received it."""
+    text = (folder / "model_cubic_loops.cir").read_text()
+    cards = re.findall(r"(?m)^\.model opamp_(\w+) kitrac_opamp\n((?:\+ .*\n)+)", text)
+    return {case: float(re.search(r"\+ a3=(\S+)", body).group(1)) for case, body in cards}
+
+
+def hd3_writer(levels):
+    """hd3_CASE.dat with the transistor and model outputs at known HD3 (dBc)."""
+
+    def write(folder, name, params):
+        for case, (transistor, fitted) in levels.items():
+            tone = model.hd3_tone(model.OPAMP_CASES[case][1])
+            count = (model.HD3_SETTLE + model.HD3_PERIODS) * model.HD3_SAMPLES
+            time = np.arange(count) / (tone * model.HD3_SAMPLES)
+            phase = 2 * np.pi * tone * time
+            outputs = {name: 0.4 * (np.sin(phase) + 10 ** (level / 20) * np.sin(3 * phase + 0.4))
+                       for name, level in (("tout", transistor), ("mout", fitted))}
+            write_table(folder / f"hd3_{case}.dat", {"time": time, **outputs})
+        return ""
+
+    return write
+
+
+@pytest.mark.parametrize("levels", [{"a20": (-60.0, -66.0), "x20": (-71.0, -64.0)},
+                                    {"a20": (-66.0, -60.0), "x20": (-64.0, -71.0)}])
+def test_cubic_terms_rescale_the_trial(tmp_path, levels):
+    params = ideal_parameters()
+    params.update(gm_a_20=0.024, gm_x_20=0.031)
+    figures = model.cubic_terms(StandInRun(tmp_path, hd3_writer(levels)), CODE, params, ["a20", "x20"])
+    trial = trial_cubics(tmp_path)
+    for case, (transistor, fitted) in levels.items():
+        kind, key = model.OPAMP_CASES[case]
+        assert params[f"a3_{kind}_{model.SUFFIX[key]}"] == near(trial[case] * 10 ** ((transistor - fitted) / 20),
+                                                                         rel=1e-4)
+        assert figures[f"opamp_hd3_{case}_dbc"] == pytest.approx(transistor, abs=1e-6)
+    assert trial["a20"] != near(trial["x20"], rel=0.1)
+
+
+# ---------------------------------------------------------------------------
+# Dynamic range and two tones
+# ---------------------------------------------------------------------------
+def test_dynamic_range_of_a_known_noise():
+    # 0.8 Vppd is 0.28284 V rms; 100 uV rms of noise leaves 69.03 dB
+    assert model.dynamic_range_db(100e-6) == pytest.approx(69.031, abs=1e-3)
+    assert model.dynamic_range_db(200e-6) == pytest.approx(63.010, abs=1e-3)
+
+
+def test_dynamic_range_of_a_flat_density():
+    freq = np.logspace(4, 8, 161)
+    rms = measure.integrated_noise(freq, np.full(freq.size, 20e-9), *model.NOISE_BAND)
+    assert rms == near(20e-9 * np.sqrt(40e6 - 1e4), rel=1e-9)
+    assert model.dynamic_range_db(rms) == pytest.approx(66.991, abs=1e-3)
+
+
+@pytest.mark.parametrize("gains", [(0.5, 0.8), (0.8, 0.5)])
+def test_two_tone_amplitudes_are_a_quarter_of_full_scale(gains):
+    freq = np.array([1e6, 6.4e6, 7.0e6, 1e8])
+    response = np.array([1.0, gains[0] * np.exp(-1.2j), gains[1] * np.exp(-1.4j), 0.01])
+    table = {"frequency": freq, "gain_re": response.real, "gain_im": response.imag}
+    amplitudes, peak = model.two_tone_amplitudes(table, model.IM3_TONES)
+    assert peak == near(0.2)
+    assert amplitudes == near([0.2 / gains[0], 0.2 / gains[1]], rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Two-tone IM3
+# ---------------------------------------------------------------------------
+def write_two_tones(folder, tones, products):
+    low, high = model.IM3_TONES
+    stop = model.IM3_SETTLE + model.IM3_WINDOW
+    time = np.arange(0, stop, 1 / high / 64)
+    freqs = [low, high, 2 * low - high, 2 * high - low]
+    out = sum(amplitude * np.cos(2 * np.pi * freq * time + 0.3 * k)
+              for k, (amplitude, freq) in enumerate(zip(tones + products, freqs)))
+    write_table(folder / "model_im3.dat", {"time": time, "out": out})
+
+
+@pytest.mark.parametrize("tones, products", [((0.20, 0.18), (2e-4, 5e-4)), ((0.18, 0.20), (5e-4, 2e-4))])
+def test_im3_takes_the_larger_product_over_the_smaller_tone(tmp_path, tones, products):
+    write_two_tones(tmp_path, tones, products)
+    im3, fundamental = model.im3_of(StandInRun(tmp_path), model.IM3_TONES, 0.2)
+    assert im3 == pytest.approx(20 * np.log10(5e-4 / 0.18), abs=1e-3)
+    assert fundamental == near(0.18, rel=1e-6)
+
+
+def test_im3_fails_on_a_tone_below_half_its_peak(tmp_path):
+    write_two_tones(tmp_path, (0.2, 0.09), (2e-4, 5e-4))
+    with pytest.raises(bench.BenchError):
+        model.im3_of(StandInRun(tmp_path), model.IM3_TONES, 0.2)
+
+
+@pytest.mark.parametrize("garble", ["missing", "short"])
+def test_im3_fails_on_a_missing_or_short_record(tmp_path, garble):
+    write_two_tones(tmp_path, (0.2, 0.18), (2e-4, 5e-4))
+    path = tmp_path / "model_im3.dat"
+    if garble == "missing":
+        path.unlink()
+    else:
+        path.write_text("\n".join(path.read_text().splitlines()[:50]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model.im3_of(StandInRun(tmp_path), model.IM3_TONES, 0.2)
