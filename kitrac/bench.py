@@ -220,7 +220,8 @@ def tone_gains(run, code, probe, tones):
 
 def hd3_bench(run, figures):
     """HD3 at 0.8 Vppd out. The input comes from the small-signal gain at the
-    tone, and a second run corrects it if the output misses by over 1 %.
+    tone, and a second run corrects it if the output misses by over 1 %. The
+    bench fails if the second run misses too.
 
     The floor check sets hd3_reltol and hd3_swing (a fraction of 0.8 Vppd)
     through `signoff sim --at`, which reach the bench as SIGNOFF_HD3_*."""
@@ -255,6 +256,8 @@ def hd3_bench(run, figures):
             if abs(swing / (2 * peak) - 1) <= HD3_SWING_TOLERANCE:
                 break
             amp *= 2 * peak / swing
+        if abs(swing / (2 * peak) - 1) > HD3_SWING_TOLERANCE:
+            raise BenchError(f"{key}: the output swings {swing:.4g} Vppd after two runs, {2 * peak:.4g} Vppd asked")
         figures[f"hd3_{key}_dbc"] = measure.hd3(table["time"], table["out"], tone, HD3_PERIODS)
         figures[f"out_{key}_vppd"] = swing
 
