@@ -96,7 +96,7 @@ The project needs the `signoff` tool. signoff/kitrac.toml judges the filter agai
 
 The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 127 CPU-s (114 s wall, two threads) on this machine.
 
-The model bench compares the Verilog-A model of the filter (model/kitrac_filter.va, compiled by OpenVAF) with the transistors at the run's own trim code and corner. Its parameters come from block decks of the same run: each opamp's transconductance, poles, output admittance, input capacitance, feedthrough and input-referred noise from AC and noise runs of the extracted opamp at the bias after done and the unit count of each setting, and each bank's resistance, time constant and capacitances from one bank at the code. The cubic term makes the model opamp's HD3 in a lossy integrator equal to the transistor opamp's at the 20 MHz setting. The model's noise holds every resistor's thermal noise and each opamp's white input noise, so its dynamic range is a .noise estimate.
+The model bench compares the Verilog-A model of the filter (model/kitrac_filter.va, compiled by OpenVAF) with the transistors at the run's own trim code and corner. Its parameters come from block decks of the same run: each opamp's transconductance, poles, output admittance, input capacitance, feedthrough and input-referred noise from AC and noise runs of the extracted opamp at the bias after done and the unit count of each setting, and each setting's bank resistance, time constant and capacitances from one bank at the code and the unit count of that setting. The cubic term makes the model opamp's HD3 in a lossy integrator equal to the transistor opamp's at the 20 MHz setting. The model's noise holds every resistor's thermal noise and each opamp's white input noise, so its dynamic range is a .noise estimate.
 
 ## 6. Files
 

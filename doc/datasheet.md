@@ -140,7 +140,7 @@ The model's parameters are taken at each corner by the model bench from block de
 | go_*, co_*, cin_*, cx_* | output admittance, input capacitance and feedthrough | AC of the opamp driven from its outputs |
 | a3_* | cubic term, set so that the model opamp's HD3 in a lossy integrator equals the transistor opamp's | transient of both at the 20 MHz setting |
 | en_* | white input noise at the cutoff | .noise of the opamp |
-| r0, tbank, cvg*, cout* | unit branch resistance, bank time constant, virtual-ground and output capacitances | AC of one bank at the run's code |
+| r0_*, tbank_*, cvg*_*, cout*_* | unit branch resistance, bank time constant, virtual-ground and output capacitances, at 5, 10 and 20 MHz | AC of one bank at the run's code and the unit count of each setting |
 | c1, c2, c3 | integrating capacitors, a side | kitrac_core |
 
 To use the model, compile it with `make model` (build/model/kitrac_filter.osdi), load it in ngspice with `pre_osdi build/model/kitrac_filter.osdi` in the .control section, and place it as a device with its pins in the order inp, inn, outp, outn, bw1, bw0, trim4 to trim0, vdd, vss. The parameters of a corner are printed by the model bench into its run folder (model_filter.cir).
@@ -158,7 +158,7 @@ HD3 rises by about 12 dB for each doubling of the swing up to 1 Vppd, as a cubic
 
 ![Model distortion against swing](model_distortion.png)
 
-The model leaves out the bank switches' nonlinearity, so its HD3 at 20 MHz is about 10 dB better than the transistors' and its IM3 is optimistic. Its opamp noise is white, taken at the cutoff, so at 5 MHz it reads about 6 % below the transistors' .noise, the gap being flicker noise. It uses the bank capacitances of the 5 MHz setting at every setting, which are 5 % smaller than those at 20 MHz.
+The model leaves out the bank switches' nonlinearity, so its HD3 at 20 MHz is about 10 dB better than the transistors' and its IM3 is optimistic. Its opamp noise is white, taken at the cutoff, so at 5 MHz it reads about 6 % below the transistors' .noise, the gap being flicker noise.
 
 ## 6. Layout
 

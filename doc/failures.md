@@ -153,3 +153,7 @@ The fitted cubic term (2.2e5 /V^2) folded the model opamp's transconductance ove
 ## 38. Negative bank capacitor stopped the model's transient at fast_hot
 
 A negative time constant was modelled as a negative capacitor across the bank, and the transient stopped at 1.2 ns on node o1n. Each bank is now two halves with the capacitance at its middle, which keeps the model passive.
+
+## 39. Bank fault caught only through the model's own error
+
+The model took the 5 MHz bank's resistance and capacitances at every setting, while the 20 MHz bank holds 4.7 % more string capacitance and 59 % more body capacitance. The planted fault that enables a weight-2 branch from u1 failed model_cutoff_10mhz only because the model could not see the 10 MHz bank. The model now reads each setting's own bank, and the agreement at tt went from -0.49 / -0.65 % to -0.45 / -0.54 % at 10 / 20 MHz (model bench at tt). With the fault, the model's 10 MHz cutoff moves with the transistors' (+56.7 % against +57.2 %, model and cutoff benches at tt), so the fault now names cutoff_10mhz.
