@@ -25,7 +25,7 @@ OPAMP_PARAMETERS = ["gm", "kf", "fp1", "fp3", "go", "co", "cin", "cx", "a3", "en
 FULL_SCALE_VPPD = 0.8
 NOISE_BAND = (1e4, 40e6)
 
-# block deck loads, a side, and its frequencies
+# block deck loads, a side, and analysis frequencies
 LOAD_R = 10e3
 LOAD_C = 2.5e-12
 FIXED_R = 10e3

@@ -145,14 +145,14 @@ The model's parameters are taken at each corner by the model bench from block de
 
 To use the model, compile it with `make model` (build/model/kitrac_filter.osdi), load it in ngspice with `pre_osdi build/model/kitrac_filter.osdi` in the .control section, and place it as a device with its pins in the order inp, inn, outp, outn, bw1, bw0, trim4 to trim0, vdd, vss. The parameters of a corner are printed by the model bench into its run folder (model_filter.cir).
 
-The capacitors of kitrac_core were fitted on this model with scipy (tools/fit_caps.py, `make fit`), one set for all three settings, at tt and code 15, the code that the calibration finds there. The model's response then lies 0.021 dB rms from the ladder. For an ideal opamp the fit returns the ladder's own capacitors (pytest). The model's long records are drawn by `make model-sweep` and given in the following table (model, tt, code 15, run of `make model-sweep` on 2026-12-23, which also draws the plot below).
+The capacitors of kitrac_core were fitted on this model with scipy (tools/fit_caps.py, `make fit`), one set for all three settings, at tt and code 15, the code that the calibration finds there. The model's response then lay 0.021 dB rms from the ladder. With each setting's own bank in the model, the same fit gives 1.050, 2.283 and 2.479 pF at 0.023 dB rms (run of `make fit`), within 0.07 % of the capacitors in kitrac_core, which were kept. For an ideal opamp the fit returns the ladder's own capacitors (pytest). The model's long records are drawn by `make model-sweep` and given in the following table (model, tt, code 15, run of `make model-sweep` on 2026-12-23, which also draws the plot below).
 
 | Figure | 5 MHz | 10 MHz | 20 MHz |
 |---|---|---|---|
-| cutoff | 5.003 MHz | 9.998 MHz | 19.972 MHz |
-| output noise, 10 kHz to twice the cutoff | 241 uV | 236 uV | 234 uV |
-| HD3 at 0.8 Vppd, tone at a third of the cutoff | -60.6 dBc | -66.0 dBc | -70.9 dBc |
-| IM3 at 0.8 Vppd, two tones near a third of the cutoff | -65.9 dBc | -67.8 dBc | -69.4 dBc |
+| cutoff | 5.003 MHz | 10.002 MHz | 19.994 MHz |
+| output noise, 10 kHz to twice the cutoff | 241 uV | 236 uV | 235 uV |
+| HD3 at 0.8 Vppd, tone at a third of the cutoff | -60.6 dBc | -65.9 dBc | -70.5 dBc |
+| IM3 at 0.8 Vppd, two tones near a third of the cutoff | -65.9 dBc | -67.8 dBc | -69.3 dBc |
 
 HD3 rises by about 12 dB for each doubling of the swing up to 1 Vppd, as a cubic term does.
 
