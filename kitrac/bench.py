@@ -302,7 +302,8 @@ def tone_gains(run, code, probe, tones, points):
 
 def hd3_bench(run, figures):
     """HD3 at 0.8 Vppd out. The input comes from the small-signal gain at the
-    tone, and a second run corrects it if the output misses by over 1 %.
+    tone, and a second run corrects it if the output misses by over 1 %. The
+    bench fails if the second run misses too.
 
     The floor check sets hd3_reltol and hd3_swing (a fraction of 0.8 Vppd)
     through `signoff sim --at`, which reach the bench as SIGNOFF_HD3_*."""
@@ -338,6 +339,8 @@ def hd3_bench(run, figures):
             if abs(swing / (2 * peak) - 1) <= HD3_SWING_TOLERANCE:
                 break
             amp *= 2 * peak / swing
+        if abs(swing / (2 * peak) - 1) > HD3_SWING_TOLERANCE:
+            raise BenchError(f"{key}: the output swings {swing:.4g} Vppd after two runs, {2 * peak:.4g} Vppd asked")
         figures[f"hd3_{key}_dbc"] = measure.hd3(table["time"], table["out"], tone, HD3_PERIODS)
         figures[f"out_{key}_vppd"] = swing
 
@@ -579,13 +582,22 @@ def stability_bench(run, figures):
 
     text, replica = replica_margins(run, code)
     check_probe(probe, text)
-    for phase in REPLICA_PHASES:
-        figures[f"pm_replica_{phase}_deg"] = min(value for key, value in replica.items() if f"_{phase}_" in key)
     margins.update(replica)
+    figures.update(least_margins(margins))
 
-    for loop in LOOPS:
-        figures[f"pm_{loop}_deg"] = min(value for key, value in margins.items() if key.endswith(f"_{loop}.dat"))
-    figures["pm_min_deg"] = min(margins.values())
+
+def least_margins(margins):
+    """Least margin of each replica phase, of each loop and of all, from
+    margins by output file."""
+    picks = {f"pm_replica_{phase}_deg": [value for key, value in margins.items()
+                                         if key.startswith(f"loop_replica_{phase}_")] for phase in REPLICA_PHASES}
+    picks.update({f"pm_{loop}_deg": [value for key, value in margins.items() if key.endswith(f"_{loop}.dat")]
+                  for loop in LOOPS})
+    picks["pm_min_deg"] = list(margins.values())
+    empty = [name for name, values in picks.items() if not values]
+    if empty:
+        raise BenchError(f"no loop margins for {', '.join(empty)}")
+    return {name: min(values) for name, values in picks.items()}
 
 
 BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "hd3": hd3_bench,

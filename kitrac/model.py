@@ -22,7 +22,10 @@ OPAMP_CASES = {f"{kind}{SUFFIX[key]}": (kind, key) for kind in ("a", "x") for ke
 BENCH_CUBIC_CASES = ["a20", "x20"]
 OPAMP_PARAMETERS = ["gm", "kf", "fp1", "fp3", "go", "co", "cin", "cx", "a3", "en"]
 
-# block deck values, as in model_blocks.cir
+FULL_SCALE_VPPD = 0.8
+NOISE_BAND = (1e4, 40e6)
+
+# block deck loads, a side, and analysis frequencies
 LOAD_R = 10e3
 LOAD_C = 2.5e-12
 FIXED_R = 10e3
@@ -30,11 +33,12 @@ FIXED_C = 1e-12
 BANK_F = 10e6
 CAP_F = 1e6
 
-# integrator of model_cubic.cir
+# integrator of model_cubic.cir, a side, at one unit
 HD3_R = 20e3
 HD3_CF = 2.4e-12
 HD3_CVG = 1.14e-12
 HD3_CWIRE = 0.1e-12
+HD3_PEAK = FULL_SCALE_VPPD / 2
 HD3_PERIODS = 4
 HD3_SETTLE = 3
 HD3_SAMPLES = 64
@@ -43,8 +47,6 @@ HD3_SAMPLES = 64
 IM3_TONES = (6.4e6, 7.0e6)
 IM3_SETTLE = 1e-6
 IM3_WINDOW = 5e-6
-FULL_SCALE_VPPD = 0.8
-NOISE_BAND = (1e4, 40e6)
 
 
 # ---------------------------------------------------------------------------
@@ -148,6 +150,22 @@ def bank_values(table):
             "ca": float(table["yaa_im"][high] / omega - cross), "cb": float(table["ybb_im"][high] / omega - cross)}
 
 
+def bank_parameters(bank, units, trim, topology):
+    """Unit resistance, time constant and node capacitances of one setting's
+    bank, from its values at that setting's unit count.
+
+    A negative time constant is modelled by a capacitor at the bank's middle,
+    which also loads both ends, so each end gives that share back."""
+    values = {"r0": bank["r"] * units / trim, "tbank": bank["cross"] * bank["r"]}
+    share = 2 * min(bank["cross"], 0.0)
+    for k in (1, 2, 3):
+        count, wire = topology[f"vg{k}"]
+        values[f"cvg{k}"] = count * (bank["cb"] + share) + wire
+        count, wire = topology[f"out{k}"]
+        values[f"cout{k}"] = count * (bank["ca"] + share) + wire
+    return values
+
+
 def core_topology():
     """Banks on each virtual ground and opamp output, and the wire estimates,
     read from kitrac_core."""
@@ -169,7 +187,8 @@ def block_parameters(run, code):
     """Every model parameter but the cubic terms, from the block deck."""
     outputs = [f"opamp_{case}.dat" for case in OPAMP_CASES] + [f"noise_{case}.dat" for case in OPAMP_CASES]
     outputs += [f"bank_{key}.dat" for key in SETTINGS]
-    text = run.simulate("model_blocks", ["model_bias.cir", "model_blocks.cir"], {"code": code}, outputs, block_control())
+    loads = {"code": code, "load_r": LOAD_R, "load_c": LOAD_C, "fixed_r": FIXED_R, "fixed_c": FIXED_C}
+    text = run.simulate("model_blocks", ["model_bias.cir", "model_blocks.cir"], loads, outputs, block_control())
     params, figures = {}, {}
     for case, (kind, key) in OPAMP_CASES.items():
         table = measure.read_table(run.folder / f"opamp_{case}.dat",
@@ -184,29 +203,19 @@ def block_parameters(run, code):
             params[f"{name}_{kind}_{SUFFIX[key]}"] = value
 
     trim = 0.75 + 0.0177 * code
-    banks = {}
+    topology = core_topology()
     for key in SETTINGS:
         table = measure.read_table(run.folder / f"bank_{key}.dat",
                                    ["frequency", "yaa_re", "yaa_im", "yba_re", "yba_im", "ybb_re", "ybb_im"], rows=1)
-        banks[key] = bank_values(table)
-        figures[f"bank_r0_{key}_kohm"] = banks[key]["r"] * UNITS[key] / trim / 1e3
-        figures[f"bank_cb_{key}_ff"] = banks[key]["cb"] * 1e15
-        figures[f"bank_cross_{key}_ff"] = banks[key]["cross"] * 1e15
-    # Every trim string loads its virtual ground at every setting; the bodies
-    # that a setting enables add 5 % at 20 MHz, which the 5 MHz values leave out.
-    # A negative time constant is modelled by a capacitor at the bank's middle,
-    # which also loads both ends, so each end gives that share back.
-    bank = banks["5mhz"]
-    params["r0"] = bank["r"] / trim
-    params["tbank"] = bank["cross"] * bank["r"]
-    figures["bank_tau_ps"] = params["tbank"] * 1e12
-    share = 2 * min(bank["cross"], 0.0)
-    topology = core_topology()
+        bank = bank_values(table)
+        values = bank_parameters(bank, UNITS[key], trim, topology)
+        params.update({f"{name}_{SUFFIX[key]}": value for name, value in values.items()})
+        figures[f"bank_r0_{key}_kohm"] = values["r0"] / 1e3
+        figures[f"bank_ca_{key}_ff"] = bank["ca"] * 1e15
+        figures[f"bank_cb_{key}_ff"] = bank["cb"] * 1e15
+        figures[f"bank_cross_{key}_ff"] = bank["cross"] * 1e15
+        figures[f"bank_tau_{key}_ps"] = values["tbank"] * 1e12
     for k in (1, 2, 3):
-        count, wire = topology[f"vg{k}"]
-        params[f"cvg{k}"] = count * (bank["cb"] + share) + wire
-        count, wire = topology[f"out{k}"]
-        params[f"cout{k}"] = count * (bank["ca"] + share) + wire
         params[f"c{k}"] = printed(text, f"cap_{k}")
     return params, figures
 
@@ -265,7 +274,8 @@ def cubic_control(cases):
         tone = hd3_tone(key)
         step = 1 / tone / HD3_SAMPLES
         stop = (HD3_SETTLE + HD3_PERIODS) / tone
-        lines += [f"alterparam nu={UNITS[key]}", f"alterparam fixon={int(kind == 'x')}", "reset",
+        lines += [f"alterparam nu={UNITS[key]}", f"alterparam fixon={int(kind == 'x')}",
+                  f"alterparam ftone={tone:.9g}", "reset",
                   f"tran {step:.6g} {stop:.6g} 0 {step / 2:.6g}", "linearize",
                   "let tout = v(outp) - v(outn)", f"let mout = v(mop_{case}) - v(mon_{case})",
                   f"wrdata hd3_{case}.dat tout mout"]
@@ -279,11 +289,13 @@ def cubic_terms(run, code, params, cases):
     for case in cases:
         kind, key = OPAMP_CASES[case]
         gm = params[f"gm_{kind}_{SUFFIX[key]}"]
-        current = 0.4 * (2 / (HD3_R / UNITS[key]) + 2 * np.pi * hd3_tone(key) * HD3_CF)
+        current = HD3_PEAK * (2 / (HD3_R / UNITS[key]) + 2 * np.pi * hd3_tone(key) * HD3_CF)
         trial[case] = 0.02 / (current / gm) ** 2
     loops = run.folder / "model_cubic_loops.cir"
     loops.write_text("\n".join(model_loops(params, cases, trial)) + "\n")
-    run.simulate("model_cubic", ["model_bias.cir", "model_cubic.cir"], {"code": code},
+    integrator = {"code": code, "fixed_r": FIXED_R, "fixed_c": FIXED_C, "hd3_r": HD3_R, "hd3_cf": HD3_CF,
+                  "hd3_cvg": HD3_CVG, "hd3_cwire": HD3_CWIRE, "hd3_peak": HD3_PEAK, "ftone": hd3_tone("5mhz")}
+    run.simulate("model_cubic", ["model_bias.cir", "model_cubic.cir"], integrator,
                  [f"hd3_{case}.dat" for case in cases], [f".include {loops}"] + cubic_control(cases))
     figures = {}
     for case in cases:
@@ -349,6 +361,19 @@ def model_responses(run, keys=tuple(SETTINGS)):
     return tables
 
 
+def dynamic_range_db(rms):
+    """Full-scale sine's rms over the integrated noise."""
+    return 20 * math.log10(FULL_SCALE_VPPD / (2 * math.sqrt(2)) / rms)
+
+
+def two_tone_amplitudes(table, tones):
+    """Differential input peak of each tone for a quarter of full scale out,
+    from the model's own response, and that output peak."""
+    peak = FULL_SCALE_VPPD / 4
+    response = table["gain_re"] + 1j * table["gain_im"]
+    return [peak / abs(np.interp(tone, table["frequency"], response)) for tone in tones], peak
+
+
 def im3_of(run, tones, output_peak):
     table = measure.read_table(run.folder / "model_im3.dat", ["time", "out"], rows=200)
     window = table["time"] >= table["time"][-1] - IM3_WINDOW
@@ -390,12 +415,9 @@ def model_bench(run, figures):
     noise = measure.read_table(run.folder / "model_noise.dat", ["frequency", "density"], rows=100)
     rms = measure.integrated_noise(noise["frequency"], noise["density"], *NOISE_BAND)
     figures["noise_20mhz_uv"] = 1e6 * rms
-    figures["dynamic_range_20mhz_db"] = 20 * math.log10(FULL_SCALE_VPPD / (2 * math.sqrt(2)) / rms)
+    figures["dynamic_range_20mhz_db"] = dynamic_range_db(rms)
 
-    table = model["20mhz"]
-    gains = [abs(np.interp(tone, table["frequency"], table["gain_re"] + 1j * table["gain_im"])) for tone in IM3_TONES]
-    peak = FULL_SCALE_VPPD / 4
-    amplitudes = [peak / gain for gain in gains]
+    amplitudes, peak = two_tone_amplitudes(model["20mhz"], IM3_TONES)
     step = 1 / max(IM3_TONES) / 64
     simulate_model(run, params, code, name="model_im3", settings=("20mhz",),
                    im3=(amplitudes, step, IM3_SETTLE + IM3_WINDOW))

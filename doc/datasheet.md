@@ -140,25 +140,25 @@ The model's parameters are taken at each corner by the model bench from block de
 | go_*, co_*, cin_*, cx_* | output admittance, input capacitance and feedthrough | AC of the opamp driven from its outputs |
 | a3_* | cubic term, set so that the model opamp's HD3 in a lossy integrator equals the transistor opamp's | transient of both at the 20 MHz setting |
 | en_* | white input noise at the cutoff | .noise of the opamp |
-| r0, tbank, cvg*, cout* | unit branch resistance, bank time constant, virtual-ground and output capacitances | AC of one bank at the run's code |
+| r0_*, tbank_*, cvg*_*, cout*_* | unit branch resistance, bank time constant, virtual-ground and output capacitances, at 5, 10 and 20 MHz | AC of one bank at the run's code and the unit count of each setting |
 | c1, c2, c3 | integrating capacitors, a side | kitrac_core |
 
 To use the model, compile it with `make model` (build/model/kitrac_filter.osdi), load it in ngspice with `pre_osdi build/model/kitrac_filter.osdi` in the .control section, and place it as a device with its pins in the order inp, inn, outp, outn, bw1, bw0, trim4 to trim0, vdd, vss. The parameters of a corner are printed by the model bench into its run folder (model_filter.cir).
 
-The capacitors of kitrac_core were fitted on this model with scipy (tools/fit_caps.py, `make fit`), one set for all three settings, at tt and code 15, the code that the calibration finds there. The model's response then lies 0.021 dB rms from the ladder. For an ideal opamp the fit returns the ladder's own capacitors (pytest). The model's long records are drawn by `make model-sweep` and given in the following table (model, tt, code 15, run of `make model-sweep` on 2026-12-23, which also draws the plot below).
+The capacitors of kitrac_core were fitted on this model with scipy (tools/fit_caps.py, `make fit`), one set for all three settings, at tt and code 15, the code that the calibration finds there. The model's response then lay 0.021 dB rms from the ladder. With each setting's own bank in the model, the same fit gives 1.050, 2.283 and 2.479 pF at 0.023 dB rms (run of `make fit`), within 0.07 % of the capacitors in kitrac_core, which were kept. For an ideal opamp the fit returns the ladder's own capacitors (pytest). The model's long records are drawn by `make model-sweep` and given in the following table (model, tt, code 15, run of `make model-sweep` on 2026-12-23, which also draws the plot below).
 
 | Figure | 5 MHz | 10 MHz | 20 MHz |
 |---|---|---|---|
-| cutoff | 5.003 MHz | 9.998 MHz | 19.972 MHz |
-| output noise, 10 kHz to twice the cutoff | 241 uV | 236 uV | 234 uV |
-| HD3 at 0.8 Vppd, tone at a third of the cutoff | -60.6 dBc | -66.0 dBc | -70.9 dBc |
-| IM3 at 0.8 Vppd, two tones near a third of the cutoff | -65.9 dBc | -67.8 dBc | -69.4 dBc |
+| cutoff | 5.003 MHz | 10.002 MHz | 19.994 MHz |
+| output noise, 10 kHz to twice the cutoff | 241 uV | 236 uV | 235 uV |
+| HD3 at 0.8 Vppd, tone at a third of the cutoff | -60.6 dBc | -65.9 dBc | -70.5 dBc |
+| IM3 at 0.8 Vppd, two tones near a third of the cutoff | -65.9 dBc | -67.8 dBc | -69.3 dBc |
 
 HD3 rises by about 12 dB for each doubling of the swing up to 1 Vppd, as a cubic term does.
 
 ![Model distortion against swing](model_distortion.png)
 
-The model leaves out the bank switches' nonlinearity, so its HD3 at 20 MHz is about 10 dB better than the transistors' and its IM3 is optimistic. Its opamp noise is white, taken at the cutoff, so at 5 MHz it reads about 6 % below the transistors' .noise, the gap being flicker noise. It uses the bank capacitances of the 5 MHz setting at every setting, which are 5 % smaller than those at 20 MHz.
+The model leaves out the bank switches' nonlinearity, so its HD3 at 20 MHz is about 10 dB better than the transistors' and its IM3 is optimistic. Its opamp noise is white, taken at the cutoff, so at 5 MHz it reads about 6 % below the transistors' .noise, the gap being flicker noise.
 
 ## 6. Layout
 
