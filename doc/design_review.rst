@@ -11,7 +11,9 @@ Design review
 
 The plan was read against the specification for failing cases before any
 circuit was designed, a second reading added cases 11 to 13, and a review of
-the first circuit added cases 14 to 21. Each case was recomputed when it was
+the first circuit added cases 14 to 21. A review of the corners, the drawn
+opamp and the model added cases 22 to 32, and a review of the plan that
+answers them added cases 33 to 37. Each case was recomputed when it was
 found. The table below gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its present result.
 Results up to case 13 are schematic simulations; from case 14 on, each result
@@ -110,8 +112,8 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - The search could start on an unsettled bias, and a stopped clock could
        leave a wrong code with done high.
      - medium
-     - A 120-clock wait, the bias resistor held at code 16 until load, and en
-       cycled after a stop.
+     - A 120-clock wait (40 clocks since case 35), the bias resistor held at
+       code 16 until load, and en cycled after a stop.
      - startup bench; tests/logic/en_cycle_tb.sv; logic bench
      - settle_us 0.96 at tt (startup bench). The logic bench stops the clock
        for 1 us at eight points of the search, two of them inside a ramp
@@ -262,6 +264,159 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - Every sample at every corner ran in the CI run of 2026-12-23; the
        cutoff errors under mismatch lie within -3.04 and +3.22 % (cutoff
        bench, extracted opamp).
+
+   * - 22
+     - Output noise has no margin: 295.8 uV at fast_hot, 5 MHz setting,
+       against 300 uV, and the 10 MHz setting is never run. The opamps give
+       62 % of the noise power and the rppd bodies 37 %, most of the opamps'
+       share from the input pairs and lower loads of the one unit that runs
+       at 5 MHz.
+     - high
+     - Lower that unit's own noise (input pair area and gm/Id, a smaller load
+       gm), or scale the filter's impedance, and add 10 MHz to the noise
+       bench.
+     - noise rows at every corner, aiming at 267 uV
+     - Open, listed in signoff/pending (noise_margin).
+   * - 23
+     - The drawn opamp's locked row ran at a bias code chosen by the supply
+       (3 at 1.08 V, 27 at 1.32 V), read the margin at the last fall of the
+       loop gain through 1 only, and loaded each virtual ground with one C1
+       where the trim strings put about two.
+     - high
+     - opamp_loop takes the code that the search aims at from reference
+       branches and a reference capacitor in its own deck, takes the least
+       margin over every fall of every loop through 1, and loads each
+       virtual ground as the filter loads OA1's.
+     - signoff/opamp.toml at every corner; make crossings
+     - RESULT_23
+   * - 24
+     - The CPU gate sat at its limit (177.1 CPU-min on a clean clone against
+       180), was a limit in seconds that varies from run to run, and passed
+       an empty run folder, nan and a negative time.
+     - high
+     - A gate on a count that tracks the CPU and does not vary: transistors
+       times Newton iterations and analysis points of every ngspice run,
+       with the expected runs read from the configurations. The CPU is still
+       printed beside it.
+     - kitrac/cpu.py in CI; tests/test_cpu.py for every bad input
+     - RESULT_24
+   * - 25
+     - The first-stage lower loads are 13.8 mV in triode at fast_hot in a block
+       run with OA1's real input network, and opamp_headroom, on an ideal
+       20 uA and vdd/3 inputs, missed them.
+     - medium
+     - vcn from a replica of the load and its cascode; headroom measured at
+       the trimmed bias and the filter's own common modes.
+     - whole bench, every load and tail beyond saturation
+     - Open, listed in signoff/pending (first_stage_loads, whole_headroom).
+   * - 26
+     - The first-stage common-mode loop corrects only +/-11 % of a unit's load
+       current, because its sense tail is 10 uA against a fixed 40 uA
+       injection.
+     - medium
+     - Give the sense path at least a quarter of the diode current, and place
+       the copy among the units.
+     - operating point and hd3 bench over 30 fixed-seed samples
+     - Open, listed in signoff/pending (cm1_range).
+   * - 27
+     - The cutoff has thin margin (+3.35 % at fast_hot, -3.04 to +3.22 % under
+       mismatch), the search ends 0.74, 0.76 and 0.33 step above the ideal
+       code, and the replica's trim switches sit 0.23 to 0.50 V where the
+       filter's sit at 0.36 V.
+     - medium
+     - Replica switches near the filter's, the ideal code from the branch's
+       own resistance at each code, the cutoff bench at the passive
+       crossings.
+     - cutoff rows; search error in every calibrating bench
+     - Open, listed in signoff/pending (corner_spread, cutoff_margin).
+   * - 28
+     - The drawn opamp's halves are not symmetric: 20.3 fF from inp to vdd
+       against 7.8 fF from inn, 53.1 fF from outp to vss against 31.5 fF from
+       outn. No bench drives the supply.
+     - medium
+     - Draw one half and mirror it, common-centroid second-stage pairs and
+       loads, and a PSRR bench.
+     - p and n capacitances within 10 %; PSRR in the datasheet
+     - Open, listed in signoff/pending (opamp_symmetry).
+   * - 29
+     - The model bench's worst picks and scales (im3_of, the dynamic range,
+       the two-tone amplitude, cubic_terms) and the stability bench's
+       minimum had no known-answer test.
+     - medium
+     - Known-answer tests in both orders.
+     - tests/test_model.py, tests/test_calibration_bench.py
+     - RESULT_29
+   * - 30
+     - The hd3 bench printed HD3 from a record that could still miss 0.8 Vppd
+       by more than 1 %.
+     - medium
+     - The bench fails.
+     - pytest with a stand-in run that never reaches the swing
+     - RESULT_30
+   * - 31
+     - The model used the 5 MHz bank at every setting, and the planted bank
+       fault failed the model's 10 MHz row only because of it.
+     - low
+     - The model reads each setting's own bank, and the fault names the
+       transistor row that it fails.
+     - model bench; signoff faults
+     - RESULT_31
+   * - 32
+     - Documents out of date: the datasheet's capacitor values, section 2
+       below, the codes in doc/calibration_mismatch.md, a CPU figure with no
+       run.
+     - low
+     - Every figure from a named run.
+     - reading
+     - The datasheet and section 2 give the figures of the CI run named in
+       each; doc/calibration_mismatch.md gives the sweep of this change.
+   * - 33
+     - The replica's four series branches put their trim switches 0 to 135 mV
+       from vocm at 1.08 V, so they do not track the filter's switches.
+     - high
+     - One branch a side into four times the capacitance, with stiffer
+       divider and tap gates so the precharge settles.
+     - search error, printed in resistance by every calibrating bench
+     - Open, listed in signoff/pending (replica_tracking).
+   * - 34
+     - The replica's half-step-short branch cannot be the extraction of a drawn
+       branch of one geometry.
+     - high
+     - Make the replica half a step fast by its capacitor, or draw the short
+       branch as a second leaf.
+     - flat-extraction check of every filter bench; search error
+     - Open, listed in signoff/pending (rbranch).
+   * - 35
+     - A shorter wait before the search had no figure to guard it, because
+       the startup bench ramps the supply with en tied to it.
+     - medium
+     - The calibration deck prints the replica's bias current over the first
+       and the last ramp (the bias sits at code 16 through the search) and
+       its settling from en to within 1 %, and every calibration fails when
+       it settles later than half the wait. The wait is 40 clocks (1 us).
+     - every calibrating bench at every corner and sample
+     - RESULT_35
+   * - 36
+     - One lever cannot reach the cost target, and a gate in seconds can
+       refuse a landing by chance.
+     - medium
+     - The count gate of case 24, the shorter wait of case 35, and nodesets:
+       each bench finds the filter's operating point once a setting and
+       writes it back as nodesets, so every later operating point takes a
+       few iterations instead of about 400.
+     - CI's count and CPU
+     - RESULT_36
+   * - 37
+     - The drawn leaves' planned rows missed what matters: a monotonic trim
+       passes steps 45 % off their size, and a comparator without mismatch
+       shows only its systematic offset.
+     - medium
+     - Locked rows on the branch's largest step error (25 %), the
+       comparator's offset (+/-4.2 mV, five samples) and the bias settling.
+     - rbranch, comparator and gm_bias configurations
+     - The locked limits are copied into signoff/. The leaves are not drawn
+       yet, so the three configurations do not exist (listed in
+       signoff/pending under rbranch, comparator and gm_bias).
 
 2. Results of the runs
 ======================

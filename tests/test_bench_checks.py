@@ -6,7 +6,8 @@ import pytest
 
 from kitrac import bench
 
-CALIBRATION_LOG = "trim_code = 15\ndone_us = 4.93\nprobe_v = 1.25e-03\n"
+CALIBRATION_LOG = "trim_code = 15\ndone_us = 2.93\nbias_settle_us = 0.06\nprobe_v = 1.25e-03\n"
+OPERATING_POINT = "Variables:\n\t0\tv(outp)\tvoltage\nValues:\n 0\t0.4\n"
 GAIN_LOG = "gain_5mhz = 0.80\ngain_20mhz = 0.70\nprobe_v = 1.25e-03\n"
 
 
@@ -18,10 +19,14 @@ class HD3Run:
         self.folder, self.gain_error, self.clip, self.hd3_dbc = folder, gain_error, clip, hd3_dbc
         self.names = []
 
-    def simulate(self, name, parts, params, outputs, control=(), levels=None):
+    def simulate(self, name, parts, params, outputs, control=(), levels=None, nodesets=None):
         self.names.append(name)
         if name == "calibration":
             return CALIBRATION_LOG
+        if name == "filter_op":
+            for output in outputs:
+                (self.folder / output).write_text(OPERATING_POINT)
+            return ""
         if name == "filter_gain":
             return GAIN_LOG
         key = "5mhz" if params["u2v"] == 0 else "20mhz"
