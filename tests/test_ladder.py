@@ -33,6 +33,6 @@ def test_elements_give_the_reference():
 def test_capacitors_scale_inversely():
     c20 = ladder.capacitors(20e6, 5e3)
     c5 = ladder.capacitors(5e6, 20e3)
-    assert c20 == pytest.approx(c5, rel=1e-12)
-    assert c20[0] == pytest.approx(1.1402e-12, rel=1e-3)
-    assert ladder.capacitors(10e6, 5e3)[0] == pytest.approx(2 * c20[0], rel=1e-12)
+    assert c20 == pytest.approx(c5, rel=1e-12, abs=0)
+    assert c20[0] == pytest.approx(1.1402e-12, rel=1e-3, abs=0)
+    assert ladder.capacitors(10e6, 5e3)[0] == pytest.approx(2 * c20[0], rel=1e-12, abs=0)
