@@ -7,7 +7,7 @@ Kitrac is a self-calibrating third-order opamp-RC lowpass filter in IHP SG13G2 f
 ### 1.1 Features
 
 - Cutoff 5, 10 or 20 MHz by a two-bit code, within 5 % after calibration at every corner and under mismatch
-- Calibration in 4.93 to 4.95 us from enable, with no capacitor switched and no recalibration when the bandwidth changes
+- Calibration in 2.93 to 2.95 us from enable, with no capacitor switched and no recalibration when the bandwidth changes
 - HD3 below -50 dBc at 0.8 Vppd output, tone at a third of cutoff
 - Integrated output noise below 300 uVrms at every setting
 - Drives 1 pF and 10 kohm per side
@@ -27,7 +27,7 @@ The signal path and the calibration path are shown below.
  replica integrator ─> comparator ─> kitrac_cal ─> trim[4:0], done, u1, u2
 ```
 
-Every filter resistor is a bank of unit branches, each an rppd body with a 45 fF lead capacitor across it, an enable switch and a five-bit trim string at the virtual ground. Every opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage. A setting enables 1, 2 or 4 units of both, so the product of transconductance and resistance is the same at every setting. A unit that is off steers its current into a dummy pair, so the opamp's input capacitance stays constant. The integrating capacitors are cap_cmim squares of 0.951, 2.194 and 2.518 pF per side. The constant-gm bias takes the same trim as the filter once done rises.
+Every filter resistor is a bank of unit branches, each an rppd body with a 45 fF lead capacitor across it, an enable switch and a five-bit trim string at the virtual ground. Every opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage. A setting enables 1, 2 or 4 units of both, so the product of transconductance and resistance is the same at every setting. A unit that is off steers its current into a dummy pair, so the opamp's input capacitance stays constant. The integrating capacitors are cap_cmim squares of 1.049, 2.282 and 2.477 pF per side, fitted on the model at tt (`make fit`). The constant-gm bias takes the same trim as the filter once done rises.
 
 The blocks are listed in the following table.
 
@@ -65,11 +65,13 @@ The filter runs once en is high and done has risen. The sequence from en is give
 | Phase | Clocks | Time |
 |---|---|---|
 | release of en, synchronised, replica powered | 3 | 75 ns |
-| bias and replica settling, bias held at code 16 | 120 | 3.0 us |
+| bias and replica settling, bias held at code 16 | 40 | 1.0 us |
 | each of five trial bits: set the bit, settle, reset, ramp 8 clocks, decide | 15 | 375 ns |
-| done, trim loaded into the bias, replica and comparator powered down | 198 in all | 4.93 to 4.95 us after en |
+| done, trim loaded into the bias, replica and comparator powered down | 118 in all | 2.93 to 2.95 us after en |
 
 For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimmed unit branches into 2.5 pF, and the comparator is strobed 200 ns after the reset release. The bit is kept when the ramp has crossed zero, because the product of resistance and capacitance is then at or below its target. The replica's branches are half a trim step short, so the search ends on the nearest code. One trim step is 1.77 % of resistance, and codes 0 to 31 span 0.75 to 1.30 of the nominal resistance.
+
+en must rise once the supply is within its range. The bias current that reaches the replica settles to within 1 % of its value in the last trial bit within about 0.1 us of en, and the search waits 1 us for it. Every calibrating bench prints this settling time and fails when it exceeds half the wait.
 
 ### 3.2 Bandwidth, enable and clock
 
