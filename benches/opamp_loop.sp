@@ -9,12 +9,15 @@ opamp_loop
 * ---------------------------------------------------------------------
 .param nu    = 1
 .param fixon = 0
-* trim codes that the calibration finds at tt, slow_cold and fast_hot,
-* told apart by the supply, so the bias is the filter's after done
-.param code  = {vdd < 1.14 ? 3 : (vdd > 1.26 ? 27 : 15)}
+* code and cbank are set by the control block from the reference
+* branches and the bank below
+.param code  = 16
+.param cbank = 0
 .param r0    = {20k/nu}
 .param cf    = 2.4p
-.param cvg   = 1.14p
+* every case carries the load of OA1's virtual ground, four trim
+* strings and 20 fF of wire
+.param cvg   = {4*cbank + 20f}
 .param cwire = 0.1p
 .param vcm   = {0.4*vdd/1.2}
 .param vu1   = {vdd*(nu>1.5)}
@@ -31,7 +34,6 @@ rinp    src     vgp     {r0}
 rinn    src     vgn     {r0}
 cfp     outp    vgn     {cf}
 cfn     outn    vgp     {cf}
-* one C1 of bank switch capacitance on each virtual ground
 cvgp    vgp     0       {cvg}
 cvgn    vgn     0       {cvg}
 rl1p    outp    cm      {r0}
@@ -66,6 +68,33 @@ vt4     t4      0       {vdd*floor(code/16)}
 xbias   en t0 t1 t2 t3 t4 load ibds iba ibb ibo vocm vdd 0 gm_bias
 vibd    ibd     ibds    dc 0
 cvocm   vocm    0       1p
+
+* ---------------------------------------------------------------------
+* Reference branches and capacitor for the ideal code
+* ---------------------------------------------------------------------
+* As in the calibration deck: one unit branch at code 0 and one at code
+* 31, both 25 mV above vdd/3, and a square of the replica's capacitor.
+.include $ROOT/cells/rbranch.spice
+vrefb   refb    0       {vdd/3}
+vref0   ref0    0       {vdd/3+0.025}
+vref31  ref31   0       {vdd/3+0.025}
+xref0   ref0    refb    vdd vdd vdd vdd vdd vdd 0 rbranch
+xref31  ref31   refb    0 0 0 0 0 vdd 0 rbranch
+vcref   cref    0       dc 0 ac 0
+xcref   cref    0       cap_cmim w=40.77u l=40.77u
+
+* ---------------------------------------------------------------------
+* One bank at the code, for the virtual-ground load
+* ---------------------------------------------------------------------
+.include $ROOT/cells/rbank.spice
+vtn0    tn0     0       {vdd - vdd*(floor(code/1) - 2*floor(code/2))}
+vtn1    tn1     0       {vdd - vdd*(floor(code/2) - 2*floor(code/4))}
+vtn2    tn2     0       {vdd - vdd*(floor(code/4) - 2*floor(code/8))}
+vtn3    tn3     0       {vdd - vdd*(floor(code/8) - 2*floor(code/16))}
+vtn4    tn4     0       {vdd - vdd*floor(code/16)}
+xbank   ba bb tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+vba     ba      0       dc {vcm} ac 0
+vbb     bb      0       dc {vcm} ac 0
 
 * ---------------------------------------------------------------------
 * Differential loop, broken at the opamp inputs
@@ -116,39 +145,117 @@ rfon    ooutn   0       {rfix}
 set num_threads=1
 set failed = 0
 
+* Vectors made before the first analysis live in the constants plot and
+* survive the plots that each analysis opens, so results kept across
+* analyses are declared here.
+let pmmin      = 360
+let r_code0    = 0
+let r_code31   = 0
+let cap_pf     = 0
+let ideal_code = 0
+let bias_code  = 0
+let cb_1       = 0
+let cb_2       = 0
+let cb_4       = 0
+
+* ---------------------------------------------------------------------
+* Bias code at this corner
+* ---------------------------------------------------------------------
+* ideal code of the search: four branches on the replica's capacitor
+* give 200 ns, on the line between codes 0 and 31
+op
+let r_code0  = -0.025/i(vref0)
+let r_code31 = -0.025/i(vref31)
+alter @vcref[acmag] = 1
+ac lin 1 1meg 1meg
+let cap_pf = -imag(i(vcref))/(2*pi*1e6)*1e12
+let r_target   = 200e-9/(4*cap_pf*1e-12)
+let ideal_code = 31*(r_target - r_code0)/(r_code31 - r_code0)
+let bias_code  = floor(ideal_code + 0.5)
+if bias_code < 0
+  let bias_code = 0
+end
+if bias_code > 31
+  let bias_code = 31
+end
+echo "cap_pf = $&cap_pf"
+let r0_kohm  = r_code0/1e3
+let r31_kohm = r_code31/1e3
+echo "r_code0_kohm = $&r0_kohm"
+echo "r_code31_kohm = $&r31_kohm"
+echo "ideal_code = $&ideal_code"
+echo "bias_code = $&bias_code"
+if r_code31 <= r_code0
+  echo "opamp_loop: the code 31 branch is not above the code 0 branch"
+  set failed = 1
+end
+alterparam code=$&bias_code
+
+* ---------------------------------------------------------------------
+* Virtual-ground load per setting
+* ---------------------------------------------------------------------
+* b-end capacitance of one bank at the code: its admittance at b less
+* the part that crosses to a, at 10 MHz as the model bench takes it
+foreach n 1 2 4
+  alterparam nu=$n
+  rusage totiter
+  reset
+  alter @vbb[acmag] = 1
+  ac lin 1 10meg 10meg
+  let cross = imag(i(vba))/(2*pi*10e6)
+  let cb_{$n} = -imag(i(vbb))/(2*pi*10e6) - cross
+  let cbank_ff = cb_{$n}*1e15
+  let cvg_ff = 4*cbank_ff + 20
+  echo "cbank_{$n}_ff = $&cbank_ff"
+  echo "cvg_{$n}_ff = $&cvg_ff"
+  if cbank_ff <= 0
+    echo "opamp_loop: the bank's b-end capacitance is not positive at $n units"
+    set failed = 1
+  end
+end
+
+* ---------------------------------------------------------------------
+* Loops per setting
+* ---------------------------------------------------------------------
 * settings 5, 10 and 20 MHz with the fixed-load unit off, then on
-let pmmin = 360
 foreach k 1 2 3 4 5 6
   if $k = 1
     set case = 5
     alterparam nu=1
     alterparam fixon=0
+    alterparam cbank=$&cb_1
   end
   if $k = 2
     set case = 10
     alterparam nu=2
     alterparam fixon=0
+    alterparam cbank=$&cb_2
   end
   if $k = 3
     set case = 20
     alterparam nu=4
     alterparam fixon=0
+    alterparam cbank=$&cb_4
   end
   if $k = 4
     set case = fix5
     alterparam nu=1
     alterparam fixon=1
+    alterparam cbank=$&cb_1
   end
   if $k = 5
     set case = fix10
     alterparam nu=2
     alterparam fixon=1
+    alterparam cbank=$&cb_2
   end
   if $k = 6
     set case = fix20
     alterparam nu=4
     alterparam fixon=1
+    alterparam cbank=$&cb_4
   end
+  rusage totiter
   reset
 
   * operating point
@@ -200,7 +307,11 @@ foreach k 1 2 3 4 5 6
   let tib = i(vxb)/(1 - i(vxb))
   let tb = (tvb*tib - 1)/(tvb + tib + 2)
 
-  * margin at the last fall of the loop gain through 1
+  * Least margin over every fall of |T| through 1: the angle between T
+  * and -1, with the angle carried across each step by the phase of the
+  * ratio of its ends. ugb is the last fall. The integrator's differential
+  * loop has no feedback at DC, so its |T| rises from below 1 at 100 Hz;
+  * the sign of every loop is checked at its largest |T| instead.
   foreach j 1 2 3
     if $j = 1
       set loop = diff
@@ -215,35 +326,46 @@ foreach k 1 2 3 4 5 6
       let tl = tb
     end
     let tmag = mag(tl)
-    let tph = 180/pi*cph(tl)
     let fr = real(frequency)
-    let hit = -1
-    let i = length(tmag) - 2
-    while i >= 0
+    let pml = 360
+    let falls = 0
+    let peak = 0
+    let i = 0
+    while i < length(tmag) - 1
+      if tmag[i] > tmag[peak]
+        let peak = i
+      end
       if tmag[i] >= 1
         if tmag[i+1] < 1
-          let hit = i
-          break
+          let d0 = db(tmag[i])
+          let d1 = db(tmag[i+1])
+          let x = d0/(d0 - d1)
+          let fu = fr[i]*exp(x*ln(fr[i+1]/fr[i]))
+          let angle = 180/pi*(ph(tl[i]) + x*ph(tl[i+1]/tl[i]))
+          let pm = 180 - abs(angle - 360*floor((angle + 180)/360))
+          if pm < pml
+            let pml = pm
+          end
+          let falls = falls + 1
         end
       end
-      let i = i - 1
+      let i = i + 1
     end
-    if hit >= 0
-      let d0 = db(tmag[hit])
-      let d1 = db(tmag[hit+1])
-      let x = d0/(d0 - d1)
-      let fu = fr[hit]*exp(x*ln(fr[hit+1]/fr[hit]))
-      let phu = tph[hit] + x*(tph[hit+1] - tph[hit])
-      let pm = phu + 180 - 360*floor((phu + 360)/360)
+    if real(tl[peak]) <= 0
+      echo "opamp_loop: the $loop loop of case $case is not negative feedback at its largest gain"
+      set failed = 1
+    end
+    if falls > 0
       let fmhz = fu/1e6
-      echo "pm_{$loop}_{$case}_deg = $&pm"
-      if pm < pmmin
-        let pmmin = pm
-      end
+      echo "pm_{$loop}_{$case}_deg = $&pml"
+      echo "falls_{$loop}_{$case} = $&falls"
       if $j = 1
         echo "ugb_{$case}_mhz = $&fmhz"
       else
         echo "ugb_{$loop}_{$case}_mhz = $&fmhz"
+      end
+      if pml < pmmin
+        let pmmin = pml
       end
     else
       echo "opamp_loop: the $loop loop gain of case $case never falls through 1"
@@ -261,6 +383,7 @@ op
 let supply = -i(vddd)*1e6
 echo "supply_off_ua = $&supply"
 
+rusage totiter
 rusage time
 
 if $failed = 1
