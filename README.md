@@ -113,5 +113,5 @@ The files are described in the following table.
 | kitrac/ | measurement code, the command benches, the model's parameters, the capacitor fit and the CPU table (Python) |
 | tools/ | the capacitor fit, the model sweep, the calibration sweep and the datasheet plots |
 | tests/ | pytest tests of known answers, the logic's Icarus benches and the planted faults |
-| doc/ | datasheet, design review table, design failures, calibration under mismatch, crossings and plots |
+| doc/ | datasheet, design review table, design failures, calibration under mismatch, crossings, the pre-layout flag of the extraction and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |

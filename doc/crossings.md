@@ -24,9 +24,21 @@ The figures of each block are given in the following table.
 | comparator: decisions at -1, +1 and -1 mV | right | right | right | right |
 | comparator: clock to output, rise / fall | 5.6 / 5.7 ns | 5.0 / 5.0 ns | 5.6 / 5.7 ns | 3.8 / 3.9 ns |
 
-Every block works at every crossing, and the startup bench stays inside its 3 us row. The opamp's margin stays above the 50 degrees of its row.
+Every block works at every crossing, and the startup bench stays inside its 3 us row. In that run the opamp's margin stayed above the 50 degrees of its row; the deck has changed since (section 3).
 
 ## 2. Cases kept open
 
 - The trim steps of a bank lose their even size where the switches and the rppd bodies move apart: the largest step is 45 % off at ss with low passives and 40 % off at ff with high passives, against 14 % and 18 % at the two other crossings. No step goes the wrong way, so the search still converges, but the rounding of the found code grows with the largest step (up to 0.73 step, 1.3 % of cutoff). This is listed in signoff/pending as trim_steps.
-- The bias of opamp_loop follows the trim code of the sign-off corner that has the same supply, so at fast_hot_low it runs at code 3 with 36 uA instead of the trimmed current. The margin there is a stress case, not the trimmed operating point.
+
+## 3. opamp_loop at the corner's own code
+
+opamp_loop now takes its bias code from reference branches at the corner itself, as the search's ideal code rounded to the nearest code, and loads each virtual ground with the trim strings of four banks at that code. The opamp_loop row of section 1 came from the deck before that change, which took the code from the supply and put one C1 on each virtual ground. The new deck was run once at each crossing on the extracted opamp (`signoff sim benches/crossings.toml opamp_loop --corner C`, and signoff/opamp.toml for slow_cold), and its figures are given in the following table.
+
+| Crossing | Code (ideal) | Bias current | Least phase margin |
+|---|---|---|---|
+| slow_cold | 4 (4.27) | 16.3 uA | 48.4 deg |
+| fast_hot_low | 26 (26.29) | 22.0 uA | 51.7 deg |
+| slow_low_rc | 28 (27.60) | 12.0 uA | 50.9 deg |
+| fast_high_rc | 4 (4.47) | 32.2 uA | 48.5 deg |
+
+slow_cold and fast_high_rc miss the 50 degrees of the row, each in the differential loop at 20 MHz with the fixed-load unit on (Design failures, section 39).

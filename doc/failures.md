@@ -153,3 +153,7 @@ The fitted cubic term (2.2e5 /V^2) folded the model opamp's transconductance ove
 ## 38. Negative bank capacitor stopped the model's transient at fast_hot
 
 A negative time constant was modelled as a negative capacitor across the bank, and the transient stopped at 1.2 ns on node o1n. Each bank is now two halves with the capacitance at its middle, which keeps the model passive.
+
+## 39. Opamp alone below 50 degrees with the banks' load at slow_cold (open)
+
+With each virtual ground of opamp_loop loaded by the trim strings of four banks at the corner's own code and 20 fF of wire, the drawn opamp's least margin is 48.4 deg at slow_cold and 48.5 deg at the crossing fast_high_rc, against 50.05 deg at tt and 51.3 deg at fast_hot (signoff sim of opamp_loop, extracted opamp). The worst loop is the differential one at 20 MHz with the fixed-load unit on. Both failing corners trim to code 4, where every trim switch but bit 2's is closed, and one bank then puts 785 to 830 fF on its b end at slow_cold against 580 to 605 fF at tt and code 14. The virtual ground carries 3.2 to 3.3 pF instead of the one C1 (1.14 pF) that the deck took before, and the crossover falls from 235 to 171 MHz, where the loop's phase is 5 deg lower. Copies of the slow_cold run's deck give 53.4 deg with 1.14 pF, and 49.4 deg held at code 5, the search's own code there. Only OA3 has the fixed-load unit, and its virtual ground carries one bank and 10 fF in kitrac_core; a copy with that load on the fixed-load cases gives 53.7 deg at slow_cold (20 MHz, unit off). With pre_layout=1 on the extraction the margin is 53.8 deg (Pre-layout flag of the extracted opamp, section 2). No circuit was changed, so the case is open.

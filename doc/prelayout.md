@@ -1,0 +1,47 @@
+# Pre-layout flag of the extracted opamp
+
+The drawn opamp_core is simulated as its merged-finger extraction, build/pex/opamp_core.spice. `signoff extract` writes every MOS finger of Magic's netlist with the instance parameter pre_layout=0, and layout/merge_fingers.py keeps it on each of the 210 merged devices (for example `X0 xa0_nn cm1g vss vss sg13_lv_nmos ... w=8u l=1u pre_layout=0 ng=4`). The kit's subcircuits sg13_lv_nmos and sg13_lv_pmos default to pre_layout=1, which the schematics use. This note gives the flag's effect in the kit's model and on the phase margin of the drawn opamp. Neither the product nor the flow was changed for it.
+
+## 1. Flag in the kit's model
+
+The lv model cards (sg13g2_moslv_parm.lib, read through cornerMOSlv.lib) are included inside the device subcircuit, so the instance's pre_layout reaches their parameter expressions. With rfmode=0, as on every device of opamp_core, it moves two parameters, given in the following table.
+
+| Parameter | Model | pre_layout=1 | pre_layout=0 |
+|---|---|---|---|
+| lov, gate overlap length | sg13g2_lv_nmos_psp | 29.4 nm | 20.4 nm |
+| lov, gate overlap length | sg13g2_lv_pmos_psp | 25.3 nm | 16.4 nm |
+| dlq, length offset of the gate charge | sg13g2_lv_nmos_psp | -13.7 nm | -33.7 nm |
+| dlq, length offset of the gate charge | sg13g2_lv_pmos_psp | -95.9 nm | -125.9 nm |
+
+The overlap length falls by 31 % (nmos) and 35 % (pmos). The outer fringe cfrw does not depend on the flag at rfmode=0. The cut is read as the share of gate capacitance that an extraction with gate fringe rules supplies. The kit's Magic extraction rules hold capacitance from poly to substrate, wells and the metals above, but none from poly to the transistor's own diffusion, so that part is not put back.
+
+A one-device AC run at tt and 1 MHz (W 8 µm, L 1 µm, ng 4, gate driven and drain held, from a scratch deck outside the repository) gave the capacitances in the following table.
+
+| Quantity | Bias | pre_layout=1 | pre_layout=0 | Change |
+|---|---|---|---|---|
+| nmos gate-drain capacitance | off, Vgs 0, Vds 0.6 V | 3.34 fF | 2.44 fF | -27 % |
+| pmos gate-drain capacitance | off, Vsg 0, Vsd 0.6 V | 2.85 fF | 1.92 fF | -33 % |
+| nmos gate capacitance | saturated, Vgs 0.35 V, Vds 0.6 V | 53.3 fF | 50.3 fF | -5.6 % |
+| pmos gate capacitance | saturated, Vsg 0.45 V, Vsd 0.6 V | 59.3 fF | 55.5 fF | -6.5 % |
+
+## 2. Phase margin
+
+The locked row phase_margin of the drawn opamp (opamp_loop.pm_min_deg, at least 50 deg) was run once per corner on the extraction as written and once on a copy of it with pre_layout=1 on all 210 devices (build/prelayout/opamp_core.spice, taken in through `-D merged=`), with `signoff sim signoff/opamp.toml opamp_loop --corner C`. The deck is opamp_loop with the bias code from reference branches at each corner (14, 4 and 27 at tt, slow_cold and fast_hot), four banks' trim strings and 20 fF on each virtual ground, and the least margin over every fall of the loop gain through unity. Every loop fell through unity once. The least margin of each loop over the three settings with the fixed-load unit off and on is given in the following table, with the case that sets it and the loop's unity-gain frequency there.
+
+| Corner | Loop | Least case | pre_layout=0 (as extracted) | pre_layout=1 | Change |
+|---|---|---|---|---|---|
+| tt | differential | 20 MHz, fixed-load unit on | 50.05 deg at 199 MHz | 55.44 deg at 173 MHz | +5.39 deg |
+| tt | first-stage common mode | 5 MHz | 91.79 deg at 4.3 MHz | 90.29 deg at 3.4 MHz | -1.50 deg |
+| tt | output common mode | 5 MHz | 66.75 deg at 33.4 MHz | 68.13 deg at 30.9 MHz | +1.38 deg |
+| slow_cold | differential | 20 MHz, fixed-load unit on | 48.44 deg at 171 MHz | 53.81 deg at 149 MHz | +5.37 deg |
+| slow_cold | first-stage common mode | 5 MHz | 88.34 deg at 4.1 MHz | 87.17 deg at 3.3 MHz | -1.17 deg |
+| slow_cold | output common mode | 10 MHz | 68.32 deg at 27.8 MHz | 70.09 deg at 25.3 MHz | +1.77 deg |
+| fast_hot | differential | 20 MHz, fixed-load unit on | 51.31 deg at 206 MHz | 56.68 deg at 178 MHz | +5.37 deg |
+| fast_hot | first-stage common mode | 5 MHz | 96.61 deg at 4.3 MHz | 95.45 deg at 3.4 MHz | -1.16 deg |
+| fast_hot | output common mode | 5 MHz | 63.31 deg at 34.0 MHz | 64.64 deg at 31.6 MHz | +1.33 deg |
+
+The row's figure is the differential loop's at every corner: 50.05, 48.44 and 51.31 deg as extracted, and 55.44, 53.81 and 56.68 deg with pre_layout=1.
+
+## 3. Meaning
+
+The full overlap raises the differential margin by 5.4 deg at every corner and lowers its crossover by 13 to 14 %; the common-mode margins move by less than 2 deg. At slow_cold the row is missed on the netlist as extracted and met with the flag set, so the verdict there rests on gate capacitance that the extraction leaves out. Which of the two is nearer silicon depends on how much of the removed fringe Magic's poly-to-metal rules already hold, which was not separated. The row is judged on the netlist as extracted, with pre_layout=0.
