@@ -189,6 +189,10 @@ if r_code31 <= r_code0
   echo "opamp_loop: the code 31 branch is not above the code 0 branch"
   set failed = 1
 end
+if cap_pf <= 0
+  echo "opamp_loop: the reference capacitor is not positive"
+  set failed = 1
+end
 alterparam code=$&bias_code
 
 * ---------------------------------------------------------------------
