@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kitrac import measure
+from kitrac import cpu, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["opamp", "rbank", "replica", "calpath", "kitrac_core"]
@@ -17,6 +17,7 @@ SETTINGS = {"5mhz": (0, 0, 5e6), "10mhz": (1, 0, 10e6), "20mhz": (1, 1, 20e6)}
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                         r"no such command|unable to open|undefined parameter|too (few|many) parameters")
 PROBE_TOLERANCE_V = 1e-9
+COUNT_POINTS = re.compile(r"(?im)^([ \t]*)(reset|quit( \d+)?|\.endc)[ \t]*$")
 
 # the transient operating point of the filter decks (see filter_ac.cir)
 OPTRAN = "optran 1 1 1 10n 4u 1u"
@@ -33,6 +34,8 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------
 class Run:
     """One bench run in the folder that signoff gives, at its corner and seed."""
+
+    count = 0
 
     def __init__(self):
         try:
@@ -61,18 +64,22 @@ class Run:
             lines.append(text.replace("$ROOT", str(ROOT)))
         lines += control
         lines.append(".end")
+
+        # reset zeroes the iteration counter, so it is read before each reset and at the end
+        text = COUNT_POINTS.sub(r"\1rusage totiter\n\g<0>", "\n".join(lines))
         path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(lines) + "\n")
+        path.write_text(text + "\n")
         return path
 
     def simulate(self, name, parts, params, outputs, control=(), levels=None):
-        """Run one deck; fail on any ngspice error or a missing output file."""
+        """Run one deck and add its count; fail on any ngspice error or a missing output file."""
         deck = self.deck(name, parts, params, control, levels)
         log = self.folder / f"{name}.log"
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
+        # line-buffered, so that no message on stderr splits a printed line
         with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
         if done.returncode != 0:
@@ -83,6 +90,10 @@ class Run:
         for output in outputs:
             if not (self.folder / output).exists():
                 raise BenchError(f"{deck.name} wrote no {output}")
+        try:
+            self.count += cpu.deck_count(deck, text, log)
+        except cpu.CountError as error:
+            raise BenchError(str(error)) from None
         return text
 
 
@@ -503,19 +514,22 @@ BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "
 
 def run_bench(name, bench):
     """Run one command bench in the folder that signoff gives; prints its
-    figures and the CPU of its simulations, and returns the exit status."""
+    figures, the count and CPU of its simulations, and returns the exit status."""
     figures = {}
     status = 0
+    run = None
     try:
-        bench(Run(), figures)
+        run = Run()
+        bench(run, figures)
     except (BenchError, measure.MeasureError) as error:
         print(f"bench {name} failed: {error}", file=sys.stderr)
         figures, status = {}, 1
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
 
-    # printed by failed runs too, for the CPU table of CI
+    # printed by failed runs too, for the count and CPU table of CI
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"count = {run.count if run else 0}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
     return status
 

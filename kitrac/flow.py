@@ -181,8 +181,9 @@ def main(argv=None):
         print(f"flow bench failed: {error}", file=sys.stderr)
         status = 1
 
-    # printed by failed runs too, for the CPU table of CI
+    # printed by failed runs too, for the count and CPU table of CI; no ngspice runs here
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("count = 0")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
     print(f"wall_s = {time.monotonic() - start:.6g}")
     return status

@@ -97,8 +97,9 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value}")
 
-    # printed by failed runs too, for the CPU table of CI
+    # printed by failed runs too, for the count and CPU table of CI; no ngspice runs here
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("count = 0")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
     return status
 
