@@ -50,6 +50,7 @@ meas tran fall_delay trig v(clk) val=$&half td=109n rise=1 targ v(q) val=$&half 
 let clk_to_q_rise_ns = rise_delay*1e9
 let clk_to_q_fall_ns = fall_delay*1e9
 print clk_to_q_rise_ns clk_to_q_fall_ns
+rusage totiter
 .endc
 
 .end

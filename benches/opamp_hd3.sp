@@ -85,6 +85,7 @@ foreach k 1 2 3
     alterparam nu=1
     alterparam fixon=1
   end
+  rusage totiter
   reset
 
   * eight periods, the last four analysed
@@ -114,6 +115,7 @@ foreach k 1 2 3
     set failed = 1
   end
 end
+rusage totiter
 
 if $failed = 1
   quit 1

@@ -67,6 +67,7 @@ foreach k 1 2 3
     alterparam fixon=1
     set tails = ( xbx.xmat xbx.xmft )
   end
+  rusage totiter
   reset
   op
 
@@ -100,5 +101,6 @@ foreach k 1 2 3
   let overdrive_mv = 1000*overdrive
   echo "switch_overdrive_{$case}_mv = $&overdrive_mv"
 end
+rusage totiter
 .endc
 .end

@@ -91,6 +91,7 @@ let nonmonotonic_steps = length(steps)*mean(steps le 0)
 let step_error_max_pct = 100*vecmax(abs(steps/ideal - 1))
 let step_dnl_max_pct   = 100*vecmax(abs(steps/meanstep - 1))
 print nonmonotonic_steps step_error_max_pct step_dnl_max_pct
+rusage totiter
 .endc
 
 .end

@@ -67,6 +67,7 @@ let ibias1_ua = ifinal*1e6
 let vocm_v    = vfinal
 print settle_us ibias1_ua vocm_v
 rusage time
+rusage totiter
 .endc
 
 .end
