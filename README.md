@@ -46,7 +46,7 @@ Every figure below comes from the CI run of 2026-12-23 on a clean clone (`signof
 | logic bench failures (Icarus) | 0 | 0 | | |
 | routed logic: violations, setup and hold slack, slow and fast corners | 0, 0 ns, 0 ns | 0, 4.64 ns, 0.12 ns | | |
 
-The CPU time of all benches was 162.5 CPU-min (cutoff 52.8, stability 34.2, whole 31.5, hd3 12.2, model 9.2, noise 7.0, flow 1.9, the faults and loads 10.1, the opamp configuration 3.5), within the 180 CPU-min that a two-core machine carries in two hours, and CI fails above it. The CI wall time was 34 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
+The CPU time of all benches was 162.5 CPU-min (cutoff 52.8, stability 34.2, whole 31.5, hd3 12.2, model 9.2, noise 7.0, flow 1.9, the faults and loads 10.1, the opamp configuration 3.5), within the 180 CPU-min that a two-core machine carries in two hours. The same commit took 177.1 CPU-min on a second clean run, so CI gates a count of simulation work instead of the CPU time (section 5). The CI wall time was 34 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
 
 The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 
@@ -92,7 +92,7 @@ The other targets are listed in the following table. Each installs what it needs
 
 ## 5. Sign-off
 
-The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the CPU time of every bench and their sum. Open cases of the design are listed with their reasons in signoff/pending, which CI prints; no row of the specification and no part is pending.
+The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the count and CPU time of every bench and their sums. The count of one ngspice run is the transistors of its deck to the power 1.3 times its Newton iterations, analysis points and 300 for every load of the circuit (the start and each reset), so it is the same on every run of a commit. CI fails when a bench run is missing or its count cannot be read, and when the sum exceeds the count of 180 CPU-min at the ratio of count to CPU measured over single bench runs on this machine. Open cases of the design are listed with their reasons in signoff/pending, which CI prints; no row of the specification and no part is pending.
 
 The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 127 CPU-s (114 s wall, two threads) on this machine.
 
@@ -110,7 +110,7 @@ The files are described in the following table.
 | flow/ | the OpenROAD flow script of kitrac_cal, its settings, constraints and the report of the routed result |
 | benches/ | ngspice decks of the blocks and of the filter, and the crossing corners |
 | model/ | kitrac_filter.va, the state-space model of the filter, and the opamp model of its block decks |
-| kitrac/ | measurement code, the command benches, the model's parameters, the capacitor fit and the CPU table (Python) |
+| kitrac/ | measurement code, the command benches, the model's parameters, the capacitor fit and the count gate (Python) |
 | tools/ | the capacitor fit, the model sweep, the calibration sweep and the datasheet plots |
 | tests/ | pytest tests of known answers, the logic's Icarus benches and the planted faults |
 | doc/ | datasheet, design review table, design failures, calibration under mismatch, crossings and plots |
