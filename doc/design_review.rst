@@ -288,7 +288,10 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        margin over every fall of every loop through 1, and loads each
        virtual ground as the filter loads OA1's.
      - signoff/opamp.toml at every corner; make crossings
-     - RESULT_23
+     - Met on the extraction: 55.71, 54.25 and 56.91 degrees at tt, slow_cold
+       and fast_hot with codes 14, 4 and 27 (signoff sim of opamp_loop on
+       signoff/opamp.toml). A first load that put OA1's four banks on OA3's
+       position gave 48.4 degrees at slow_cold (Design failures, section 40).
    * - 24
      - The CPU gate sat at its limit (177.1 CPU-min on a clean clone against
        180), was a limit in seconds that varies from run to run, and passed
@@ -345,14 +348,16 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - medium
      - Known-answer tests in both orders.
      - tests/test_model.py, tests/test_calibration_bench.py
-     - RESULT_29
+     - Each test fails when its max becomes a min, a factor of 2 is lost or a
+       sign is swapped; 18 such breaks of the code were each caught (pytest).
    * - 30
      - The hd3 bench printed HD3 from a record that could still miss 0.8 Vppd
        by more than 1 %.
      - medium
      - The bench fails.
      - pytest with a stand-in run that never reaches the swing
-     - RESULT_30
+     - A record clipped 1.5 % short of the swing fails, one 0.5 % short passes
+       (pytest).
    * - 31
      - The model used the 5 MHz bank at every setting, and the planted bank
        fault failed the model's 10 MHz row only because of it.
@@ -360,7 +365,9 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - The model reads each setting's own bank, and the fault names the
        transistor row that it fails.
      - model bench; signoff faults
-     - RESULT_31
+     - With the fault the cutoff bench gives +57.2 % at 10 MHz and the model's
+       own 10 MHz cutoff moves by +56.7 % (cutoff and model benches at tt on a
+       patched copy); the fault names cutoff_10mhz.
    * - 32
      - Documents out of date: the datasheet's capacitor values, section 2
        below, the codes in doc/calibration_mismatch.md, a CPU figure with no
@@ -395,7 +402,11 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        its settling from en to within 1 %, and every calibration fails when
        it settles later than half the wait. The wait is 40 clocks (1 us).
      - every calibrating bench at every corner and sample
-     - RESULT_35
+     - The bias settles 0.074 and 0.061 us after en at tt and slow_cold
+       without mismatch, and 0.050 to 0.202 us over 60 mismatch samples at
+       tt and slow_cold (calibration sweep of this change); the first ramp's
+       bias is within 0.0004 % of the last's. The calibration deck takes 81
+       instead of 136 CPU-s at slow_cold with the same code and window.
    * - 36
      - One lever cannot reach the cost target, and a gate in seconds can
        refuse a landing by chance.

@@ -176,7 +176,7 @@ def run_seconds(folder):
 # ---------------------------------------------------------------------------
 def configuration(path):
     """Corners, benches and rows of a configuration and the files that it includes."""
-    found = {"corner": [], "bench": [], "spec": []}
+    found = {"corner": [], "bench": [], "spec": [], "fault": []}
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -236,6 +236,16 @@ def bench_table(spec, expected):
     return table
 
 
+def fault_runs(faults, config):
+    """Bench runs of the planted faults (faults/*/.../spec/BENCH/RUN). A fault
+    that fails a row reruns its bench, so such faults must leave runs."""
+    runs = sorted(path for path in faults.glob("**/spec/*/*") if path.is_dir()) if faults.is_dir() else []
+    rows = [fault for fault in config["fault"] if str(fault.get("fails", "")).startswith("spec:")]
+    if rows and not runs:
+        raise CountError(f"{len(rows)} faults rerun a row, but {faults} holds no bench run")
+    return runs
+
+
 def total_seconds(record):
     """User plus system seconds from a GNU time record written with -f '%U %S'."""
     try:
@@ -260,7 +270,13 @@ def main(argv=None):
         for item in args.runs:
             config, _, record = item.partition("=")
             name = Path(config).stem
-            table = bench_table(Path("build/signoff") / name / "spec", expected_runs(config))
+            folder = Path("build/signoff") / name
+            table = bench_table(folder / "spec", expected_runs(config))
+            faults = fault_runs(folder / "faults", configuration(config))
+            if faults:
+                seconds = [run_seconds(run) for run in faults]
+                table["faults"] = (len(faults), sum(run_count(run) for run in faults),
+                                   None if None in seconds else sum(seconds))
             total = total_seconds(record)
             print(f"Count and CPU of {name}")
             print(f"  {'bench':<24}{'runs':>6}{'count':>12}{'CPU-min':>10}")

@@ -271,3 +271,17 @@ def test_limit_gates_the_count(project, capsys):
 def test_gate_fails_on_a_broken_run(project):
     write(project / "logic" / "tt" / "command.log", "failures = 0\ncpu_s = 1\n")
     assert cpu.main(["signoff/kit.toml=time.txt", "--limit", "1e12"]) == 1
+
+
+def test_fault_runs_are_counted(project, tmp_path):
+    config = cpu.configuration("signoff/kit.toml")
+    faults = tmp_path / "faults"
+    assert cpu.fault_runs(faults, {"fault": [{"fails": "lvs"}]}) == []
+    with pytest.raises(cpu.CountError):
+        cpu.fault_runs(faults, {"fault": [{"fails": "spec:cutoff_10mhz"}]})
+    run = faults / "bank_branch_on_u1" / "run" / "spec" / "cutoff" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("count = 12\ncpu_s = 3\n")
+    assert cpu.fault_runs(faults, {"fault": [{"fails": "spec:cutoff_10mhz"}]}) == [run]
+    assert cpu.run_count(run) == 12
+    assert "fault" in config

@@ -16,35 +16,17 @@ The code error against the ideal code of each run is given in the following tabl
 
 | Corner | Samples run | Trim codes | Mean | Sigma | Worst | Cutoff error, mean +/- 3 sigma | Worst cutoff error |
 |---|---|---|---|---|---|---|---|
-| tt | 30 of 30 | 15 (28), 14 (2) | +0.547 step | 0.284 step | +0.861 step | -2.47 to +0.54 % | -1.52 % |
-| slow_cold | 30 of 30 | 3 and 4 | -0.273 step | 0.391 step | -0.819 step | -1.59 to +2.56 % | +1.45 % |
+| tt | 30 of 30 | 15 (26), 14 (3), 16 (1) | +0.744 step | 0.342 step | +1.762 step | -3.13 to +0.50 % | -3.12 % |
+| slow_cold | 30 of 30 | 5 (27), 4 (2), 6 (1) | +0.757 step | 0.308 step | +1.819 step | -2.98 to +0.30 % | -3.22 % |
 
-The sweep was run on 2026-12-23 with `python3 tools/calsweep.py --corners tt,slow_cold --samples 30 --jobs 3` on the circuit of this branch before any change to the replica, and took 83 minutes (245 CPU-min). Every sample ran at both corners.
+The sweep was run on 2026-12-23 with `python3 tools/calsweep.py --corners tt,slow_cold --samples 30 --jobs 3` on the design of this change: the drawn opamp as its merged-finger extraction in the replica, the other blocks as schematics, and the search started 40 clocks after en. Every sample ran at both corners. The ideal code lies between 14.04 and 14.31 at tt and between 4.04 and 4.38 at slow_cold over the samples.
 
-Most of the spread is rounding, not offset. Without mismatch the ideal code is 14.48 at tt and 3.51 at slow_cold, so a search that ends on the nearest code already sits about half a step from the ideal. At tt 28 of 30 samples end on 15, because the decision boundary lies near 14.4 rather than 14.5, so the mean error is +0.55 step and the cutoff sits about 1 % low. Note that the ideal code comes from one reference branch at code 0, one at code 31 and a reference capacitor, which carry their own mismatch (the ideal code has a sigma of 0.10 step at tt and 0.17 step at slow_cold). The figures above are therefore the error against these reference copies and include their spread.
-
-At both corners the mean +/- 3 sigma stays within 2.85 %, the sum of the plan's budgets for rounding (+/-1.2 %) and for the replica offsets at three sigma (1.65 %), and the worst sample moves the cutoff by 1.52 %. The sweep does not separate the two offsets. The comparator alone gave 0.99 mV sigma over 12 seeded samples, against 1.4 mV allowed.
+The search ends about three quarters of a step above the ideal code at both corners, so the replica is no longer half a step fast with the extracted opamp, and the cutoff sits about 1.3 % low on average. Note that the ideal code comes from one reference branch at code 0, one at code 31 and a reference capacitor, on a straight line between the two codes, while the trim steps differ in size; the figures above are the error against these reference copies and include their spread. The worst samples (seed 28 at both corners) end one code above the rest and move the cutoff by -3.1 and -3.2 %. This offset of the search is listed as open in signoff/pending (cutoff_margin, replica_offsets). The sweep does not separate the opamp's offset from the comparator's.
 
 ## 3. Run time of the calibration deck
 
-The deck's transient has a largest step of 1 ns. Without it the run took 100 ps steps throughout, 66,356 points and 6.2 CPU-min at tt in the sign-off run of 2026-12-22. The trim code, the ideal code and the ramp window with the largest step are given in the following table, from `signoff sim tools/calsweep.toml calibration --corner CORNER` without mismatch.
+The deck's transient has a largest step of 1 ns and ends 100 ns after done, which now rises 2.93 us after en. In this sweep a sample took 80 to 108 CPU-s at tt (92 on average) and 74 to 137 CPU-s at slow_cold (104 on average), with three samples running beside the other work of the machine. The ramp window was 199.92 to 200.03 ns at tt and 200.02 to 200.09 ns at slow_cold over every trial bit of every sample.
 
-| Corner | Trim code | Ideal code | Window, first and last bit | CPU time |
-|---|---|---|---|---|
-| tt | 15 | 14.476 | 200.00 / 200.00 ns | 236 s |
-| slow_cold | 3 | 3.509 | 200.04 / 200.04 ns | 249 s |
-| fast_hot | 27 | 26.972 | 199.99 / 199.99 ns | 255 s |
+## 4. Replica swing and bias settling
 
-The codes and ideal codes are those of the sign-off run without a largest step (15, 3 and 27 against 14.48, 3.51 and 26.97). The CPU times were taken with the other benches of the machine running beside the deck.
-
-## 4. Replica swing
-
-The replica outputs reach 0.66 V at tt and 0.73 V at slow_cold, but only in the reset transitions, when the feedback gates close onto the outputs that the ramp has left. The deck now also prints the swing inside the ramp windows and the drift of the stored threshold over the last 10 ns of each reset, which are given in the following table for tt (`signoff sim tools/calsweep.toml calibration --corner tt`, schematic). slow_cold and fast_hot have not been run with these figures yet.
-
-| Figure | tt |
-|---|---|
-| output range inside the ramp windows | 0.209 to 0.594 V (vocm 0.400 V) |
-| drift of the stored threshold, last 10 ns of reset | 0.016 mV |
-| trim code (ideal code) | 15 (14.476) |
-
-The stored threshold has settled to 0.004 % of the 0.4 V threshold before each release, so the excursions of the reset transitions cost no accuracy at tt.
+The replica outputs reach 0.191 to 0.609 V at tt and 0.166 to 0.639 V at slow_cold over the search, the extremes in the reset transitions, when the feedback gates close onto the outputs that the ramp has left. Inside the ramp windows they stay at 0.224 to 0.566 V at tt and 0.210 to 0.512 V at slow_cold, and the stored threshold moves by at most 0.021 mV at tt and 0.22 mV at slow_cold in the last 10 ns of a reset, 0.06 % of the 0.36 V threshold at worst. The bias current that reaches the replica settles to within 1 % of its value in the last trial bit 0.050 to 0.095 us after en at tt and 0.055 to 0.202 us at slow_cold, against the 1 us wait before the first trial bit.

@@ -32,13 +32,13 @@ Every block works at every crossing, and the startup bench stays inside its 3 us
 
 ## 3. opamp_loop at the corner's own code
 
-opamp_loop now takes its bias code from reference branches at the corner itself, as the search's ideal code rounded to the nearest code, and loads each virtual ground with the trim strings of four banks at that code. The opamp_loop row of section 1 came from the deck before that change, which took the code from the supply and put one C1 on each virtual ground. The new deck was run once at each crossing on the extracted opamp (`signoff sim benches/crossings.toml opamp_loop --corner C`, and signoff/opamp.toml for slow_cold), and its figures are given in the following table.
+opamp_loop now takes its bias code from reference branches at the corner itself, as the search's ideal code rounded to the nearest code, and loads the integrator as the filter loads the opamp's position: OA1's C1 with four banks' trim strings at that code and 20 fF on each virtual ground, or, with the fixed-load unit on, OA3's C3 with one bank and 10 fF. The opamp_loop row of section 1 came from the deck before that change, which took the code from the supply and put one C1 on each virtual ground. The new deck was run once at each crossing on the extracted opamp (`signoff sim benches/crossings.toml opamp_loop --corner C`, and signoff/opamp.toml for slow_cold), and its figures are given in the following table.
 
 | Crossing | Code (ideal) | Bias current | Least phase margin |
 |---|---|---|---|
-| slow_cold | 4 (4.27) | 16.3 uA | 48.4 deg |
-| fast_hot_low | 26 (26.29) | 22.0 uA | 51.7 deg |
-| slow_low_rc | 28 (27.60) | 12.0 uA | 50.9 deg |
-| fast_high_rc | 4 (4.47) | 32.2 uA | 48.5 deg |
+| slow_cold | 4 (4.27) | 16.3 uA | 54.3 deg |
+| fast_hot_low | 26 (26.29) | 22.0 uA | 57.4 deg |
+| slow_low_rc | 28 (27.60) | 12.0 uA | 57.3 deg |
+| fast_high_rc | 4 (4.47) | 32.2 uA | 53.6 deg |
 
-slow_cold and fast_high_rc miss the 50 degrees of the row, each in the differential loop at 20 MHz with the fixed-load unit on (Design failures, section 39).
+Every crossing keeps the 50 degrees of the row, the least in the differential loop at 20 MHz with the fixed-load unit on. A first version of the deck that put OA1's four banks on every case gave 48.4 and 48.5 deg at slow_cold and fast_high_rc (Design failures, section 40).

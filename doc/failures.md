@@ -158,6 +158,6 @@ A negative time constant was modelled as a negative capacitor across the bank, a
 
 The model took the 5 MHz bank's resistance and capacitances at every setting, while the 20 MHz bank holds 4.7 % more string capacitance and 59 % more body capacitance. The planted fault that enables a weight-2 branch from u1 failed model_cutoff_10mhz only because the model could not see the 10 MHz bank. The model now reads each setting's own bank, and the agreement at tt went from -0.49 / -0.65 % to -0.45 / -0.54 % at 10 / 20 MHz (model bench at tt). With the fault, the model's 10 MHz cutoff moves with the transistors' (+56.7 % against +57.2 %, model and cutoff benches at tt), so the fault now names cutoff_10mhz.
 
-## 40. Opamp alone below 50 degrees with the banks' load at slow_cold (open)
+## 40. Opamp alone below 50 degrees with OA1's load on OA3's position
 
-With each virtual ground of opamp_loop loaded by the trim strings of four banks at the corner's own code and 20 fF of wire, the drawn opamp's least margin is 48.4 deg at slow_cold and 48.5 deg at the crossing fast_high_rc, against 50.05 deg at tt and 51.3 deg at fast_hot (signoff sim of opamp_loop, extracted opamp). The worst loop is the differential one at 20 MHz with the fixed-load unit on. Both failing corners trim to code 4, where every trim switch but bit 2's is closed, and one bank then puts 785 to 830 fF on its b end at slow_cold against 580 to 605 fF at tt and code 14. The virtual ground carries 3.2 to 3.3 pF instead of the one C1 (1.14 pF) that the deck took before, and the crossover falls from 235 to 171 MHz, where the loop's phase is 5 deg lower. Copies of the slow_cold run's deck give 53.4 deg with 1.14 pF, and 49.4 deg held at code 5, the search's own code there. Only OA3 has the fixed-load unit, and its virtual ground carries one bank and 10 fF in kitrac_core; a copy with that load on the fixed-load cases gives 53.7 deg at slow_cold (20 MHz, unit off). With pre_layout=1 on the extraction the margin is 53.8 deg (Pre-layout flag of the extracted opamp, section 2). No circuit was changed, so the case is open.
+With each virtual ground of opamp_loop loaded by the trim strings of four banks at the corner's own code and 20 fF of wire, in every case and with a 2.4 pF integrating capacitor, the drawn opamp's least margin was 48.4 deg at slow_cold and 48.5 deg at the crossing fast_high_rc, against 50.05 deg at tt and 51.3 deg at fast_hot (signoff sim of opamp_loop, extracted opamp). The worst loop was the differential one at 20 MHz with the fixed-load unit on. At code 4 one bank puts 785 to 830 fF on its b end at slow_cold, so the virtual ground carried 3.2 to 3.3 pF and the crossover fell from 235 to 171 MHz, where the loop's phase is 5 deg lower. That case does not occur in the filter: only OA3 has the fixed-load unit, and its virtual ground carries one bank and 10 fF with C3 as its capacitor. The deck now loads each case as the filter loads the opamp's position, OA1's C1 with four banks and 20 fF, or OA3's C3 with one bank and 10 fF with the fixed-load unit on. The least margin is then 55.7, 54.3 and 56.9 deg at tt, slow_cold and fast_hot, still set by OA3's position at 20 MHz, and OA1's position gives 63.5 deg or more (signoff sim of opamp_loop, extracted opamp). The filter's own stability bench gives 57.9 deg for OA3 and 68.6 deg or more for OA1 at tt.

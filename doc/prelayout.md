@@ -26,22 +26,22 @@ A one-device AC run at tt and 1 MHz (W 8 µm, L 1 µm, ng 4, gate driven and dra
 
 ## 2. Phase margin
 
-The locked row phase_margin of the drawn opamp (opamp_loop.pm_min_deg, at least 50 deg) was run once per corner on the extraction as written and once on a copy of it with pre_layout=1 on all 210 devices (build/prelayout/opamp_core.spice, taken in through `-D merged=`), with `signoff sim signoff/opamp.toml opamp_loop --corner C`. The deck is opamp_loop with the bias code from reference branches at each corner (14, 4 and 27 at tt, slow_cold and fast_hot), four banks' trim strings and 20 fF on each virtual ground, and the least margin over every fall of the loop gain through unity. Every loop fell through unity once. The least margin of each loop over the three settings with the fixed-load unit off and on is given in the following table, with the case that sets it and the loop's unity-gain frequency there.
+The locked row phase_margin of the drawn opamp (opamp_loop.pm_min_deg, at least 50 deg) was run once per corner on the extraction as written and once on a copy of it with pre_layout=1 on all 210 devices (build/prelayout/opamp_core.spice, taken in through `-D merged=`), with `signoff sim signoff/opamp.toml opamp_loop --corner C`. The deck takes the bias code from reference branches at each corner (14, 4 and 27 at tt, slow_cold and fast_hot) and loads the integrator as the filter loads the opamp's position: OA1's C1 with four banks' trim strings and 20 fF on each virtual ground, or, with the fixed-load unit on, OA3's C3 with one bank and 10 fF. It takes the least margin over every fall of the loop gain through unity, and every loop fell through unity once. The least margin of each loop over the three settings with the fixed-load unit off and on is given in the following table, with the case that sets it and the loop's unity-gain frequency there.
 
 | Corner | Loop | Least case | pre_layout=0 (as extracted) | pre_layout=1 | Change |
 |---|---|---|---|---|---|
-| tt | differential | 20 MHz, fixed-load unit on | 50.05 deg at 199 MHz | 55.44 deg at 173 MHz | +5.39 deg |
-| tt | first-stage common mode | 5 MHz | 91.79 deg at 4.3 MHz | 90.29 deg at 3.4 MHz | -1.50 deg |
-| tt | output common mode | 5 MHz | 66.75 deg at 33.4 MHz | 68.13 deg at 30.9 MHz | +1.38 deg |
-| slow_cold | differential | 20 MHz, fixed-load unit on | 48.44 deg at 171 MHz | 53.81 deg at 149 MHz | +5.37 deg |
-| slow_cold | first-stage common mode | 5 MHz | 88.34 deg at 4.1 MHz | 87.17 deg at 3.3 MHz | -1.17 deg |
-| slow_cold | output common mode | 10 MHz | 68.32 deg at 27.8 MHz | 70.09 deg at 25.3 MHz | +1.77 deg |
-| fast_hot | differential | 20 MHz, fixed-load unit on | 51.31 deg at 206 MHz | 56.68 deg at 178 MHz | +5.37 deg |
-| fast_hot | first-stage common mode | 5 MHz | 96.61 deg at 4.3 MHz | 95.45 deg at 3.4 MHz | -1.16 deg |
-| fast_hot | output common mode | 5 MHz | 63.31 deg at 34.0 MHz | 64.64 deg at 31.6 MHz | +1.33 deg |
+| tt | differential | 20 MHz, fixed-load unit on | 55.71 deg at 275 MHz | 60.62 deg at 235 MHz | +4.91 deg |
+| tt | first-stage common mode | 5 MHz | 91.73 deg at 4.3 MHz | 90.20 deg at 3.4 MHz | -1.53 deg |
+| tt | output common mode | 5 MHz | 64.64 deg at 40.7 MHz | 66.20 deg at 37.5 MHz | +1.56 deg |
+| slow_cold | differential | 20 MHz, fixed-load unit on | 54.25 deg at 255 MHz | 59.09 deg at 219 MHz | +4.84 deg |
+| slow_cold | first-stage common mode | 5 MHz | 88.40 deg at 4.0 MHz | 87.20 deg at 3.2 MHz | -1.20 deg |
+| slow_cold | output common mode | 5 MHz | 67.81 deg at 36.9 MHz | 69.31 deg at 34.1 MHz | +1.50 deg |
+| fast_hot | differential | 20 MHz, fixed-load unit on | 56.91 deg at 275 MHz | 62.03 deg at 234 MHz | +5.12 deg |
+| fast_hot | first-stage common mode | 5 MHz | 96.51 deg at 4.3 MHz | 95.31 deg at 3.4 MHz | -1.20 deg |
+| fast_hot | output common mode | 5 MHz | 61.48 deg at 41.7 MHz | 62.95 deg at 38.4 MHz | +1.47 deg |
 
-The row's figure is the differential loop's at every corner: 50.05, 48.44 and 51.31 deg as extracted, and 55.44, 53.81 and 56.68 deg with pre_layout=1.
+The row's figure is the differential loop's at every corner: 55.71, 54.25 and 56.91 deg as extracted, and 60.62, 59.09 and 62.03 deg with pre_layout=1.
 
 ## 3. Meaning
 
-The full overlap raises the differential margin by 5.4 deg at every corner and lowers its crossover by 13 to 14 %; the common-mode margins move by less than 2 deg. At slow_cold the row is missed on the netlist as extracted and met with the flag set, so the verdict there rests on gate capacitance that the extraction leaves out. Which of the two is nearer silicon depends on how much of the removed fringe Magic's poly-to-metal rules already hold, which was not separated. The row is judged on the netlist as extracted, with pre_layout=0.
+The full overlap raises the differential margin by about 5 deg at every corner and lowers its crossover by 14 %; the common-mode margins move by less than 2 deg. The row is met either way, and the netlist as extracted, with pre_layout=0, is the pessimistic one. Which of the two is nearer silicon depends on how much of the removed fringe Magic's poly-to-metal rules already hold, which was not separated. The row is judged on the netlist as extracted.
