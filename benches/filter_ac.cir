@@ -11,22 +11,20 @@ optran 1 1 1 10n 4u 1u
 set wr_singlescale
 set wr_vecnames
 
-* The deck starts at the 5 MHz setting. Every operating point is found from
-* scratch (about 6 CPU-s), so no op or reset runs before the first sweep.
+* The deck starts at the 5 MHz setting, and the unit enables are altered at
+* their sources. An operating point takes about 6 CPU-s and a reset, which
+* loads the circuit again, about 4.5, so neither runs more than it must.
+let supply = @vsup[dc]
 ac dec 60 100k 100Meg
 let gain_db = db(v(outp) - v(outn))
 wrdata ac_5mhz.dat gain_db
 let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
 print probe_v
-alterparam u1v=1
-alterparam u2v=0
-reset
+alter @vu1[dc] = supply
 ac dec 60 100k 100Meg
 let gain_db = db(v(outp) - v(outn))
 wrdata ac_10mhz.dat gain_db
-alterparam u1v=1
-alterparam u2v=1
-reset
+alter @vu2[dc] = supply
 ac dec 60 100k 100Meg
 let gain_db = db(v(outp) - v(outn))
 wrdata ac_20mhz.dat gain_db

@@ -11,17 +11,18 @@ optran 1 1 1 10n 4u 1u
 set wr_singlescale
 set wr_vecnames
 
-* The deck starts at the 5 MHz setting. Every operating point is found from
-* scratch (about 6 CPU-s), so no op or reset runs before the first analysis.
+* The deck starts at the 5 MHz setting, and the unit enables are altered at
+* their sources. An operating point takes about 6 CPU-s and a reset, which
+* loads the circuit again, about 4.5, so neither runs more than it must.
+let supply = @vsup[dc]
 noise v(outp,outn) vsig_p dec 40 10k 100Meg
 setplot noise1
 let density = onoise_spectrum
 wrdata noise_5mhz.dat density
 let probe_v = @n.xcore.xcal.xbias.xmp1.nsg13_lv_pmos[delvto] + @n.xcore.xcal.xcmp.xclkn.nsg13_lv_nmos[delvto]
 print probe_v
-alterparam u1v=1
-alterparam u2v=1
-reset
+alter @vu1[dc] = supply
+alter @vu2[dc] = supply
 noise v(outp,outn) vsig_p dec 40 10k 100Meg
 setplot noise3
 let density = onoise_spectrum
