@@ -302,7 +302,11 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        with the expected runs read from the configurations. The CPU is still
        printed beside it.
      - kitrac/cpu.py in CI; tests/test_cpu.py for every bad input
-     - RESULT_24
+     - The count of the CI run of 2026-12-23 (clean clone of 925f539) was
+       8.67e9 against 1.23e10, with 140.7 CPU-min printed beside it.
+       tests/test_cpu.py fails a missing run, an empty table, a missing,
+       garbled, negative or non-finite count and a deck whose counter lines
+       do not match its resets.
    * - 25
      - The first-stage lower loads are 13.8 mV in triode at fast_hot in a block
        run with OA1's real input network, and opamp_headroom, on an ideal
@@ -416,7 +420,14 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        writes it back as nodesets, so every later operating point takes a
        few iterations instead of about 400.
      - CI's count and CPU
-     - RESULT_36
+     - All sign-off runs took 140.7 CPU-min in the CI run of 2026-12-23
+       (clean clone of 925f539) against 162.5 and 177.1 before: stability
+       18.5 instead of 34.2, whole 26.1 instead of 31.5, cutoff 46.1
+       instead of 52.8. The nodeset deck costs more than it saves in the
+       cutoff and noise benches, which instead start without an op and
+       switch settings at the enable sources (135 and 107 CPU-s at tt
+       instead of 151 and 133, signoff sim). Nodesets stay in the
+       stability and hd3 benches.
    * - 37
      - The drawn leaves' planned rows missed what matters: a monotonic trim
        passes steps 45 % off their size, and a comparator without mismatch
@@ -432,28 +443,27 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
 2. Results of the runs
 ======================
 
-The sign-off run gave the following results for the cases above. Every
-figure is schematic.
+The CI run of 2026-12-23 on a clean clone of 925f539 gave the following
+results for the cases above, with the opamps as the drawn opamp's
+extraction and the other blocks as schematics.
 
-- The calibration ended on codes 15, 3 and 27 at tt, slow_cold and fast_hot,
-  against ideal codes of 14.48, 3.51 and 26.97 from reference copies of a
-  branch and a capacitor in the same deck (0.52, 0.51 and 0.03 step). Under
-  mismatch at tt the code stayed 15 for ideal codes of 14.29 to 14.46, up to
-  0.71 step from the ideal, which is outside the model's 0.6 step (case 2,
-  open for the replica's offsets).
-- The ramp window was 199.98 to 200.00 ns at every corner and sample
-  (case 3).
-- The ramp nodes stayed inside 0.2 V of vocm; the opamp outputs reached
-  0.197 to 0.663 V at tt and 0.216 to 0.687 V at fast_hot during the reset
-  transitions (case 4, open).
-- Cutoff errors after trim were -3.3, -2.3 and -0.1 % at tt for 5, 10 and
-  20 MHz, within 3.8 % over every corner and the 13 mismatch samples that ran;
-  two slow_cold samples did not run (case 6 and the pending list). The gain
-  spread at half cutoff was at most 0.040 dB.
-- HD3 at 0.8 Vppd was -53.0 and -53.7 dBc at tt for 5 and 20 MHz, and
-  -51.0 dBc at fast_hot, but -41.0 dBc at slow_cold, which misses the -45 dBc
-  limit (case 7, open).
-- The least phase margin of OA1 to OA3, over every differential and
-  common-mode loop and every setting, was 57.2, 57.1 and 56.8 degrees at tt,
-  slow_cold and fast_hot (case 12).
-- The sign-off run took 56 minutes on 8 cores (case 10, open).
+- The calibration ended on codes 15, 5 and 27 at tt, slow_cold and fast_hot,
+  against ideal codes of 14.26, 4.24 and 26.67 from reference copies of a
+  branch and a capacitor in the same deck (+0.74, +0.76 and +0.33 step).
+  The 30-sample sweep gives +0.74 and +0.76 step on average at tt and
+  slow_cold, and +1.8 step at worst (doc/calibration_mismatch.md); the
+  search is no longer half a step fast (case 27, open).
+- done rose 2.93 to 2.95 us after en, and the replica's bias settled to
+  within 1 % 0.061 to 0.150 us after en without mismatch and at most 0.185 us
+  in the mismatch samples (case 35).
+- Cutoff errors after trim were +0.45, +0.47 and +0.51 % at tt, within
+  -2.43 and +3.35 % over the corners, and within -3.04 and +3.22 % over the
+  fifteen mismatch samples. The gain spread at half cutoff was at most
+  0.237 dB.
+- HD3 at 0.8 Vppd was -51.0 dBc at worst (fast_hot, 5 MHz setting).
+- Output noise was 295.8 uV at worst (fast_hot, 5 MHz setting, case 22).
+- The least phase margin of OA1 to OA3 and the replica, over every loop and
+  setting, was 55.5, 53.6 and 57.4 degrees at tt, slow_cold and fast_hot,
+  and of the drawn opamp alone 55.7, 54.3 and 56.9 degrees (case 23).
+- The count of all sign-off runs was 8.67e9 against 1.23e10, with
+  140.7 CPU-min, and the CI run took 28 minutes on 8 cores (cases 24 and 36).

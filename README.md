@@ -22,13 +22,14 @@ The opamp core is drawn by layout/opamp_core.py (39,478 µm², below) with the k
 
 ## 2. Results
 
-Every figure below comes from the CI run of 2026-12-23 on a clean clone (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
+Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit 925f539 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -2.99 dB | -3.51 dB | -2.43 dB |
 | trim code found (ideal, from reference copies) | | 15 (14.26) | 5 (4.24) | 27 (26.67) |
-| done after en | | 4.95 us | 4.95 us | 4.93 us |
+| done after en | | 2.95 us | 2.95 us | 2.93 us |
+| replica bias settled to 1 % after en (calibration deck) | half the 1 us wait | 0.074 us | 0.061 us | 0.150 us |
 | cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | +0.45 / +0.47 / +0.51 % | +0.48 / -0.46 / -2.43 % | +1.44 / +2.11 / +3.35 % |
 | cutoff error under mismatch, range of 5 samples | +/-5 % | +0.06 to +2.50 % | -3.04 to +2.72 % | +0.13 to +3.22 % |
 | cutoff error before trim, code 16 (reported) | | -1.8 % | -18.4 % | +21.2 % |
@@ -36,17 +37,17 @@ Every figure below comes from the CI run of 2026-12-23 on a clean clone (`signof
 | HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -58.4 / -60.6 dBc | -51.1 / -54.4 dBc | -51.0 / -60.1 dBc |
 | output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 263 / 242 uV | 235 / 212 uV | 296 / 278 uV |
 | least phase margin, OA1 to OA3 and the replica, every loop and setting | 50 deg | 55.5 deg | 53.6 deg | 57.4 deg |
-| least phase margin of the drawn opamp alone (opamp.toml, extracted) | 50 deg | 53.6 deg | 53.3 deg | 54.2 deg |
+| least phase margin of the drawn opamp alone, code of the corner, filter's loads (opamp.toml, extracted) | 50 deg | 55.7 deg | 54.3 deg | 56.9 deg |
 | supply current after done, 20 MHz setting | 8 mA | 3.89 mA | 2.78 mA | 4.78 mA |
 | least overdrive of a closed bank switch (whole) | | 0.34 V | 0.20 V | 0.50 V |
 | bias settling from a 1 us supply ramp | 3 us | 0.96 us | 1.00 us | 0.95 us |
-| model cutoff against transistors, 5 / 10 / 20 MHz | +/-3 % | -0.39 / -0.49 / -0.65 % | -0.67 / -0.89 / -1.14 % | -0.43 / -0.50 / -0.45 % |
+| model cutoff against transistors, 5 / 10 / 20 MHz | +/-3 % | -0.39 / -0.45 / -0.54 % | -0.67 / -0.85 / -1.02 % | -0.43 / -0.50 / -0.45 % |
 | dynamic range, 20 MHz setting (model, stretch) | 60 dB | 61.6 dB | 62.9 dB | 60.3 dB |
-| two-tone IM3 at 0.8 Vppd, 20 MHz setting (model, stretch) | -50 dBc | -69.6 dBc | -53.2 dBc | -67.7 dBc |
+| two-tone IM3 at 0.8 Vppd, 20 MHz setting (model, stretch) | -50 dBc | -69.6 dBc | -53.1 dBc | -67.7 dBc |
 | logic bench failures (Icarus) | 0 | 0 | | |
 | routed logic: violations, setup and hold slack, slow and fast corners | 0, 0 ns, 0 ns | 0, 4.64 ns, 0.12 ns | | |
 
-The CPU time of all benches was 162.5 CPU-min (cutoff 52.8, stability 34.2, whole 31.5, hd3 12.2, model 9.2, noise 7.0, flow 1.9, the faults and loads 10.1, the opamp configuration 3.5), within the 180 CPU-min that a two-core machine carries in two hours. The same commit took 177.1 CPU-min on a second clean run, so CI gates a count of simulation work instead of the CPU time (section 5). The CI wall time was 34 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
+The count of all sign-off runs was 8.67e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 140.7 CPU-min (cutoff 46.1, whole 26.1, stability 18.5, hd3 12.7, model 10.0, the faults' bench runs 9.1, noise 7.1, flow 2.7, startup 0.1, the opamp configuration 7.3 with its DRC, LVS and extraction, loads and other checks 0.9), against 162.5 CPU-min for the design before the 40-clock wait and the nodesets. The CI wall time was 28 minutes on 8 cores. A later commit (653a380) switches the settings of the AC and noise decks without a reset, which saves 16 and 27 CPU-s at tt in the cutoff and noise benches with the same figures (signoff sim at tt). The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
 
 The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 
@@ -92,7 +93,7 @@ The other targets are listed in the following table. Each installs what it needs
 
 ## 5. Sign-off
 
-The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock. `signoff run` runs every bench at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the count and CPU time of every bench and their sums. The count of one ngspice run is the transistors of its deck to the power 1.3 times its Newton iterations, analysis points and 300 for every load of the circuit (the start and each reset), so it is the same on every run of a commit. CI fails when a bench run is missing or its count cannot be read, and when the sum exceeds the count of 180 CPU-min at the ratio of count to CPU measured over single bench runs on this machine. Open cases of the design are listed with their reasons in signoff/pending, which CI prints; no row of the specification and no part is pending.
+The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock, and so are the limits of the unit branch, the comparator and the bias, whose configurations come with their layouts (listed in signoff/pending). `signoff run` runs every bench that a locked row reads at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the count and CPU time of every bench and their sums. The count of one ngspice run is the transistors of its deck to the power 1.3 times its Newton iterations, analysis points and 300 for every load of the circuit (the start and each reset), so it is the same on every run of a commit. The bench runs of the planted faults are counted too. CI fails when a bench run is missing or its count cannot be read, and when the sum exceeds 1.23e10, the count of 180 CPU-min at 1.14e6 counts a CPU-second, the ratio measured over single bench runs at tt on this machine. The project aims at 140 CPU-min for all sign-off runs, which CI prints beside the count. Open cases of the design are listed with their reasons in signoff/pending, which CI prints. Every row of the specification is met; the drawn unit branch, comparator and bias and the fifth-order version are not built yet and are listed there.
 
 The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 127 CPU-s (114 s wall, two threads) on this machine.
 

@@ -79,7 +79,7 @@ The trim is a ratio that serves every setting, so bw can change at any time afte
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from the CI run of 2026-12-23 on a clean clone of the design as committed (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
+Every figure in this section comes from the CI run of 2026-12-23 on a clean clone of commit 925f539 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -102,17 +102,18 @@ Minimum and maximum are taken over the three corners, and over the five fixed-se
 | gain spread at half cutoff over the settings | | 0.029 | 0.125 | 0.237 | dB | cutoff bench, extracted opamp |
 | HD3, 5 MHz setting | 0.8 Vppd out, tone at 1.67 MHz | | -58.4 | -51.0 | dBc | hd3 bench, extracted opamp |
 | HD3, 20 MHz setting | 0.8 Vppd out, tone at 6.67 MHz | | -60.6 | -54.4 | dBc | hd3 bench, extracted opamp |
-| IM3, 20 MHz setting | two tones near 6.7 MHz, 0.8 Vppd out | | -69.6 | -53.2 | dBc | model bench, model |
+| IM3, 20 MHz setting | two tones near 6.7 MHz, 0.8 Vppd out | | -69.6 | -53.1 | dBc | model bench, model |
 | output noise, 5 MHz setting | 10 kHz to 10 MHz, .noise estimate | 235 | 263 | 296 | uVrms | noise bench, extracted opamp |
 | output noise, 20 MHz setting | 10 kHz to 40 MHz, .noise estimate | 212 | 242 | 278 | uVrms | noise bench, extracted opamp |
 | dynamic range, 20 MHz setting | 0.8 Vppd over model noise, 10 kHz to 40 MHz | 60.3 | 61.6 | 62.9 | dB | model bench, model |
 | least phase margin, OA1 to OA3 and the replica | every loop and setting | 53.6 | 55.5 | 57.4 | deg | stability bench, extracted opamp |
-| least phase margin of the opamp alone | every loop and setting | 53.3 | 53.6 | 54.2 | deg | opamp_loop, extracted |
+| least phase margin of the opamp alone | every loop and setting, code of the corner, OA1's and OA3's loads | 54.3 | 55.7 | 56.9 | deg | opamp_loop, extracted |
 | supply current after done, 20 MHz setting | | 2.78 | 3.89 | 4.78 | mA | whole bench, extracted opamp |
 | least overdrive of a closed bank switch | after done | 0.20 | 0.34 | 0.50 | V | whole bench, extracted opamp |
-| done after en | 40 MHz clock | 4.93 | 4.95 | 4.95 | us | whole bench, extracted opamp |
+| done after en | 40 MHz clock | 2.93 | 2.95 | 2.95 | us | whole bench, extracted opamp |
+| replica bias settled to within 1 % | from en, no mismatch | 0.061 | 0.074 | 0.150 | us | cutoff bench's calibration deck, extracted opamp |
 | bias settling | from a 1 us supply ramp | 0.95 | 0.96 | 1.00 | us | startup bench, schematic |
-| model cutoff against transistor cutoff | each setting, same trim code | -1.14 | -0.49 | -0.39 | % | model bench, model and extracted opamp |
+| model cutoff against transistor cutoff | each setting, same trim code | -1.02 | -0.45 | -0.39 | % | model bench, model and extracted opamp |
 
 The limits of the specification are +/-5 % for the cutoff after calibration, -45 dBc for HD3, 300 uVrms for the integrated noise, 0.4 dB for the gain spread, 50 degrees for every phase margin, 8 mA for the supply current at tt, 3 us for the bias settling and +/-3 % for the model's agreement. The dynamic range (60 dB) and IM3 (-50 dBc) are stretch rows of the model. The cutoff spread between settings grows to 2.9 % at slow_cold and 1.9 % at fast_hot, because the switch resistance behind each bank's lead capacitor moves against the rppd bodies; it is listed as open in signoff/pending.
 
