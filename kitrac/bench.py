@@ -17,6 +17,13 @@ SETTINGS = {"5mhz": (0, 0, 5e6), "10mhz": (1, 0, 10e6), "20mhz": (1, 1, 20e6)}
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                         r"no such command|unable to open|undefined parameter|too (few|many) parameters")
 PROBE_TOLERANCE_V = 1e-9
+
+# The AC and noise decks switch settings at the unit-enable sources. ngspice
+# keeps the source ramp of a transient operating point in the analyses after
+# it (a slow_cold sample then gave a dead 20 MHz response), so a deck that
+# needed one is run again with a reset at each setting.
+SOURCE_SWITCH = re.compile(r"(?m)^alter @vu([12])\[dc\] = supply$")
+TRANSIENT_OP = "Transient op started"
 COUNT_POINTS = re.compile(r"(?im)^([ \t]*)(reset|quit( \d+)?|\.endc)[ \t]*$")
 
 # the transient operating point of the filter decks (see filter_ac.cir)
@@ -50,7 +57,7 @@ class Run:
             raise BenchError("SIGNOFF_VDD is not set")
         require_flat(self.netlist)
 
-    def deck(self, name, parts, params, control=(), levels=None, nodesets=None):
+    def deck(self, name, parts, params, control=(), levels=None, nodesets=None, resets=False):
         lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",
                  f".include {self.header}", f".include {self.netlist}"]
         levels = levels or [ROOT / "cells" / (level + ".spice") for level in LEVELS]
@@ -63,6 +70,8 @@ class Run:
             if part.endswith(".sp"):
                 text = text.split("\n", 1)[1]
             text = re.sub(r"(?im)^\.(include \$ROOT/cells/\S+|end)\s*$", "", text)
+            if resets:
+                text = SOURCE_SWITCH.sub(r"alterparam u\1v=1\nreset", text)
             lines.append(text.replace("$ROOT", str(ROOT)))
         lines += control
         lines.append(".end")
@@ -73,9 +82,9 @@ class Run:
         path.write_text(text + "\n")
         return path
 
-    def simulate(self, name, parts, params, outputs, control=(), levels=None, nodesets=None):
+    def simulate(self, name, parts, params, outputs, control=(), levels=None, nodesets=None, resets=False):
         """Run one deck and add its count; fail on any ngspice error or a missing output file."""
-        deck = self.deck(name, parts, params, control, levels, nodesets)
+        deck = self.deck(name, parts, params, control, levels, nodesets, resets)
         log = self.folder / f"{name}.log"
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
@@ -96,6 +105,8 @@ class Run:
             self.count += cpu.deck_count(deck, text, log)
         except cpu.CountError as error:
             raise BenchError(str(error)) from None
+        if not resets and TRANSIENT_OP in text and SOURCE_SWITCH.search(deck.read_text()):
+            return self.simulate(f"{name}_reset", parts, params, outputs, control, levels, nodesets, True)
         return text
 
 

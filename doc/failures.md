@@ -161,3 +161,7 @@ The model took the 5 MHz bank's resistance and capacitances at every setting, wh
 ## 40. Opamp alone below 50 degrees with OA1's load on OA3's position
 
 With each virtual ground of opamp_loop loaded by the trim strings of four banks at the corner's own code and 20 fF of wire, in every case and with a 2.4 pF integrating capacitor, the drawn opamp's least margin was 48.4 deg at slow_cold and 48.5 deg at the crossing fast_high_rc, against 50.05 deg at tt and 51.3 deg at fast_hot (signoff sim of opamp_loop, extracted opamp). The worst loop was the differential one at 20 MHz with the fixed-load unit on. At code 4 one bank puts 785 to 830 fF on its b end at slow_cold, so the virtual ground carried 3.2 to 3.3 pF and the crossover fell from 235 to 171 MHz, where the loop's phase is 5 deg lower. That case does not occur in the filter: only OA3 has the fixed-load unit, and its virtual ground carries one bank and 10 fF with C3 as its capacitor. The deck now loads each case as the filter loads the opamp's position, OA1's C1 with four banks and 20 fF, or OA3's C3 with one bank and 10 fF with the fixed-load unit on. The least margin is then 55.7, 54.3 and 56.9 deg at tt, slow_cold and fast_hot, still set by OA3's position at 20 MHz, and OA1's position gives 63.5 deg or more (signoff sim of opamp_loop, extracted opamp). The filter's own stability bench gives 57.9 deg for OA3 and 68.6 deg or more for OA1 at tt.
+
+## 41. Dead 20 MHz response after a transient operating point
+
+The AC and noise decks were changed to switch settings by altering the unit-enable sources instead of alterparam and a reset, which saves the 4.5 CPU-s that each reset spends loading the circuit again. In the CI run of 653a380 the cutoff bench failed at slow_cold sample 3: the 10 MHz operating point missed Newton, gmin and source stepping and came from ngspice's transient operating point, and the 20 MHz sweep after it gave -240 dB, so no cutoff was found. ngspice keeps the source ramp of the transient operating point in the analyses that follow it without a reset. The bench now runs such a deck again with a reset at each setting whenever its log shows a transient operating point, which only the mismatch samples that need one pay for.
