@@ -302,8 +302,8 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        with the expected runs read from the configurations. The CPU is still
        printed beside it.
      - kitrac/cpu.py in CI; tests/test_cpu.py for every bad input
-     - The count of the CI run of 2026-12-23 (clean clone of 925f539) was
-       8.67e9 against 1.23e10, with 140.7 CPU-min printed beside it.
+     - The count of the CI run of 2026-12-23 (clean clone of bc78a4c) was
+       8.51e9 against 1.23e10, with 133.0 CPU-min printed beside it.
        tests/test_cpu.py fails a missing run, an empty table, a missing,
        garbled, negative or non-finite count and a deck whose counter lines
        do not match its resets.
@@ -420,10 +420,12 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        writes it back as nodesets, so every later operating point takes a
        few iterations instead of about 400.
      - CI's count and CPU
-     - All sign-off runs took 140.7 CPU-min in the CI run of 2026-12-23
-       (clean clone of 925f539) against 162.5 and 177.1 before: stability
-       18.5 instead of 34.2, whole 26.1 instead of 31.5, cutoff 46.1
-       instead of 52.8. The nodeset deck costs more than it saves in the
+     - All sign-off runs took 133.0 CPU-min in the CI run of 2026-12-23
+       (clean clone of bc78a4c) against 162.5 and 177.1 before: stability
+       15.9 instead of 34.2, whole 27.8 instead of 31.5, cutoff 48.0
+       instead of 52.8, noise 5.3 instead of 7.0. A deck that needs a
+       transient operating point runs again with resets (Design failures,
+       section 41). The nodeset deck costs more than it saves in the
        cutoff and noise benches, which instead start without an op and
        switch settings at the enable sources (135 and 107 CPU-s at tt
        instead of 151 and 133, signoff sim). Nodesets stay in the
@@ -443,7 +445,7 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
 2. Results of the runs
 ======================
 
-The CI run of 2026-12-23 on a clean clone of 925f539 gave the following
+The CI run of 2026-12-23 on a clean clone of bc78a4c gave the following
 results for the cases above, with the opamps as the drawn opamp's
 extraction and the other blocks as schematics.
 
@@ -465,5 +467,5 @@ extraction and the other blocks as schematics.
 - The least phase margin of OA1 to OA3 and the replica, over every loop and
   setting, was 55.5, 53.6 and 57.4 degrees at tt, slow_cold and fast_hot,
   and of the drawn opamp alone 55.7, 54.3 and 56.9 degrees (case 23).
-- The count of all sign-off runs was 8.67e9 against 1.23e10, with
-  140.7 CPU-min, and the CI run took 28 minutes on 8 cores (cases 24 and 36).
+- The count of all sign-off runs was 8.51e9 against 1.23e10, with
+  133.0 CPU-min, and the CI run took 25 minutes on 8 cores (cases 24 and 36).

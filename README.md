@@ -22,7 +22,7 @@ The opamp core is drawn by layout/opamp_core.py (39,478 µm², below) with the k
 
 ## 2. Results
 
-Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit 925f539 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
+Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit bc78a4c (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the CI run of 2026-12-23 on a clean clone of commi
 | logic bench failures (Icarus) | 0 | 0 | | |
 | routed logic: violations, setup and hold slack, slow and fast corners | 0, 0 ns, 0 ns | 0, 4.64 ns, 0.12 ns | | |
 
-The count of all sign-off runs was 8.67e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 140.7 CPU-min (cutoff 46.1, whole 26.1, stability 18.5, hd3 12.7, model 10.0, the faults' bench runs 9.1, noise 7.1, flow 2.7, startup 0.1, the opamp configuration 7.3 with its DRC, LVS and extraction, loads and other checks 0.9), against 162.5 CPU-min for the design before the 40-clock wait and the nodesets. The CI wall time was 28 minutes on 8 cores. A later commit (653a380) switches the settings of the AC and noise decks without a reset, which saves 16 and 27 CPU-s at tt in the cutoff and noise benches with the same figures (signoff sim at tt). The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
+The count of all sign-off runs was 8.51e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 133.0 CPU-min (cutoff 48.0, whole 27.8, stability 15.9, hd3 10.6, model 8.1, the faults' bench runs 7.3, noise 5.3, flow 2.4, startup 0.1, the opamp configuration 6.7 with its DRC, LVS and extraction, loads and other checks 0.7), against 162.5 CPU-min for the design before the 40-clock wait, the nodesets and the settings switched at the enable sources. The CI wall time was 25 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
 
 The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 
@@ -95,7 +95,7 @@ The other targets are listed in the following table. Each installs what it needs
 
 The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock, and so are the limits of the unit branch, the comparator and the bias, whose configurations come with their layouts (listed in signoff/pending). `signoff run` runs every bench that a locked row reads at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the count and CPU time of every bench and their sums. The count of one ngspice run is the transistors of its deck to the power 1.3 times its Newton iterations, analysis points and 300 for every load of the circuit (the start and each reset), so it is the same on every run of a commit. The bench runs of the planted faults are counted too. CI fails when a bench run is missing or its count cannot be read, and when the sum exceeds 1.23e10, the count of 180 CPU-min at 1.14e6 counts a CPU-second, the ratio measured over single bench runs at tt on this machine. The project aims at 140 CPU-min for all sign-off runs, which CI prints beside the count. Open cases of the design are listed with their reasons in signoff/pending, which CI prints. Every row of the specification is met; the drawn unit branch, comparator and bias and the fifth-order version are not built yet and are listed there.
 
-The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 127 CPU-s (114 s wall, two threads) on this machine.
+The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 2.4 CPU-min in the CI run of bc78a4c on a clean clone.
 
 The model bench compares the Verilog-A model of the filter (model/kitrac_filter.va, compiled by OpenVAF) with the transistors at the run's own trim code and corner. Its parameters come from block decks of the same run: each opamp's transconductance, poles, output admittance, input capacitance, feedthrough and input-referred noise from AC and noise runs of the extracted opamp at the bias after done and the unit count of each setting, and each setting's bank resistance, time constant and capacitances from one bank at the code and the unit count of that setting. The cubic term makes the model opamp's HD3 in a lossy integrator equal to the transistor opamp's at the 20 MHz setting. The model's noise holds every resistor's thermal noise and each opamp's white input noise, so its dynamic range is a .noise estimate.
 

@@ -79,7 +79,7 @@ The trim is a ratio that serves every setting, so bw can change at any time afte
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from the CI run of 2026-12-23 on a clean clone of commit 925f539 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
+Every figure in this section comes from the CI run of 2026-12-23 on a clean clone of commit bc78a4c (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
