@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER  ?= tt
 CONFIG  ?= signoff/kitrac.toml
 
-.PHONY: setup cosim model layout picture test whole signoff fit model-sweep crossings hd3-floor calsweep flow clean
+.PHONY: setup cosim model layout picture test whole signoff antennas fit model-sweep crossings hd3-floor calsweep flow clean
 
 # ---------------------------------------------------------------------------
 # Set-up on a fresh machine
@@ -74,6 +74,10 @@ whole: setup layout
 
 signoff: setup layout
 	signoff run $(CONFIG)
+
+# signoff checks no antennas on a drawn block, so the kit's deck runs on each
+antennas: setup layout
+	$(PYTHON) -m kitrac.antenna
 
 # ---------------------------------------------------------------------------
 # Capacitor fit on the model at tt; prints the .param lines of kitrac_core

@@ -236,13 +236,30 @@ def bench_table(spec, expected):
     return table
 
 
+def fault_name(fault):
+    """Folder name of a planted fault, as signoff names it."""
+    return re.sub(r"[^\w.-]", "_", fault.get("name") or Path(fault.get("patch", "")).stem)
+
+
 def fault_runs(faults, config):
-    """Bench runs of the planted faults (faults/*/.../spec/BENCH/RUN). A fault
-    that fails a row reruns its bench, so such faults must leave runs."""
-    runs = sorted(path for path in faults.glob("**/spec/*/*") if path.is_dir()) if faults.is_dir() else []
-    rows = [fault for fault in config["fault"] if str(fault.get("fails", "")).startswith("spec:")]
-    if rows and not runs:
-        raise CountError(f"{len(rows)} faults rerun a row, but {faults} holds no bench run")
+    """Bench runs of the planted faults (faults/NAME/.../spec/BENCH/RUN).
+
+    A fault that fails spec:ROW reruns ROW's bench, so its own folder must
+    hold runs of that bench; a fault that fails another check leaves none."""
+    rows = {row.get("name"): row for row in config["spec"]}
+    runs = []
+    for fault in config["fault"]:
+        target, _, row = str(fault.get("fails", "")).partition(":")
+        if target != "spec":
+            continue
+        if row not in rows:
+            raise CountError(f"fault {fault_name(fault)} fails spec:{row}, which is no row of the configuration")
+        bench = rows[row].get("figure", "").split(".")[0]
+        folder = faults / fault_name(fault)
+        found = sorted(path for path in folder.glob(f"**/spec/{bench}/*") if path.is_dir())
+        if not found:
+            raise CountError(f"fault {fault_name(fault)} fails spec:{row}, but {folder} holds no run of bench {bench}")
+        runs += sorted(path for path in folder.glob("**/spec/*/*") if path.is_dir())
     return runs
 
 

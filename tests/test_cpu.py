@@ -273,15 +273,62 @@ def test_gate_fails_on_a_broken_run(project):
     assert cpu.main(["signoff/kit.toml=time.txt", "--limit", "1e12"]) == 1
 
 
-def test_fault_runs_are_counted(project, tmp_path):
-    config = cpu.configuration("signoff/kit.toml")
+FAULTS = {"spec": [{"name": "cutoff_10mhz", "figure": "cutoff.error_10mhz_pct"},
+                   {"name": "bias_startup", "figure": "startup.settle_us"}],
+          "fault": [{"patch": "tests/faults/bank_branch_on_u1.patch", "fails": "spec:cutoff_10mhz"},
+                    {"patch": "tests/faults/bias_powerdown_on_enable.patch", "fails": "spec:bias_startup"},
+                    {"patch": "tests/faults/missing_cap_topvia.patch", "fails": "lvs"}]}
+
+
+def fault_run(faults, name, bench, corner="tt"):
+    run = faults / name / "run" / "spec" / bench / corner
+    write(run / "command.log", "count = 12\ncpu_s = 3\n")
+    return run
+
+
+def test_fault_runs_are_counted(tmp_path):
     faults = tmp_path / "faults"
-    assert cpu.fault_runs(faults, {"fault": [{"fails": "lvs"}]}) == []
+    assert cpu.fault_runs(faults, {"spec": [], "fault": [{"fails": "lvs"}]}) == []
+    bank = fault_run(faults, "bank_branch_on_u1", "cutoff")
+    bias = [fault_run(faults, "bias_powerdown_on_enable", "startup", corner) for corner in ("slow_cold", "tt")]
+    assert cpu.fault_runs(faults, FAULTS) == [bank] + bias
+    assert cpu.run_count(bank) == 12
+
+
+@pytest.mark.parametrize("missing", ["bank_branch_on_u1", "bias_powerdown_on_enable"])
+def test_a_fault_without_its_own_runs_fails(tmp_path, missing):
+    faults = tmp_path / "faults"
+    fault_run(faults, "bank_branch_on_u1", "cutoff")
+    fault_run(faults, "bias_powerdown_on_enable", "startup")
+    for path in sorted((faults / missing).rglob("*"), reverse=True):
+        path.unlink() if path.is_file() else path.rmdir()
+    with pytest.raises(cpu.CountError, match=missing):
+        cpu.fault_runs(faults, FAULTS)
+
+
+def test_runs_of_another_bench_do_not_stand_for_a_fault(tmp_path):
+    faults = tmp_path / "faults"
+    fault_run(faults, "bank_branch_on_u1", "whole")
+    fault_run(faults, "bias_powerdown_on_enable", "startup")
+    with pytest.raises(cpu.CountError, match="bench cutoff"):
+        cpu.fault_runs(faults, FAULTS)
+
+
+def test_fault_of_an_unknown_row_fails(tmp_path):
     with pytest.raises(cpu.CountError):
-        cpu.fault_runs(faults, {"fault": [{"fails": "spec:cutoff_10mhz"}]})
-    run = faults / "bank_branch_on_u1" / "run" / "spec" / "cutoff" / "tt"
-    run.mkdir(parents=True)
-    (run / "command.log").write_text("count = 12\ncpu_s = 3\n")
-    assert cpu.fault_runs(faults, {"fault": [{"fails": "spec:cutoff_10mhz"}]}) == [run]
-    assert cpu.run_count(run) == 12
-    assert "fault" in config
+        cpu.fault_runs(tmp_path, {"spec": [], "fault": [{"patch": "a.patch", "fails": "spec:nothing"}]})
+
+
+def test_named_fault_uses_its_name(tmp_path):
+    run = fault_run(tmp_path, "slow_bias", "startup")
+    config = {"spec": FAULTS["spec"], "fault": [{"name": "slow bias", "build": "true", "fails": "spec:bias_startup"}]}
+    assert cpu.fault_runs(tmp_path, config) == [run]
+
+
+def test_every_fault_of_the_filter_names_a_row_with_a_bench(monkeypatch):
+    monkeypatch.chdir(cpu.ROOT)
+    config = cpu.configuration("signoff/kitrac.toml")
+    rows = {row["name"]: row["figure"].split(".")[0] for row in config["spec"]}
+    benches = {bench["name"] for bench in config["bench"]}
+    aimed = [fault["fails"].partition(":")[2] for fault in config["fault"] if fault["fails"].startswith("spec:")]
+    assert aimed and all(rows[row] in benches for row in aimed)
