@@ -1,83 +1,61 @@
 opamp_loop
 * ---------------------------------------------------------------------
-* opamp_loop.sp    opamp loop gains, gain and current per setting
+* opamp_loop.sp    opamp loop gains in the three filter positions
 * ---------------------------------------------------------------------
 * Only ports are probed, so the deck runs on the extracted opamp_core.
 
+.include $ROOT/cells/kitrac_core.spice
+.include $ROOT/cells/gm_bias.spice
+.include $ROOT/cells/rbank.spice
+.include $ROOT/cells/rbranch.spice
+
 * ---------------------------------------------------------------------
-* Settings and integrator values
+* Setting and code
 * ---------------------------------------------------------------------
 .param nu    = 1
-.param fixon = 0
-* code and cbank are set by the control block from the reference
-* branches and the bank below
 .param code  = 16
-.param cbank = 0
-.param r0    = {20k/nu}
-* The integrator stands where the opamp stands in the filter: OA1's C1,
-* with four banks' trim strings and 20 fF of wire on each virtual ground,
-* or, with the fixed-load unit on, OA3's C3 with one bank and 10 fF.
-.include $ROOT/cells/kitrac_core.spice
-.param side  = {fixon > 0.5 ? side_c3 : side_c1}
-.param nbank = {fixon > 0.5 ? 1 : 4}
-.param cvg   = {nbank*cbank + (fixon > 0.5 ? 10f : 20f)}
-.param cwire = 0.1p
-.param vcm   = {0.4*vdd/1.2}
+.param vcm   = {vdd/3}
 .param vu1   = {vdd*(nu>1.5)}
 .param vu2   = {vdd*(nu>3)}
-.param vfix  = {vdd*fixon}
-.param rfix  = {fixon > 0.5 ? 10k : 1e12}
-.param cfix  = {fixon*1p + 1e-18}
-
-* The input resistors return to one source at vcm, so the integrator has no
-* differential path at DC and its operating point rests on symmetry.
-.subckt integrator vgp vgn outp outn cm
-vsrc    src     0       {vcm}
-rinp    src     vgp     {r0}
-rinn    src     vgn     {r0}
-xcfp    outp    vgn     cap_cmim w={side} l={side}
-xcfn    outn    vgp     cap_cmim w={side} l={side}
-cvgp    vgp     0       {cvg}
-cvgn    vgn     0       {cvg}
-rl1p    outp    cm      {r0}
-rl2p    outp    cm      {r0}
-rl1n    outn    cm      {r0}
-rl2n    outn    cm      {r0}
-cwp     outp    0       {cwire}
-cwn     outn    0       {cwire}
-* fixed load of OA3
-rfp     outp    0       {rfix}
-rfn     outn    0       {rfix}
-cfxp    outp    0       {cfix}
-cfxn    outn    0       {cfix}
-.ends
 
 * ---------------------------------------------------------------------
-* Bias and shared references
+* Supply, controls and bias
 * ---------------------------------------------------------------------
-.include $ROOT/cells/gm_bias.spice
 vdd     vdd     0       {vdd}
-vcm     cm      0       {vcm}
 ven     en      0       {vdd}
 vload   load    0       {vdd}
 vu1     u1      0       {vu1}
 vu2     u2      0       {vu2}
-vfix    fix     0       {vfix}
 vt0     t0      0       {vdd*(floor(code/1) - 2*floor(code/2))}
 vt1     t1      0       {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2     t2      0       {vdd*(floor(code/4) - 2*floor(code/8))}
 vt3     t3      0       {vdd*(floor(code/8) - 2*floor(code/16))}
 vt4     t4      0       {vdd*floor(code/16)}
-xbias   en t0 t1 t2 t3 t4 load ibds iba ibb ibo vocm vdd 0 gm_bias
-vibd    ibd     ibds    dc 0
-cvocm   vocm    0       1p
+vtn0    tn0     0       {vdd - vdd*(floor(code/1) - 2*floor(code/2))}
+vtn1    tn1     0       {vdd - vdd*(floor(code/2) - 2*floor(code/4))}
+vtn2    tn2     0       {vdd - vdd*(floor(code/4) - 2*floor(code/8))}
+vtn3    tn3     0       {vdd - vdd*(floor(code/8) - 2*floor(code/16))}
+vtn4    tn4     0       {vdd - vdd*floor(code/16)}
+
+* The fourth output feeds the replica's opamp, which is not here.
+xbias   en t0 t1 t2 t3 t4 load bias1 bias2 bias3 vdd vocm vdd 0 gm_bias
+vib1    ib1     bias1   dc 0
+vib2    ib2     bias2   dc 0
+vib3    ib3     bias3   dc 0
+
+* The outputs of the neighbouring opamps and their virtual grounds are
+* held at vocm, and the filter input at its 0.6 V common mode.
+vcm     cm      0       {vcm}
+vsp     sp      0       0.6
+vsn     sn      0       0.6
+rsrc_p  sp      inp     100
+rsrc_n  sn      inn     100
 
 * ---------------------------------------------------------------------
 * Reference branches and capacitor for the ideal code
 * ---------------------------------------------------------------------
 * As in the calibration deck: one unit branch at code 0 and one at code
 * 31, both 25 mV above vdd/3, and a square of the replica's capacitor.
-.include $ROOT/cells/rbranch.spice
 vrefb   refb    0       {vdd/3}
 vref0   ref0    0       {vdd/3+0.025}
 vref31  ref31   0       {vdd/3+0.025}
@@ -87,64 +65,110 @@ vcref   cref    0       dc 0 ac 0
 xcref   cref    0       cap_cmim w=40.77u l=40.77u
 
 * ---------------------------------------------------------------------
-* One bank at the code, for the virtual-ground load
+* OA1: input, damping, feedback from OA2, return to ground
 * ---------------------------------------------------------------------
-.include $ROOT/cells/rbank.spice
-vtn0    tn0     0       {vdd - vdd*(floor(code/1) - 2*floor(code/2))}
-vtn1    tn1     0       {vdd - vdd*(floor(code/2) - 2*floor(code/4))}
-vtn2    tn2     0       {vdd - vdd*(floor(code/4) - 2*floor(code/8))}
-vtn3    tn3     0       {vdd - vdd*(floor(code/8) - 2*floor(code/16))}
-vtn4    tn4     0       {vdd - vdd*floor(code/16)}
-xbank   ba bb tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
-vba     ba      0       dc {vcm} ac 0
-vbb     bb      0       dc {vcm} ac 0
+* Each opamp has its differential loop broken at its inputs and its
+* common-mode loops at the load gates, each with a voltage and a
+* current injection.
+vdd1    vdd1    0       {vdd}
+xoa1    i1p i1n o1p o1n cm ib1 en u1 u2 0 vdd1 0 a1 a1g b1 b1g opamp_core
+vxdp1   i1p     g1p     dc 0 ac 0
+vxdn1   i1n     g1n     dc 0 ac 0 180
+ixdp1   0       i1p     dc 0 ac 0
+ixdn1   0       i1n     dc 0 ac 0 180
+vxa1    a1g     a1      dc 0 ac 0
+ixa1    0       a1g     dc 0 ac 0
+vxb1    b1g     b1      dc 0 ac 0
+ixb1    0       b1g     dc 0 ac 0
+
+x1rin_p   inp  g1p  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1rin_n   inn  g1n  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1rd_p    o1p  g1n  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1rd_n    o1n  g1p  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1r21_p   cm   g1n  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1r21_n   cm   g1p  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1rg1_p   gmp  g1p  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1rg2_p   0    gmp  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1rg1_n   gmn  g1n  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1rg2_n   0    gmn  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1c1_p    o1p  g1n  cap_cmim w={side_c1} l={side_c1}
+x1c1_n    o1n  g1p  cap_cmim w={side_c1} l={side_c1}
+x1r12_p   o1p  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x1r12_n   o1n  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+c1w_gp    g1p  0    20f
+c1w_gn    g1n  0    20f
+c1w_op    o1p  0    25f
+c1w_on    o1n  0    25f
 
 * ---------------------------------------------------------------------
-* Differential loop, broken at the opamp inputs
+* OA2: from OA1 and OA3
 * ---------------------------------------------------------------------
-vddd    vddd    0       {vdd}
-xd      dinp dinn doutp doutn cm ibd en u1 u2 fix vddd 0 dcm1 dcm1 dcm2 dcm2 opamp_core
-xnd     dvgp dvgn doutp doutn cm integrator
-vxdp    dinp    dvgp    dc 0 ac 0
-vxdn    dinn    dvgn    dc 0 ac 0 180
-ixdp    0       dinp    dc 0 ac 0
-ixdn    0       dinn    dc 0 ac 0 180
+vdd2    vdd2    0       {vdd}
+xoa2    i2p i2n o2p o2n cm ib2 en u1 u2 0 vdd2 0 a2 a2g b2 b2g opamp_core
+vxdp2   i2p     g2p     dc 0 ac 0
+vxdn2   i2n     g2n     dc 0 ac 0 180
+ixdp2   0       i2p     dc 0 ac 0
+ixdn2   0       i2n     dc 0 ac 0 180
+vxa2    a2g     a2      dc 0 ac 0
+ixa2    0       a2g     dc 0 ac 0
+vxb2    b2g     b2      dc 0 ac 0
+ixb2    0       b2g     dc 0 ac 0
+
+x2r12_p   cm   g2p  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x2r12_n   cm   g2n  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x2r32_p   cm   g2n  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x2r32_n   cm   g2p  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x2c2_p    o2p  g2n  cap_cmim w={side_c2} l={side_c2}
+x2c2_n    o2n  g2p  cap_cmim w={side_c2} l={side_c2}
+x2r21_p   o2p  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x2r21_n   o2n  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x2r23_p   o2p  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x2r23_n   o2n  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+c2w_gp    g2p  0    15f
+c2w_gn    g2n  0    15f
+c2w_op    o2p  0    25f
+c2w_on    o2n  0    25f
 
 * ---------------------------------------------------------------------
-* First-stage common-mode loop, broken at the load gates
+* OA3: output integrator, fixed-load unit strapped on
 * ---------------------------------------------------------------------
-vdda    vdda    0       {vdd}
-xa      ainp ainn aoutp aoutn cm iba en u1 u2 fix vdda 0 acm1 acm1g acm2 acm2 opamp_core
-xna     ainp ainn aoutp aoutn cm integrator
-vxa     acm1g   acm1    dc 0 ac 0
-ixa     0       acm1g   dc 0 ac 0
+vdd3    vdd3    0       {vdd}
+xoa3    i3p i3n o3p o3n cm ib3 en u1 u2 vdd3 vdd3 0 a3 a3g b3 b3g opamp_core
+vxdp3   i3p     g3p     dc 0 ac 0
+vxdn3   i3n     g3n     dc 0 ac 0 180
+ixdp3   0       i3p     dc 0 ac 0
+ixdn3   0       i3n     dc 0 ac 0 180
+vxa3    a3g     a3      dc 0 ac 0
+ixa3    0       a3g     dc 0 ac 0
+vxb3    b3g     b3      dc 0 ac 0
+ixb3    0       b3g     dc 0 ac 0
 
-* ---------------------------------------------------------------------
-* Output common-mode loop, broken at the load gates
-* ---------------------------------------------------------------------
-vddb    vddb    0       {vdd}
-xb      binp binn boutp boutn cm ibb en u1 u2 fix vddb 0 bcm1 bcm1 bcm2 bcm2g opamp_core
-xnb     binp binn boutp boutn cm integrator
-vxb     bcm2g   bcm2    dc 0 ac 0
-ixb     0       bcm2g   dc 0 ac 0
+x3r23_p   cm   g3p  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x3r23_n   cm   g3n  tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x3c3_p    o3p  g3n  cap_cmim w={side_c3} l={side_c3}
+x3c3_n    o3n  g3p  cap_cmim w={side_c3} l={side_c3}
+x3r32_p   o3p  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+x3r32_n   o3n  cm   tn0 tn1 tn2 tn3 tn4 u1 u2 vdd 0 rbank
+c3w_gp    g3p  0    10f
+c3w_gn    g3n  0    10f
+c3w_op    o3p  0    40f
+c3w_on    o3n  0    40f
+r3l_p     o3p  0    10k
+r3l_n     o3n  0    10k
+c3l_p     o3p  0    1p
+c3l_n     o3n  0    1p
 
-* ---------------------------------------------------------------------
-* Open-loop gain into the integrator load
-* ---------------------------------------------------------------------
-vddo    vddo    0       {vdd}
-xo      oinp oinn ooutp ooutn cm ibo en u1 u2 fix vddo 0 ocm1 ocm1 ocm2 ocm2 opamp_core
-vop     oinp    0       dc {vcm} ac 0.5
-von     oinn    0       dc {vcm} ac 0.5 180
-rlo1p   ooutp   cm      {r0}
-rlo2p   ooutp   cm      {r0}
-rlo1n   ooutn   cm      {r0}
-rlo2n   ooutn   cm      {r0}
-xcfop   ooutp   0       cap_cmim w={side} l={side}
-xcfon   ooutn   0       cap_cmim w={side} l={side}
-cwop    ooutp   0       {cwire}
-cwon    ooutn   0       {cwire}
-rfop    ooutp   0       {rfix}
-rfon    ooutn   0       {rfix}
+* Newton from the initial guess never converges on this circuit and gmin
+* stepping always does, so every operating point starts with the latter.
+.options noopiter
+
+.save i(vref0) i(vref31) i(vcref) i(vib1) i(vdd1) i(vdd2) i(vdd3)
+.save v(i1p) v(i1n) v(g1p) v(g1n) v(o1p) v(o1n) v(a1) v(a1g) v(b1) v(b1g)
+.save v(i2p) v(i2n) v(g2p) v(g2n) v(o2p) v(o2n) v(a2) v(a2g) v(b2) v(b2g)
+.save v(i3p) v(i3n) v(g3p) v(g3n) v(o3p) v(o3n) v(a3) v(a3g) v(b3) v(b3g)
+.save i(vxdp1) i(vxdn1) i(vxa1) i(vxb1)
+.save i(vxdp2) i(vxdn2) i(vxa2) i(vxb2)
+.save i(vxdp3) i(vxdn3) i(vxa3) i(vxb3)
 
 .control
 set num_threads=1
@@ -158,38 +182,42 @@ let r_code0    = 0
 let r_code31   = 0
 let cap_pf     = 0
 let ideal_code = 0
-let bias_code  = 0
-let cb_1       = 0
-let cb_2       = 0
-let cb_4       = 0
+let code_low   = 0
+let code_high  = 0
+let code_run   = 0
+let nu_run     = 1
 
 * ---------------------------------------------------------------------
-* Bias code at this corner
+* Powered down and codes at this corner
 * ---------------------------------------------------------------------
+* With en low the opamps and the bias are off, which gives the supply
+* when powered down and a quick operating point for the references.
+alter @ven[dc] = 0
+op
+foreach p 1 2 3
+  let supply = -i(vdd{$p})*1e6
+  echo "supply_off_oa{$p}_ua = $&supply"
+end
+
 * ideal code of the search: four branches on the replica's capacitor
 * give 200 ns, on the line between codes 0 and 31
-op
 let r_code0  = -0.025/i(vref0)
 let r_code31 = -0.025/i(vref31)
 alter @vcref[acmag] = 1
 ac lin 1 1meg 1meg
-let cap_pf = -imag(i(vcref))/(2*pi*1e6)*1e12
+let cap_pf     = -imag(i(vcref))/(2*pi*1e6)*1e12
 let r_target   = 200e-9/(4*cap_pf*1e-12)
 let ideal_code = 31*(r_target - r_code0)/(r_code31 - r_code0)
-let bias_code  = floor(ideal_code + 0.5)
-if bias_code < 0
-  let bias_code = 0
-end
-if bias_code > 31
-  let bias_code = 31
-end
+let code_low   = floor(ideal_code + 0.5)
+let code_high  = code_low + 2
+let r0_kohm    = r_code0/1e3
+let r31_kohm   = r_code31/1e3
 echo "cap_pf = $&cap_pf"
-let r0_kohm  = r_code0/1e3
-let r31_kohm = r_code31/1e3
 echo "r_code0_kohm = $&r0_kohm"
 echo "r_code31_kohm = $&r31_kohm"
 echo "ideal_code = $&ideal_code"
-echo "bias_code = $&bias_code"
+echo "code_ideal = $&code_low"
+echo "code_plus2 = $&code_high"
 if r_code31 <= r_code0
   echo "opamp_loop: the code 31 branch is not above the code 0 branch"
   set failed = 1
@@ -198,197 +226,191 @@ if cap_pf <= 0
   echo "opamp_loop: the reference capacitor is not positive"
   set failed = 1
 end
-alterparam code=$&bias_code
 
-* ---------------------------------------------------------------------
-* Virtual-ground load per setting
-* ---------------------------------------------------------------------
-* b-end capacitance of one bank at the code: its admittance at b less
-* the part that crosses to a, at 10 MHz as the model bench takes it
-foreach n 1 2 4
-  alterparam nu=$n
+* The search ends up to 1.8 step above the ideal code, so the loops run
+* at the ideal code and two steps above it. A code outside 0 to 31 is
+* not clamped: the trim range then misses this corner.
+if code_low < 0 | code_high > 31
+  echo "opamp_loop: code $&code_low or $&code_high is outside 0 to 31"
   rusage totiter
-  reset
-  alter @vbb[acmag] = 1
-  ac lin 1 10meg 10meg
-  let cross = imag(i(vba))/(2*pi*10e6)
-  let cb_{$n} = -imag(i(vbb))/(2*pi*10e6) - cross
-  let cbank_ff = cb_{$n}*1e15
-  echo "cbank_{$n}_ff = $&cbank_ff"
-  if cbank_ff <= 0
-    echo "opamp_loop: the bank's b-end capacitance is not positive at $n units"
-    set failed = 1
-  end
+  quit 1
 end
 
 * ---------------------------------------------------------------------
-* Loops per setting
+* Loops per setting and code
 * ---------------------------------------------------------------------
-* settings 5, 10 and 20 MHz with the fixed-load unit off, then on
-foreach k 1 2 3 4 5 6
-  if $k = 1
-    set case = 5
-    alterparam nu=1
-    alterparam fixon=0
-    alterparam cbank=$&cb_1
-  end
-  if $k = 2
-    set case = 10
-    alterparam nu=2
-    alterparam fixon=0
-    alterparam cbank=$&cb_2
-  end
-  if $k = 3
-    set case = 20
-    alterparam nu=4
-    alterparam fixon=0
-    alterparam cbank=$&cb_4
-  end
-  if $k = 4
-    set case = fix5
-    alterparam nu=1
-    alterparam fixon=1
-    alterparam cbank=$&cb_1
-  end
-  if $k = 5
-    set case = fix10
-    alterparam nu=2
-    alterparam fixon=1
-    alterparam cbank=$&cb_2
-  end
-  if $k = 6
-    set case = fix20
-    alterparam nu=4
-    alterparam fixon=1
-    alterparam cbank=$&cb_4
-  end
-  rusage totiter
-  reset
+set shown = 0
 
-  * operating point
-  op
-  let ibias = i(vibd)*1e6
-  echo "ibias_{$case}_ua = $&ibias"
-  let supply = -i(vddd)*1e6
-  echo "supply_{$case}_ua = $&supply"
-  let ocm = (v(doutp) + v(doutn))/2
-  echo "out_cm_{$case}_v = $&ocm"
-
-  * voltage injection
-  alter @vxdp[acmag] = 1
-  alter @vxdn[acmag] = 1
-  alter @vxa[acmag] = 1
-  alter @vxb[acmag] = 1
-  alter @ixdp[acmag] = 0
-  alter @ixdn[acmag] = 0
-  alter @ixa[acmag] = 0
-  alter @ixb[acmag] = 0
-  ac dec 20 100 20g
-  set vplot = $curplot
-
-  * current injection
-  alter @vxdp[acmag] = 0
-  alter @vxdn[acmag] = 0
-  alter @vxa[acmag] = 0
-  alter @vxb[acmag] = 0
-  alter @ixdp[acmag] = 1
-  alter @ixdn[acmag] = 1
-  alter @ixa[acmag] = 1
-  alter @ixb[acmag] = 1
-  ac dec 20 100 20g
-
-  * open-loop gain at 100 Hz
-  let aol = db(mag({$vplot}.v(ooutp) - {$vplot}.v(ooutn)))
-  let a0 = aol[0]
-  echo "dc_gain_{$case}_db = $&a0"
-
-  * double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
-  let tvd = -({$vplot}.v(dvgp) - {$vplot}.v(dvgn))/({$vplot}.v(dinp) - {$vplot}.v(dinn))
-  let ipd = (i(vxdn) - i(vxdp))/2
-  let tid = -ipd/(ipd + 1)
-  let td = (tvd*tid - 1)/(tvd + tid + 2)
-  let tva = -{$vplot}.v(acm1)/{$vplot}.v(acm1g)
-  let tia = i(vxa)/(1 - i(vxa))
-  let ta = (tva*tia - 1)/(tva + tia + 2)
-  let tvb = -{$vplot}.v(bcm2)/{$vplot}.v(bcm2g)
-  let tib = i(vxb)/(1 - i(vxb))
-  let tb = (tvb*tib - 1)/(tvb + tib + 2)
-
-  * Least margin over every fall of |T| through 1: the angle between T
-  * and -1, with the angle carried across each step by the phase of the
-  * ratio of its ends. ugb is the last fall. The integrator's differential
-  * loop has no feedback at DC, so its |T| rises from below 1 at 100 Hz;
-  * the sign of every loop is checked at its largest |T| instead.
-  foreach j 1 2 3
-    if $j = 1
-      set loop = diff
-      let tl = td
+foreach mhz 5 10 20
+  foreach plus 0 2
+    let nu_run   = $mhz/5
+    let code_run = code_low + $plus
+    alterparam nu=$&nu_run
+    alterparam code=$&code_run
+    rusage totiter
+    reset
+    if $plus = 0
+      set case = "{$mhz}mhz_ideal"
+    else
+      set case = "{$mhz}mhz_plus2"
     end
-    if $j = 2
-      set loop = cm1
-      let tl = ta
-    end
-    if $j = 3
-      set loop = cm2
-      let tl = tb
-    end
-    let tmag = mag(tl)
-    let fr = real(frequency)
-    let pml = 360
-    let falls = 0
-    let peak = 0
-    let i = 0
-    while i < length(tmag) - 1
-      if tmag[i] > tmag[peak]
-        let peak = i
+
+    * operating point at the ideal code
+    if $plus = 0
+      op
+      let ibias = i(vib1)*1e6
+      echo "ibias_{$mhz}mhz_ua = $&ibias"
+      foreach p 1 2 3
+        let supply = -i(vdd{$p})*1e6
+        let ocm    = (v(o{$p}p) + v(o{$p}n))/2
+        let odm    = (v(o{$p}p) - v(o{$p}n))*1e3
+        echo "supply_oa{$p}_{$mhz}mhz_ua = $&supply"
+        echo "out_cm_oa{$p}_{$mhz}mhz_v = $&ocm"
+        echo "out_dm_oa{$p}_{$mhz}mhz_mv = $&odm"
       end
-      if tmag[i] >= 1
-        if tmag[i+1] < 1
-          let d0 = db(tmag[i])
-          let d1 = db(tmag[i+1])
-          let x = d0/(d0 - d1)
-          let fu = fr[i]*exp(x*ln(fr[i+1]/fr[i]))
-          let angle = 180/pi*(ph(tl[i]) + x*ph(tl[i+1]/tl[i]))
-          let pm = 180 - abs(angle - 360*floor((angle + 180)/360))
-          if pm < pml
-            let pml = pm
-          end
-          let falls = falls + 1
+    end
+
+    * One loop of every opamp at a time, since the opamps are apart but
+    * the loops of one opamp are not. Each sweep solves its own operating
+    * point, which costs more than its points, so one sweep of 10 points
+    * a decade is taken. At tt it reads every margin within 0.2 deg of a
+    * sweep of 40 points a decade.
+    foreach j 1 2 3
+      if $j = 1
+        set loop = diff
+        set sources = ( xdp xdn )
+      end
+      if $j = 2
+        set loop = cm1
+        set sources = ( xa )
+      end
+      if $j = 3
+        set loop = cm2
+        set sources = ( xb )
+      end
+      foreach p 1 2 3
+        foreach s $sources
+          alter @v{$s}{$p}[acmag] = 1
         end
       end
-      let i = i + 1
+      ac dec 10 1k 20g
+      set vplot_{$loop} = $curplot
+      foreach p 1 2 3
+        foreach s $sources
+          alter @v{$s}{$p}[acmag] = 0
+          alter @i{$s}{$p}[acmag] = 1
+        end
+      end
+      ac dec 10 1k 20g
+      set iplot_{$loop} = $curplot
+      foreach p 1 2 3
+        foreach s $sources
+          alter @i{$s}{$p}[acmag] = 0
+        end
+      end
     end
-    if real(tl[peak]) <= 0
-      echo "opamp_loop: the $loop loop of case $case is not negative feedback at its largest gain"
-      set failed = 1
+
+    * double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
+    foreach p 1 2 3
+      let tv = -({$vplot_diff}.v(g{$p}p) - {$vplot_diff}.v(g{$p}n))/({$vplot_diff}.v(i{$p}p) - {$vplot_diff}.v(i{$p}n))
+      let ip = ({$iplot_diff}.i(vxdn{$p}) - {$iplot_diff}.i(vxdp{$p}))/2
+      let ti = -ip/(ip + 1)
+      let t_diff_oa{$p} = (tv*ti - 1)/(tv + ti + 2)
+      let tv = -{$vplot_cm1}.v(a{$p})/{$vplot_cm1}.v(a{$p}g)
+      let ip = {$iplot_cm1}.i(vxa{$p})
+      let ti = ip/(1 - ip)
+      let t_cm1_oa{$p} = (tv*ti - 1)/(tv + ti + 2)
+      let tv = -{$vplot_cm2}.v(b{$p})/{$vplot_cm2}.v(b{$p}g)
+      let ip = {$iplot_cm2}.i(vxb{$p})
+      let ti = ip/(1 - ip)
+      let t_cm2_oa{$p} = (tv*ti - 1)/(tv + ti + 2)
+
+      * open-loop gain into the position's load at 1 kHz
+      let aol = mag({$vplot_diff}.v(o{$p}p) - {$vplot_diff}.v(o{$p}n))/mag({$vplot_diff}.v(i{$p}p) - {$vplot_diff}.v(i{$p}n))
+      let a0  = db(aol[0])
+      echo "dc_gain_oa{$p}_{$case}_db = $&a0"
     end
-    if falls > 0
-      let fmhz = fu/1e6
-      echo "pm_{$loop}_{$case}_deg = $&pml"
-      echo "falls_{$loop}_{$case} = $&falls"
-      if $j = 1
-        echo "ugb_{$case}_mhz = $&fmhz"
+
+    * stand-in of gain 1000 with three poles at 1 MHz, margin -72.8 deg
+    let fr        = real(frequency)
+    let pole      = 1 + j(fr/1e6)
+    let t_standin = 1000/(pole*pole*pole)
+
+    set standin = 1
+    foreach name standin diff_oa1 cm1_oa1 cm2_oa1 diff_oa2 cm1_oa2 cm2_oa2 diff_oa3 cm1_oa3 cm2_oa3
+      let tl = t_{$name}
+
+      * The angle between T and -1 wraps and reads a phase of -180-e as
+      * +e. The phase is therefore summed step by step from the lowest
+      * frequency, where every loop here is stable when opened. The
+      * differential loops of OA2 and OA3 have no feedback at DC and rise
+      * through 1 first, so the sign is checked at the largest |T|. ugb
+      * is the last fall.
+      * margin at every fall of |T| through 1
+      let tmag    = mag(tl)
+      let unwound = ph(tl[0])
+      let pml     = 360
+      let falls   = 0
+      let fu      = 0
+      let peak    = 0
+      let i       = 0
+      while i < length(tl) - 1
+        let step = ph(tl[i+1]/tl[i])
+        if tmag[i+1] > tmag[peak]
+          let peak = i + 1
+        end
+        if tmag[i] >= 1
+          if tmag[i+1] < 1
+            let d0 = db(tmag[i])
+            let d1 = db(tmag[i+1])
+            let x  = d0/(d0 - d1)
+            let fu = fr[i]*exp(x*ln(fr[i+1]/fr[i]))
+            let pm = 180 + 180/pi*(unwound + x*step)
+            if pm < pml
+              let pml = pm
+            end
+            let falls = falls + 1
+          end
+        end
+        let unwound = unwound + step
+        let i = i + 1
+      end
+      * end of margin
+
+      if $standin = 1
+        if abs(pml + 72.8) > 0.5
+          echo "opamp_loop: the margin method gives $&pml deg on the three-pole stand-in, -72.8 expected"
+          set failed = 1
+        end
+        if $shown = 0
+          echo "pm_standin_deg = $&pml"
+          set shown = 1
+        end
       else
-        echo "ugb_{$loop}_{$case}_mhz = $&fmhz"
+        if real(tl[peak]) <= 0
+          echo "opamp_loop: the $name loop at $case is not negative feedback at its largest gain"
+          set failed = 1
+        end
+        if falls > 0
+          let fmhz = fu/1e6
+          echo "pm_{$name}_{$case}_deg = $&pml"
+          echo "falls_{$name}_{$case} = $&falls"
+          echo "ugb_{$name}_{$case}_mhz = $&fmhz"
+          if pml < pmmin
+            let pmmin = pml
+          end
+        else
+          echo "opamp_loop: the $name loop gain at $case never falls through 1"
+          set failed = 1
+        end
       end
-      if pml < pmmin
-        let pmmin = pml
-      end
-    else
-      echo "opamp_loop: the $loop loop gain of case $case never falls through 1"
-      set failed = 1
+      set standin = 0
     end
   end
 end
 
 let pm_min_deg = pmmin
 print pm_min_deg
-
-* powered down, with the bias off as well
-alter @ven[dc] = 0
-op
-let supply = -i(vddd)*1e6
-echo "supply_off_ua = $&supply"
 
 rusage totiter
 rusage time
