@@ -18,13 +18,22 @@ LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation
                         r"no such command|unable to open|undefined parameter|too (few|many) parameters")
 PROBE_TOLERANCE_V = 1e-9
 
-# The AC and noise decks switch settings at the unit-enable sources. ngspice
-# keeps the source ramp of a transient operating point in the analyses after
-# it (a slow_cold sample then gave a dead 20 MHz response), so a deck that
-# needed one is run again with a reset at each setting.
+# ngspice keeps the source ramp of a transient operating point in the
+# analyses after it on the same load of the circuit (a slow_cold sample once
+# gave a dead 20 MHz response), so a deck that needed one and ran more than
+# one analysis on a load is run again with a reset before each analysis. The
+# AC and noise decks switch settings at the unit-enable sources, which the
+# rerun sets through their parameters instead.
 SOURCE_SWITCH = re.compile(r"(?m)^alter @vu([12])\[dc\] = supply$")
 TRANSIENT_OP = "Transient op started"
 COUNT_POINTS = re.compile(r"(?im)^([ \t]*)(reset|quit( \d+)?|\.endc)[ \t]*$")
+
+# control lines: analyses, blocks, and the settings that a reset drops
+ANALYSIS = re.compile(r"(?i)^\s*(op|ac|dc|tran|noise|tf|pz|sens|disto|pss|sp|run)(\s|$)")
+BLOCK_START = re.compile(r"(?i)^\s*(if|while|repeat|dowhile|foreach)(\s|\(|$)")
+BLOCK_END = re.compile(r"(?i)^\s*end\s*$")
+RESET = re.compile(r"(?i)^\s*reset\s*$")
+DROPPED_BY_RESET = re.compile(r"(?i)^\s*(alter|altermod|save|options?)\s")
 
 # the transient operating point of the filter decks (see filter_ac.cir)
 OPTRAN = "optran 1 1 1 10n 4u 1u"
@@ -75,9 +84,12 @@ class Run:
             lines.append(text.replace("$ROOT", str(ROOT)))
         lines += control
         lines.append(".end")
+        text = "\n".join(lines)
+        if resets:
+            text = reset_each_analysis(text, name)
 
         # reset zeroes the iteration counter, so it is read before each reset and at the end
-        text = COUNT_POINTS.sub(r"\1rusage totiter\n\g<0>", "\n".join(lines))
+        text = COUNT_POINTS.sub(r"\1rusage totiter\n\g<0>", text)
         path = self.folder / f"{name}.sp"
         path.write_text(text + "\n")
         return path
@@ -105,9 +117,71 @@ class Run:
             self.count += cpu.deck_count(deck, text, log)
         except cpu.CountError as error:
             raise BenchError(str(error)) from None
-        if not resets and TRANSIENT_OP in text and SOURCE_SWITCH.search(deck.read_text()):
+        if TRANSIENT_OP in text and shared_loads(deck.read_text()):
+            if resets:
+                raise BenchError(f"{deck.name} still runs analyses after a transient operating point without a reset")
             return self.simulate(f"{name}_reset", parts, params, outputs, control, levels, nodesets, True)
         return text
+
+
+def control_lines(text):
+    """Numbered lines of the control blocks of a deck."""
+    inside = False
+    for number, line in enumerate(text.split("\n")):
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside:
+            yield number, line
+
+
+def shared_loads(text):
+    """Analyses that run on a load of the circuit after another analysis,
+    with no reset between them, as line numbers of the deck."""
+    shared, first = [], True
+    for number, line in control_lines(text):
+        if RESET.match(line):
+            first = True
+        elif ANALYSIS.match(line):
+            if not first:
+                shared.append(number)
+            first = False
+    return shared
+
+
+def reset_each_analysis(text, name):
+    """The deck with a reset before every analysis that shares a load.
+
+    A reset also drops the alter, save and option commands given since the
+    last load, so they are given again after each added reset. Neither can be
+    done inside an if or loop block, which runs an unknown number of times, so
+    such a deck fails."""
+    lines = text.split("\n")
+    shared = set(shared_loads(text))
+    given, depth, added, continued = [], 0, {}, False
+    for number, line in control_lines(text):
+        if number in shared:
+            if depth or any(inside for _, inside in given):
+                raise BenchError(f"{name}: '{line.strip()}' shares a load with an earlier analysis, and an if or "
+                                 "loop block stops a reset before it; the deck must reset before each analysis "
+                                 "itself to run after a transient operating point")
+            added[number] = ["reset"] + [command for command, _ in given]
+        if continued and line.lstrip().startswith("+"):
+            given[-1] = (given[-1][0] + "\n" + line, given[-1][1])
+            continue
+        continued = False
+        if BLOCK_START.match(line):
+            depth += 1
+        elif BLOCK_END.match(line):
+            depth -= 1
+        elif RESET.match(line):
+            given = []
+        elif DROPPED_BY_RESET.match(line):
+            given.append((line.strip(), depth > 0))
+            continued = True
+    return "\n".join(part for number, line in enumerate(lines) for part in added.get(number, []) + [line])
 
 
 DRAWN = "opamp_core"
@@ -292,16 +366,53 @@ def cutoff_bench(run, figures):
     figures["untrimmed_error_pct"] = measure.largest_error(errors)
 
 
+NOISE_SETTINGS = ("5mhz", "10mhz", "20mhz")
+NOISE_LOW = 1e4
+
+# the sum of the generators may differ from ngspice's total by rounding only
+NOISE_SUM_TOLERANCE = 1e-6
+
+
+def noise_group(device, generators):
+    """Noise group of a device: every device of an opamp is an opamp's, the
+    other resistors (kit rppd, series resistance of the MIM model, source and
+    load) are resistors, and the rest (switches, drivers, bias and calibration
+    transistors) is other."""
+    path = device[2:] if device[1:2] == "." else device
+    if any(path.startswith(f"xcore.{name}.") for name in OPAMPS) or path.startswith(f"{REPLICA}.xamp."):
+        return "opamp"
+    if device[0] == "r" or "body thermal noise" in generators:
+        return "resistor"
+    return "other"
+
+
+def noise_shares(path):
+    """Share in percent of each group in the integrated output noise power of
+    a noise2 plot."""
+    devices, total = measure.device_noise(measure.read_point(path))
+    powers = dict.fromkeys(("opamp", "resistor", "other"), 0.0)
+    for device, (power, generators) in devices.items():
+        powers[noise_group(device, generators)] += power
+    summed = sum(powers.values())
+    if not total > 0 or abs(summed / total - 1) > NOISE_SUM_TOLERANCE:
+        raise BenchError(f"{path.name}: the noise generators sum to {summed:.6g} V^2, "
+                         f"ngspice's total is {total:.6g} V^2")
+    return {group: 100 * power / summed for group, power in powers.items()}
+
+
 def noise_bench(run, figures):
     code, probe = calibrate(run)
-    text = run.simulate("filter_noise", ["filter_fixture.cir", "filter_noise.cir"], fixture_params(code),
-                        ["noise_5mhz.dat", "noise_20mhz.dat"])
+    outputs = [f"noise_{key}.dat" for key in NOISE_SETTINGS] + [f"noise_parts_{key}.raw" for key in NOISE_SETTINGS]
+    text = run.simulate("filter_noise", ["filter_fixture.cir", "filter_noise.cir"], fixture_params(code), outputs)
     check_probe(probe, text)
     figures["trim_code"] = code
-    for key in ("5mhz", "20mhz"):
+    for key in NOISE_SETTINGS:
         table = measure.read_table(run.folder / f"noise_{key}.dat", ["frequency", "density"], rows=100)
         band = 2 * SETTINGS[key][2]
-        figures[f"output_{key}_uv"] = 1e6 * measure.integrated_noise(table["frequency"], table["density"], 1e4, band)
+        figures[f"output_{key}_uv"] = 1e6 * measure.integrated_noise(table["frequency"], table["density"],
+                                                                     NOISE_LOW, band)
+        shares = noise_shares(run.folder / f"noise_parts_{key}.raw")
+        figures.update({f"{group}_share_{key}_pct": share for group, share in shares.items()})
 
 
 HD3_PERIODS = 4
@@ -570,7 +681,7 @@ def replica_control(run, ports):
 
 
 def replica_margins(run, code):
-    """Phase margin of every loop of the replica opamp in both phases."""
+    """Local margin of every loop of the replica opamp in both phases."""
     replica, ports = loop_replica(run)
     levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != "replica"] + [replica]
     cases = [("held_v > 0", replica_setup(run, "reset")), ("hold_r < 1", replica_setup(run, "ramp"))]
@@ -583,10 +694,15 @@ def replica_margins(run, code):
 
 
 def margins_of(run, outputs):
+    """Local margin of each loop file, or the UndecidedError of a loop whose
+    margin decides nothing."""
     margins = {}
     for output in outputs:
         table = measure.read_table(run.folder / output, ["frequency", "loop_re", "loop_im"], rows=100)
-        margins[output] = measure.phase_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
+        try:
+            margins[output] = measure.local_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
+        except measure.UndecidedError as error:
+            margins[output] = error
     return margins
 
 
@@ -610,7 +726,11 @@ def stability_bench(run, figures):
 
 def least_margins(margins):
     """Least margin of each replica phase, of each loop and of all, from
-    margins by output file."""
+    margins by output file. Every loop is read before an undecided one fails
+    the bench, so the error names them all."""
+    undecided = [f"{output}: {error}" for output, error in margins.items() if isinstance(error, Exception)]
+    if undecided:
+        raise measure.UndecidedError("undecided loops: " + "; ".join(undecided))
     picks = {f"pm_replica_{phase}_deg": [value for key, value in margins.items()
                                          if key.startswith(f"loop_replica_{phase}_")] for phase in REPLICA_PHASES}
     picks.update({f"pm_{loop}_deg": [value for key, value in margins.items() if key.endswith(f"_{loop}.dat")]

@@ -1,15 +1,21 @@
 # ---------------------------------------------------------------------------
-# measure.py    cutoff, gain, HD3, noise and phase margin measurements
+# measure.py    cutoff, gain, HD3, noise and loop margin measurements
 # ---------------------------------------------------------------------------
 import math
+import re
 
 import numpy as np
 
 HALF_POWER_DB = 10 * math.log10(2)
+UNDECIDED_STEP_DEG = 30
 
 
 class MeasureError(Exception):
     """A waveform is missing, garbled or does not hold what a measurement needs."""
+
+
+class UndecidedError(MeasureError):
+    """A loop whose local margin does not decide its stability."""
 
 
 # ---------------------------------------------------------------------------
@@ -73,12 +79,17 @@ def cutoff(freq, gain_db):
     return 10 ** (x0 + (level - gain[k - 1]) * (x1 - x0) / (gain[k] - gain[k - 1]))
 
 
-def phase_margin(freq, loop):
-    """Phase margin in degrees of a return ratio T, where the closed loop is 1 / (1 + T).
+def local_margin(freq, loop):
+    """Local margin in degrees of a return ratio T, where the closed loop is 1 / (1 + T).
 
     At every frequency where |T| falls through 1 the margin is the angle between T
     and -1; the least margin is returned. T must be a negative-feedback loop at the
     lowest frequency, with a positive real part.
+
+    The angle says nothing of stability when T turns sharply just below a
+    crossing, as a resonance held inside a broken loop does. A phase step of more
+    than UNDECIDED_STEP_DEG between adjacent points within a decade below any fall
+    therefore raises UndecidedError.
     """
     freq = _increasing(freq, "frequency")
     loop = np.asarray(loop, dtype=complex)
@@ -90,12 +101,19 @@ def phase_margin(freq, loop):
     falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if falls.size == 0:
         raise MeasureError("the loop gain never falls through 1")
+    steps = np.degrees(np.angle(loop[1:] / loop[:-1]))
     margins = []
     for k in falls:
         x0, x1 = math.log10(magnitude[k]), math.log10(magnitude[k + 1])
         share = x0 / (x0 - x1)
-        step = np.angle(loop[k + 1] / loop[k])
-        angle = np.angle(loop[k]) + share * step
+        crossing = 10 ** (math.log10(freq[k]) + share * math.log10(freq[k + 1] / freq[k]))
+        below = np.nonzero((freq[:-1] >= crossing / 10) & (freq[:-1] < crossing))[0]
+        sharp = below[np.abs(steps[below]) > UNDECIDED_STEP_DEG]
+        if sharp.size:
+            j = sharp[np.argmax(np.abs(steps[sharp]))]
+            raise UndecidedError(f"the phase of T steps by {steps[j]:+.1f} deg from {freq[j]:.4g} to "
+                                 f"{freq[j + 1]:.4g} Hz, within a decade below its crossing at {crossing:.4g} Hz")
+        angle = np.angle(loop[k]) + share * math.radians(steps[k])
         margins.append(180 - abs(math.degrees(math.remainder(angle, 2 * math.pi))))
     return float(min(margins))
 
@@ -158,6 +176,55 @@ def integrated_noise(freq, density, f_low, f_high):
     grid = np.concatenate(([f_low], freq[inside], [f_high]))
     power = np.interp(np.log10(grid), np.log10(freq), density**2)
     return math.sqrt(float(np.trapezoid(power, grid)))
+
+
+def read_point(path):
+    """(name, value) of every vector of a one-point ASCII raw file, in its
+    order; a name may repeat, and v() around a name is dropped."""
+    try:
+        with open(path) as handle:
+            head, values = handle.read().split("Values:\n", 1)
+    except (OSError, ValueError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    names = re.findall(r"(?m)^\t\d+\t(.+?)\t\S+$", head)
+    counts = re.findall(r"(?m)^No\. (Variables|Points): (\d+)$", head)
+    if dict(counts) != {"Variables": str(len(names)), "Points": "1"}:
+        raise MeasureError(f"{path}: {len(names)} names for {counts}, one point expected")
+    try:
+        numbers = [float(word) for word in values.split()[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if len(numbers) != len(names) or not all(math.isfinite(number) for number in numbers):
+        raise MeasureError(f"{path}: {len(numbers)} values for {len(names)} names")
+    return [(re.sub(r"^v\((.*)\)$", r"\1", name), number) for name, number in zip(names, numbers)]
+
+
+def device_noise(vectors, total="onoise_total"):
+    """Integrated noise power of every device of a noise2 plot, and of all.
+
+    ngspice names a device's noise TOTAL_DEVICE and the noise of each of its
+    generators TOTAL_DEVICE_GENERATOR. The OSDI models of the kit give device
+    figures that are not the sum of their generators, so a device's power is
+    the sum of its generators' squares, and a device without generators counts
+    its own figure. Returns {device: (power, generators)} and the total power."""
+    found = [value for name, value in vectors if name == total]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} vectors {total}, one expected")
+    values = {}
+    for name, value in vectors:
+        if name.startswith(total + "_"):
+            values.setdefault(name[len(total) + 1:], []).append(value)
+    parts = {}
+    for name in values:
+        cuts = [k for k, letter in enumerate(name) if letter == "_" and name[:k] in values]
+        if cuts:
+            parts[name] = name[:cuts[-1]]
+    devices = {name: [] for name in values if name not in parts}
+    for name, device in parts.items():
+        devices[device].append(name)
+    return {device: (sum(value**2 for part in names or [device] for value in values[part]),
+                     tuple(part[len(device) + 1:] for part in names))
+            for device, names in devices.items()}, found[0] ** 2
 
 
 # ---------------------------------------------------------------------------

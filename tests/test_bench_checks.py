@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_bench_checks.py    HD3 swing check and least phase margins
+# test_bench_checks.py    HD3 swing check and least local margins
 # ---------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -81,7 +81,7 @@ def test_a_swing_just_inside_the_tolerance_passes(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Least phase margins
+# Least local margins
 # ---------------------------------------------------------------------------
 def margins(low_file, low_value, other=70.0):
     files = [f"loop_{key}_{name}_{loop}.dat" for key in bench.SETTINGS for name in bench.OPAMPS for loop in bench.LOOPS]

@@ -48,7 +48,7 @@ def test_gain_at():
 
 
 # ---------------------------------------------------------------------------
-# Phase margin
+# Local margin
 # ---------------------------------------------------------------------------
 def two_pole_loop(freq, gain, p1, p2):
     s = 1j * freq
@@ -63,16 +63,16 @@ def expected_margin(gain, p1, p2):
 
 
 @pytest.mark.parametrize("p2", [3e8, 1e9, 4e9])
-def test_phase_margin_of_two_poles(p2):
+def test_local_margin_of_two_poles(p2):
     freq = np.logspace(3, 11, 4001)
-    margin = measure.phase_margin(freq, two_pole_loop(freq, 1000, 1e5, p2))
+    margin = measure.local_margin(freq, two_pole_loop(freq, 1000, 1e5, p2))
     assert margin == pytest.approx(expected_margin(1000, 1e5, p2), abs=0.3)
 
 
-def test_phase_margin_sign_matters():
+def test_local_margin_sign_matters():
     freq = np.logspace(3, 11, 4001)
     with pytest.raises(measure.MeasureError):
-        measure.phase_margin(freq, -two_pole_loop(freq, 1000, 1e5, 1e9))
+        measure.local_margin(freq, -two_pole_loop(freq, 1000, 1e5, 1e9))
 
 
 def two_crossing_loop(dip):
@@ -87,16 +87,16 @@ def two_crossing_loop(dip):
 
 
 @pytest.mark.parametrize("dip", [0.5, 1.5])
-def test_phase_margin_takes_the_least_crossing(dip):
+def test_local_margin_takes_the_least_crossing(dip):
     freq, loop, margins = two_crossing_loop(dip)
     assert len(margins) == 2 and abs(margins[0] - margins[1]) > 5
-    assert measure.phase_margin(freq, loop) == pytest.approx(min(margins), abs=0.2)
+    assert measure.local_margin(freq, loop) == pytest.approx(min(margins), abs=0.2)
 
 
-def test_phase_margin_needs_a_crossing():
+def test_local_margin_needs_a_crossing():
     freq = np.logspace(3, 11, 401)
     with pytest.raises(measure.MeasureError):
-        measure.phase_margin(freq, two_pole_loop(freq, 0.5, 1e5, 1e9))
+        measure.local_margin(freq, two_pole_loop(freq, 0.5, 1e5, 1e9))
 
 
 # ---------------------------------------------------------------------------

@@ -116,4 +116,6 @@ def test_transient_op_runs_the_deck_again_with_resets(tmp_path, monkeypatch):
     assert [name for name, _ in decks] == ["filter_noise.sp", "filter_noise_reset.sp"]
     again = decks[1][1]
     assert "alter @vu" not in again
-    assert "alterparam u1v=1\nrusage totiter\nreset\nalterparam u2v=1\nrusage totiter\nreset\n" in again
+    for setting in ("u1v", "u2v"):
+        assert f"alterparam {setting}=1\nrusage totiter\nreset\nnoise v(outp,outn)" in again
+    assert bench.shared_loads(again) == []
