@@ -216,6 +216,9 @@ def fixture_params(code, u1=0, u2=0, amp=0, tone=1e6):
 # ---------------------------------------------------------------------------
 # Calibration
 # ---------------------------------------------------------------------------
+# each case's supply, enable and logic, then the figures that they share
+CALIBRATION_PARTS = ["calibration.sp", "calibration_figures.cir"]
+RAMP_PARTS = ["calibration_ramp.sp", "calibration_figures.cir"]
 CALIBRATION_FIGURES = ["done_us", "bias_first_pct", "bias_settle_us", "window_ns", "window_last_ns", "rep_min_v", "rep_max_v", "ramp_lo_v", "ramp_hi_v",
                        "drift_mv", "ideal_code"]
 
@@ -228,7 +231,7 @@ def calibrate(run, figures=None):
     """Run the calibration deck; returns the trim code and the probe voltage.
 
     With figures, the deck's own figures are added to them."""
-    text = run.simulate("calibration", ["calibration.sp"], {}, [])
+    text = run.simulate("calibration", CALIBRATION_PARTS, {}, [])
     code = printed(text, "trim_code")
     if code != int(code) or not 0 <= code <= 31:
         raise BenchError(f"trim code {code} is not a five-bit code")
@@ -427,8 +430,10 @@ def whole_bench(run, figures):
     quiet = WHOLE_STOP_US - WHOLE_WINDOW_US
     control = WHOLE_CONTROL.format(stop=WHOLE_STOP_US, quiet=quiet, vdd=run.vdd, half=run.vdd / 2).split("\n")
     saves = " ".join(f"@n.xcore.{switch}.nsg13_lv_nmos[{name}]" for switch in WHOLE_SWITCHES for name in ("vgs", "vth"))
-    control.insert(control.index("linearize"), "\n".join(overdrive_lines(quiet, WHOLE_STOP_US)))
-    control.insert(control.index("tran 0.5n {stop}u 0 1n".format(stop=WHOLE_STOP_US)), f"save {saves}")
+    groups = saturation_devices(run.netlist.read_text(errors="replace"))
+    margin_saves, margin_lines = saturation_lines(groups, quiet, WHOLE_STOP_US)
+    control.insert(control.index("linearize"), "\n".join(overdrive_lines(quiet, WHOLE_STOP_US) + margin_lines))
+    control.insert(control.index("tran 0.5n {stop}u 0 1n".format(stop=WHOLE_STOP_US)), f"save {saves}\n{margin_saves}")
     text = run.simulate("whole", ["whole.cir"], {"amp": WHOLE_AMP}, ["whole.dat"], control)
     trim, bank = printed(text, "trim_code"), printed(text, "bank_code")
     if trim != bank:
@@ -445,6 +450,199 @@ def whole_bench(run, figures):
     figures["done_us"] = printed(text, "done_us")
     figures["switch_od_min_v"] = printed(text, "switch_od_min_v")
     figures["trim_code"] = trim
+
+    figures.update(saturation_report(saturation_margins(text, groups), groups))
+
+    # en tied to the ramping supply, once a corner
+    before = run.count
+    ramp_calibration(run, figures)
+    figures["ramp_count"] = run.count - before
+    figures["ramp_code_shift"] = figures["ramp_trim_code"] - trim
+
+
+# ---------------------------------------------------------------------------
+# Saturation margins of the opamps in the filter
+# ---------------------------------------------------------------------------
+# The extraction renumbers its devices and renames most nets, so they are
+# picked by how they are joined to the cell's ports. A tail is a PMOS from
+# vdd whose gate line a tail switch joins to ibias, a load an NMOS to vss
+# whose gate line a load switch joins to cm1g or cm2g (or the loop's own
+# line, cm1 or cm2), and a cascode an NMOS on the drain of a first-stage load.
+SATURATION_GROUPS = {"tail": "tail", "first_load": "first-stage load", "first_cascode": "first-stage cascode",
+                     "second_load": "second-stage load"}
+SATURATION_PORTS = ["vdd", "vss", "ibias", "cm1", "cm1g", "cm2", "cm2g"]
+MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+FILTER_OPAMPS = ["xoa1", "xoa2", "xoa3"]
+
+# a device that carries less at the end of the run is off in this setting
+ON_CURRENT_A = 1e-6
+
+
+def mos_devices(text, cell=DRAWN):
+    """Ports of cell and its transistors as (name, drain, gate, source, type)."""
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b", text)
+    if not body:
+        raise BenchError(f"the netlist holds no {cell}")
+    lines = re.sub(r"\n\+", " ", body.group(0)).splitlines()
+    ports = [port.lower() for port in lines[0].split()[2:]]
+    devices = []
+    for line in lines[1:-1]:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if len(words) >= 6 and words[0][0] == "x" and words[-1] in MOS:
+            devices.append((words[0], words[1], words[2], words[3], MOS[words[-1]]))
+    return ports, devices
+
+
+def saturation_devices(text, cell=DRAWN):
+    """{group: [(device, type, drain, source)]} of the tails, loads and
+    cascodes of cell; fails when a port or a group is missing."""
+    ports, devices = mos_devices(text, cell)
+    missing = [port for port in SATURATION_PORTS if port not in ports]
+    if missing:
+        raise BenchError(f"{cell} has no port {', '.join(missing)}")
+
+    def switched(port):
+        lines = {port}
+        for _, drain, _, source, kind in devices:
+            if kind == "n" and port in (drain, source) and drain != source:
+                lines.add(source if drain == port else drain)
+        return lines
+
+    def from_rail(rail, kind, gates):
+        return [device for device in devices
+                if device[4] == kind and device[2] in gates and rail in (device[1], device[3]) and device[1] != device[3]]
+
+    found = {"tail": from_rail("vdd", "p", switched("ibias") - {"ibias"}),
+             "first_load": from_rail("vss", "n", switched("cm1g") | {"cm1"}),
+             "second_load": from_rail("vss", "n", switched("cm2g") | {"cm2"})}
+    lower = {drain if source == "vss" else source for _, drain, _, source, _ in found["first_load"]}
+    found["first_cascode"] = [device for device in devices
+                              if device[4] == "n" and lower & {device[1], device[3]} and "vss" not in (device[1], device[3])]
+    empty = [SATURATION_GROUPS[group] for group in SATURATION_GROUPS if not found[group]]
+    if empty:
+        raise BenchError(f"no {', '.join(empty)} found in {cell}")
+    return {group: [(name, kind, drain, source) for name, drain, _, source, kind in found[group]]
+            for group in SATURATION_GROUPS}
+
+
+def saturation_lines(groups, start_us, stop_us, opamps=FILTER_OPAMPS):
+    """save line and control lines that print, for every picked device of
+    each opamp, its least Vds - Vdsat from start to stop and its current at
+    the end. Each measure has its own name, because a failed one would keep
+    the value of the one before."""
+    devices = sorted({device[:2] for found in groups.values() for device in found})
+    saves, lines = [], []
+    for opamp in opamps:
+        for name, kind in devices:
+            device = f"@n.xcore.{opamp}.xcore.{name}.nsg13_lv_{kind}mos"
+            tag = f"{opamp}_{name}"
+            saves += [f"{device}[{value}]" for value in ("vds", "vdss", "ids")]
+            lines += [f"let vds_vdsat = {device}[vds] - {device}[vdss]",
+                      f"meas tran least_{tag} min vds_vdsat from={start_us:g}u to={stop_us:g}u",
+                      f"let margin_{tag} = least_{tag}",
+                      f"let current_{tag} = {device}[ids][length(vds_vdsat) - 1]",
+                      f"print margin_{tag} current_{tag}"]
+    save = "save " + "\n+ ".join(" ".join(saves[index:index + 6]) for index in range(0, len(saves), 6))
+    return save, lines
+
+
+def saturation_margins(text, groups, opamps=FILTER_OPAMPS):
+    """{(group, opamp): (least Vds - Vdsat in V, device)} over the devices
+    that carry current at the end; fails when a group carries none."""
+    least = {}
+    for group, found in groups.items():
+        for opamp in opamps:
+            margins = [(printed(text, f"margin_{opamp}_{name}"), name) for name, *_ in found
+                       if abs(printed(text, f"current_{opamp}_{name}")) > ON_CURRENT_A]
+            if margins:
+                least[group, opamp] = min(margins)
+        if not any(key[0] == group for key in least):
+            raise BenchError(f"no {SATURATION_GROUPS[group]} of {', '.join(opamps)} carries current")
+    return least
+
+
+def saturation_report(least, groups):
+    """One printed line a group and opamp, and the least margin of each group as figures."""
+    nets = {name: f"{drain}-{source}" for found in groups.values() for name, _, drain, source in found}
+    figures = {}
+    for (group, opamp), (margin, name) in sorted(least.items()):
+        print(f"saturation margin  {SATURATION_GROUPS[group]:20s} {opamp}  {name:6s} {nets[name]:28s} {1e3 * margin:7.1f} mV")
+        key = f"{group}_margin_mv"
+        figures[key] = min(figures.get(key, math.inf), 1e3 * margin)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Calibration with en tied to a ramping supply
+# ---------------------------------------------------------------------------
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+RAMP_BUFFERS = ["sg13g2_buf_1"]
+RAMP_US = 1.0
+RAMP_FIRST_PCT = 1.0
+RAMP_FIGURES = ["trim_code", "bias_first_pct", "bias_settle_us", "first_trial_us", "done_us"]
+
+# the deck ends at 3.25 us and reads the code at 3.22 us
+RAMP_STOP_US = 3.2
+
+
+def standard_cells(run, names):
+    """The kit's standard cells, copied into the run folder, where the
+    count of the deck reads their transistors."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / STANDARD_CELLS
+    if not os.environ.get("PDK_ROOT") or not path.is_file():
+        raise BenchError(f"the kit's standard cells are not at {path}")
+    text = path.read_text(errors="replace")
+    bodies = []
+    for name in names:
+        body = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b", text)
+        if not body:
+            raise BenchError(f"{path.name} holds no {name}")
+        bodies.append(body.group(0))
+    copy = run.folder / "standard_cells.spice"
+    copy.write_text("\n\n".join(bodies) + "\n")
+    return copy
+
+
+def ramp_length():
+    """Supply ramp in us, 1 us unless set by `signoff sim --at ramp_us=...`."""
+    text = os.environ.get("SIGNOFF_RAMP_US", "")
+    try:
+        ramp = float(text) if text else RAMP_US
+    except ValueError:
+        raise BenchError(f"ramp_us = {text} is not a number") from None
+    if not 0.1 <= ramp <= 3:
+        raise BenchError(f"ramp_us = {ramp:g} is outside 0.1 to 3")
+    return ramp
+
+
+def ramp_failures(settle_us, first_trial_us, first_pct):
+    """What the tied case misses: the bias must be within 1 % before the
+    first trial ramp starts, and the first ramp's bias within 1 % of the last's."""
+    failures = []
+    if not settle_us < first_trial_us:
+        failures.append(f"the bias settles at {settle_us:.3f} us, after the first trial ramp starts at {first_trial_us:.3f} us")
+    if not abs(first_pct) <= RAMP_FIRST_PCT:
+        failures.append(f"the bias during the first trial ramp is {first_pct:+.2f} % off the last")
+    return failures
+
+
+def ramp_calibration(run, figures):
+    """The calibration deck with en tied to a supply that ramps from 0; adds
+    its figures as ramp_* and fails on ramp_failures."""
+    ramp = ramp_length()
+    levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS] + [standard_cells(run, RAMP_BUFFERS)]
+    text = run.simulate("calibration_ramp", RAMP_PARTS, {"ramp": f"{ramp:g}u"}, [], levels=levels)
+    values = {name: printed(text, name) for name in RAMP_FIGURES}
+    code = values["trim_code"]
+    if code != int(code) or not 0 <= code <= 31:
+        raise BenchError(f"trim code {code:g} of the tied case is not a five-bit code")
+    if not 0 < values["done_us"] < RAMP_STOP_US:
+        raise BenchError(f"done did not rise within {RAMP_STOP_US:g} us with en tied to a {ramp:g} us ramp")
+    failures = ramp_failures(values["bias_settle_us"], values["first_trial_us"], values["bias_first_pct"])
+    if failures:
+        raise BenchError(f"en tied to a {ramp:g} us supply ramp (trim code {code:g}): " + "; ".join(failures))
+    figures["ramp_us"] = ramp
+    figures.update({f"ramp_{name}": value for name, value in values.items()})
 
 
 OPAMPS = ["xoa1", "xoa2", "xoa3"]
@@ -623,7 +821,7 @@ def least_margins(margins):
 
 
 BENCHES = {"whole": whole_bench, "cutoff": cutoff_bench, "noise": noise_bench, "hd3": hd3_bench,
-           "stability": stability_bench, "calibration": calibration_bench}
+           "stability": stability_bench, "calibration": calibration_bench, "calibration_ramp": ramp_calibration}
 
 
 def run_bench(name, bench):
