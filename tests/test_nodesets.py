@@ -78,40 +78,21 @@ def test_setting_cases_run_from_the_widest():
 # ---------------------------------------------------------------------------
 # Settings switched at the sources, and reset after a transient op
 # ---------------------------------------------------------------------------
-class Done:
-    returncode = 0
+@pytest.fixture
+def stand_in_run(stand_in_ngspice):
+    return lambda transient_op: stand_in_ngspice(
+        lambda number: "Note: Transient op started\n" if transient_op(number) else "")
 
 
-def stand_in_run(tmp_path, monkeypatch, transient_op):
-    """A Run whose ngspice writes a log, with a transient op where asked."""
-    run = object.__new__(bench.Run)
-    run.folder, run.count = tmp_path, 0
-    run.header = run.netlist = tmp_path / "empty.spice"
-    run.header.write_text("")
-    decks = []
-
-    def ngspice(command, cwd, stdout, **_):
-        deck = (cwd / command[-1]).read_text()
-        decks.append((command[-1], deck))
-        resets = deck.count("\nreset\n")
-        stdout.write("Total iterations = 5\n" * (resets + 1) + "Reset re-loads circuit\n" * resets)
-        if transient_op(len(decks)):
-            stdout.write("Note: Transient op started\n")
-        return Done()
-
-    monkeypatch.setattr(bench.subprocess, "run", ngspice)
-    return run, decks
-
-
-def test_settings_switch_at_the_sources(tmp_path, monkeypatch):
-    run, decks = stand_in_run(tmp_path, monkeypatch, lambda number: False)
+def test_settings_switch_at_the_sources(stand_in_run):
+    run, decks = stand_in_run(lambda number: False)
     run.simulate("filter_ac", ["filter_ac.cir"], {}, [])
     assert [name for name, _ in decks] == ["filter_ac.sp"]
     assert "alter @vu2[dc] = supply" in decks[0][1] and "\nreset\n" not in decks[0][1]
 
 
-def test_transient_op_runs_the_deck_again_with_resets(tmp_path, monkeypatch):
-    run, decks = stand_in_run(tmp_path, monkeypatch, lambda number: number == 1)
+def test_transient_op_runs_the_deck_again_with_resets(stand_in_run):
+    run, decks = stand_in_run(lambda number: number == 1)
     run.simulate("filter_noise", ["filter_noise.cir"], {}, [])
     assert [name for name, _ in decks] == ["filter_noise.sp", "filter_noise_reset.sp"]
     again = decks[1][1]

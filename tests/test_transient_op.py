@@ -10,29 +10,9 @@ from kitrac import bench, model
 CASES = Path(__file__).parent / "cases" / "transient_op"
 
 
-class Done:
-    returncode = 0
-
-
-def stand_in_run(tmp_path, monkeypatch, log):
-    """A Run whose ngspice answers every deck with the stand-in log, plus the
-    iteration and reset lines that the count reads."""
-    run = object.__new__(bench.Run)
-    run.folder, run.count, run.vdd = tmp_path, 0, 1.2
-    run.header = run.netlist = tmp_path / "empty.spice"
-    run.header.write_text("")
-    decks = []
-
-    def ngspice(command, cwd, stdout, **_):
-        deck = (cwd / command[-1]).read_text()
-        decks.append((command[-1], deck))
-        resets = deck.count("\nreset\n")
-        stdout.write((CASES / log).read_text())
-        stdout.write("Total iterations = 5\n" * (resets + 1) + "Reset re-loads circuit\n" * resets)
-        return Done()
-
-    monkeypatch.setattr(bench.subprocess, "run", ngspice)
-    return run, decks
+@pytest.fixture
+def stand_in_run(stand_in_ngspice):
+    return lambda log: stand_in_ngspice(lambda number: (CASES / log).read_text())
 
 
 def control(*lines):
@@ -42,14 +22,14 @@ def control(*lines):
 # ---------------------------------------------------------------------------
 # Analyses on one load after a transient op
 # ---------------------------------------------------------------------------
-def test_one_analysis_after_a_transient_op_passes(tmp_path, monkeypatch):
-    run, decks = stand_in_run(tmp_path, monkeypatch, "transient_op.log")
+def test_one_analysis_after_a_transient_op_passes(stand_in_run):
+    run, decks = stand_in_run("transient_op.log")
     run.simulate("one", [], {}, [], control("alter @vin[acmag] = 1", "ac dec 10 1k 1g", "wrdata one.dat v(out)"))
     assert [name for name, _ in decks] == ["one.sp"]
 
 
-def test_two_analyses_after_a_transient_op_run_again_with_resets(tmp_path, monkeypatch):
-    run, decks = stand_in_run(tmp_path, monkeypatch, "transient_op.log")
+def test_two_analyses_after_a_transient_op_run_again_with_resets(stand_in_run):
+    run, decks = stand_in_run("transient_op.log")
     run.simulate("two", [], {}, [], control("save v(out)", "alter @vin[acmag] = 1", "op", "ac dec 10 1k 1g",
                                             "alter @vin[acmag] = 0", "noise v(out) vin dec 10 1k 1g"))
     assert [name for name, _ in decks] == ["two.sp", "two_reset.sp"]
@@ -60,22 +40,22 @@ def test_two_analyses_after_a_transient_op_run_again_with_resets(tmp_path, monke
     assert bench.shared_loads(again) == []
 
 
-def test_two_analyses_on_their_own_loads_pass(tmp_path, monkeypatch):
-    run, decks = stand_in_run(tmp_path, monkeypatch, "transient_op.log")
+def test_two_analyses_on_their_own_loads_pass(stand_in_run):
+    run, decks = stand_in_run("transient_op.log")
     run.simulate("apart", [], {}, [], control("op", "alterparam u1v=1", "reset", "ac dec 10 1k 1g"))
     assert [name for name, _ in decks] == ["apart.sp"]
 
 
-def test_two_analyses_without_a_transient_op_pass(tmp_path, monkeypatch):
-    run, decks = stand_in_run(tmp_path, monkeypatch, "plain_op.log")
+def test_two_analyses_without_a_transient_op_pass(stand_in_run):
+    run, decks = stand_in_run("plain_op.log")
     run.simulate("plain", [], {}, [], control("op", "ac dec 10 1k 1g"))
     assert [name for name, _ in decks] == ["plain.sp"]
 
 
 @pytest.mark.parametrize("lines", [("op", "if 1", "ac dec 10 1k 1g", "end"),
                                    ("op", "if 1", "alter @vin[acmag] = 1", "end", "ac dec 10 1k 1g")])
-def test_an_analysis_that_cannot_take_a_reset_fails(tmp_path, monkeypatch, lines):
-    run, decks = stand_in_run(tmp_path, monkeypatch, "transient_op.log")
+def test_an_analysis_that_cannot_take_a_reset_fails(stand_in_run, lines):
+    run, decks = stand_in_run("transient_op.log")
     with pytest.raises(bench.BenchError, match="shares a load with an earlier analysis"):
         run.simulate("block", [], {}, [], control(*lines))
     assert [name for name, _ in decks] == ["block.sp"]
@@ -109,8 +89,8 @@ def bench_decks(run):
 
 @pytest.mark.parametrize("name", ["calibration", "filter_ac", "filter_noise", "filter_hd3", "stability",
                                   "stability_replica", "model_blocks", "model_cubic", "model_filter", "whole"])
-def test_every_deck_takes_a_reset_before_each_analysis(tmp_path, monkeypatch, name):
-    run, _ = stand_in_run(tmp_path, monkeypatch, "plain_op.log")
+def test_every_deck_takes_a_reset_before_each_analysis(stand_in_run, name):
+    run, _ = stand_in_run("plain_op.log")
     parts, lines = bench_decks(run)[name]
     plain = run.deck(name, parts, {}, lines).read_text()
     again = run.deck(f"{name}_reset", parts, {}, lines, resets=True).read_text()
