@@ -13,8 +13,9 @@ The plan was read against the specification for failing cases before any
 circuit was designed, a second reading added cases 11 to 13, and a review of
 the first circuit added cases 14 to 21. A review of the corners, the drawn
 opamp and the model added cases 22 to 32, and a review of the plan that
-answers them added cases 33 to 37. Each case was recomputed when it was
-found. The table below gives each failing case, its severity, the fix or the
+answers them added cases 33 to 37. A review of the benches added cases 38
+to 43, and a review of the orders that follow them added cases 44 to 48.
+Each case was recomputed when it was found. The table below gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its present result.
 Results up to case 13 are schematic simulations; from case 14 on, each result
 says whether the opamp was extracted. "sign-off run" is ``signoff run
@@ -167,7 +168,7 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        1.2 V gave -48.9 dBc and only the trim gates -46.4 dBc, while OA1 or
        OA2 alone on 1.2 V changed nothing and the tails moved by 1 mV over
        the swing. The enable and trim switches of every branch are widened.
-     - hd3 bench at every corner; opamp_headroom (schematic) for the tails
+     - hd3 bench at every corner; the whole bench for the tails
      - At slow_cold with the extracted opamp: -51.4 and -55.0 dBc at 0.80 Vppd
        (hd3 bench at slow_cold of this change, before the capacitor scale).
        The tails keep 4.8 and 11.1 mV beyond saturation there, and the
@@ -190,8 +191,9 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - high
      - opamp_loop probes ports only, takes its bias from gm_bias at the trim
        code of its corner and prints pm_min_deg over every setting with the
-       fixed-load unit off and on. Inner probes moved to opamp_headroom,
-       which runs on the schematic.
+       fixed-load unit off and on. Inner probes moved to a schematic deck,
+       which the whole bench's saturation margins on the extraction have
+       since replaced (case 25).
      - signoff/opamp.toml, phase_margin row
      - Met on the extraction: 53.4 degrees at tt (opamp_loop), and 52.5 to
        55.3 degrees at the crossings (doc/crossings.md).
@@ -302,20 +304,24 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        with the expected runs read from the configurations. The CPU is still
        printed beside it.
      - kitrac/cpu.py in CI; tests/test_cpu.py for every bad input
-     - The count of the CI run of 2026-12-23 (clean clone of bc78a4c) was
-       8.51e9 against 1.23e10, with 133.0 CPU-min printed beside it.
+     - The count of the CI run of 2026-12-24 (clean clone of fccff72) was
+       9.25e9 against 1.23e10, with 123.9 CPU-min printed beside it.
        tests/test_cpu.py fails a missing run, an empty table, a missing,
        garbled, negative or non-finite count and a deck whose counter lines
        do not match its resets.
    * - 25
      - The first-stage lower loads are 13.8 mV in triode at fast_hot in a block
-       run with OA1's real input network, and opamp_headroom, on an ideal
-       20 uA and vdd/3 inputs, missed them.
+       run with OA1's real input network, and the schematic headroom deck,
+       on an ideal 20 uA and vdd/3 inputs, missed them.
      - medium
      - vcn from a replica of the load and its cascode; headroom measured at
        the trimmed bias and the filter's own common modes.
      - whole bench, every load and tail beyond saturation
-     - Open, listed in signoff/pending (first_stage_loads, whole_headroom).
+     - The whole bench prints every tail, load and cascode of the
+       extraction. The first-stage loads keep 6.7 mV at tt and 31 mV at
+       slow_cold and are 20 mV in triode at fast_hot, where their cascodes
+       are 29 mV in triode (CI run of 2026-12-24, clean clone of fccff72). Open, listed in signoff/pending
+       (first_stage_loads).
    * - 26
      - The first-stage common-mode loop corrects only +/-11 % of a unit's load
        current, because its sense tail is 10 uA against a fixed 40 uA
@@ -441,11 +447,142 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - The locked limits are copied into signoff/. The leaves are not drawn
        yet, so the three configurations do not exist (listed in
        signoff/pending under rbranch, comparator and gm_bias).
+   * - 38
+     - The loop margin was read as the angle between T and -1, so a phase of
+       -180-e read as +e. A loop of gain 1000 with three poles at 1 MHz read
+       72.8 degrees where its phase is -252.8 degrees.
+     - high
+     - opamp_loop takes 180 degrees plus the phase summed step by step from
+       1 kHz at every fall through unity, because each of its loops is stable
+       when opened. The filter's loops broken at OA1 still hold the
+       resonator of OA2 and OA3, so the stability bench keeps the angle from
+       -1 as the local margin and fails as undecided when the phase steps
+       by more than 30 degrees between adjacent points within a decade below
+       a crossing.
+     - opamp_loop checks its own method on the three-pole loop at every run;
+       tests/test_opamp_loop.py runs the deck's margin lines in ngspice;
+       tests/test_local_margin.py
+     - The three-pole loop reads -72.77 degrees in every run of opamp_loop (CI run of 2026-12-24, clean clone of fccff72). No
+       loop of the stability bench was undecided. The sharpest turn of
+       OA1's loop (76 to 87 degrees a point) lies 16 to 18 times below its
+       crossing at tt, and the largest step within a decade below any
+       crossing is 9 degrees (stability bench at tt of this change).
+   * - 39
+     - The drawn opamp's row left out OA2's position, lumped the banks as
+       their 10 MHz capacitance where the loops cross at 170 to 275 MHz, and
+       ran only the rounded ideal code.
+     - medium
+     - opamp_loop places OA1, OA2 and OA3 in their positions with real rbank
+       instances at the code on every virtual ground and output, and runs
+       the ideal code and the ideal code + 2, because the search ends up to
+       1.8 step above it.
+     - signoff/opamp.toml, phase_margin row at every corner
+     - Met on the extraction: 53.9, 55.7 and 56.6 degrees at tt,
+       slow_cold and fast_hot, each set by OA3's differential loop at
+       20 MHz, against 55.7, 54.3 and 56.9 degrees with the lumped banks
+       (CI run of 2026-12-24, clean clone of fccff72). The crossings were not run with this deck.
+   * - 40
+     - The count gate passed with one fault's runs missing, since it asked
+       for a bench run anywhere under the faults' folder.
+     - medium
+     - Each fault that fails spec:ROW must leave runs of ROW's bench under
+       its own folder, read from the configuration.
+     - kitrac/cpu.py in CI; tests/test_cpu.py with one fault's runs removed
+     - The three faults of kitrac.toml each left runs of their own row's
+       bench, 7 runs and a count of 5.40e8 (CI run of 2026-12-24, clean clone of fccff72). tests/test_cpu.py fails
+       when one fault's runs are removed.
+   * - 41
+     - The wait guard covered only en stepped on a settled supply, while
+       nothing kept en from being tied to a ramping supply.
+     - medium
+     - A calibration case with en tied to a supply ramping in 1 us, run
+       once a corner in the whole bench. It fails when the replica's bias
+       has not settled to within 1 % before the first trial ramp, or when
+       the first trial ramp's bias is more than 1 % off the last's, and it
+       prints its trim code beside the settled case's.
+     - whole bench at every corner; calibration_ramp bench by hand for the
+       longest ramp
+     - Trim codes 15, 5 and 27 at tt, slow_cold and fast_hot, the same as
+       the settled case; the bias settled 1.010, 1.019 and 0.971 us after
+       the start of the ramp, against a first trial ramp at 1.201 us, and
+       the first ramp's bias was within 0.005 % of the last (CI run of 2026-12-24, clean clone of fccff72). Lengthened by hand, the case holds up to a 1.17 us ramp
+       at slow_cold and 1.19 us at tt, and still holds at 1.19 us at
+       fast_hot (calibration_ramp bench of this change). The datasheet
+       requires en to follow the supply for a slower ramp.
+   * - 42
+     - A transient operating point was caught only in decks that switch
+       settings at the sources, while the stability deck runs one operating
+       point and then nine AC analyses a load.
+     - medium
+     - Any deck whose log shows a transient operating point and that runs
+       more than one analysis on one load runs again with a reset before
+       each analysis, or fails where a reset cannot be placed.
+     - tests/test_transient_op.py on stand-in logs; every command bench
+     - One deck showed a transient operating point (cutoff bench,
+       slow_cold sample 3) and ran again with resets; no stability deck
+       showed one (CI run of 2026-12-24, clean clone of fccff72).
+   * - 43
+     - No check stood in for the antennas, which signoff does not check.
+     - low
+     - CI runs the kit's KLayout antenna deck (run_drc.py --antenna_only,
+       one thread) on every drawn cell and fails on a violation or on a
+       missing or unparsed report.
+     - make antennas in CI; tests/test_antenna.py on stand-in reports
+     - No violation of the 31 rules on opamp_core (CI run of 2026-12-24, clean clone of fccff72). The pending row antennas is a 'tool:' row that names
+       this check.
+   * - 44
+     - Drawing the bias, the comparator and the branch breaks every read by
+       device name (the wait guard's xo4a to xo4d, the probes xmp1 and
+       xclkn, the branch switches and the bias nodesets).
+     - high
+     - Move these reads to ports or to leaves that stay schematics before
+       the leaves are drawn.
+     - every filter bench with each drawn leaf flat
+     - Open, listed in signoff/pending (leaf_reads).
+   * - 45
+     - A drawn bias hides the bias fault, whose patch reaches only the
+       schematic.
+     - high
+     - Move the fault into the bias's layout script, or into a level that
+       stays a schematic.
+     - signoff faults, each failing its own row
+     - Open, listed in signoff/pending (bias_fault).
+   * - 46
+     - An impedance scale leaves the ideal-code references behind, so the
+       ideal code could read 33.6 and be clamped to 31.
+     - medium
+     - opamp_loop fails on an ideal code or an ideal code + 2 outside 0 to
+       31 instead of clamping it. The replica's capacitor and both reference
+       squares scale with the branch when it is scaled.
+     - the printed ideal code at every corner
+     - The clamp is gone; the deck stops with an error outside the range.
+       The scaling is open, listed in signoff/pending (reference_scale).
+   * - 47
+     - The noise target before the banks are drawn had no ceiling after.
+     - medium
+     - 255 uV before the banks are drawn and 267 uV after, with the
+       capacitors refitted on the extraction. The noise bench now prints
+       the 10 MHz setting and the shares of the opamps and the resistors.
+     - noise bench at every corner
+     - The 10 MHz setting gives 249, 221 and 283 uV at tt, slow_cold and
+       fast_hot, and the opamps give 62 to 68 % of the noise power at 5 MHz
+       (CI run of 2026-12-24, clean clone of fccff72). The margin is open, listed in signoff/pending
+       (noise_margin).
+   * - 48
+     - A tied supply ramp could not be judged with bridges that switch at
+       half the final supply, since logic on its own supply leaves reset at
+       about 0.3 of the ramp. The 15 MHz mode had no stability case.
+     - medium
+     - The tied case releases the logic's en at the start of the ramp and
+       takes the logic's outputs through kit buffers on the ramping supply.
+     - whole bench at every corner
+     - See case 41. The 15 MHz mode is not built, listed in signoff/pending
+       (mode_15mhz).
 
 2. Results of the runs
 ======================
 
-The CI run of 2026-12-23 on a clean clone of bc78a4c gave the following
+The CI run of 2026-12-24 on a clean clone of fccff72 gave the following
 results for the cases above, with the opamps as the drawn opamp's
 extraction and the other blocks as schematics.
 
@@ -463,9 +600,19 @@ extraction and the other blocks as schematics.
   fifteen mismatch samples. The gain spread at half cutoff was at most
   0.237 dB.
 - HD3 at 0.8 Vppd was -51.0 dBc at worst (fast_hot, 5 MHz setting).
-- Output noise was 295.8 uV at worst (fast_hot, 5 MHz setting, case 22).
-- The least phase margin of OA1 to OA3 and the replica, over every loop and
+- Output noise was 295.8 uV at worst (fast_hot, 5 MHz setting, case 22),
+  and 283.4 uV at fast_hot in the 10 MHz setting (case 47).
+- The least local margin of OA1 to OA3 and the replica, over every loop and
   setting, was 55.5, 53.6 and 57.4 degrees at tt, slow_cold and fast_hot,
-  and of the drawn opamp alone 55.7, 54.3 and 56.9 degrees (case 23).
-- The count of all sign-off runs was 8.51e9 against 1.23e10, with
-  133.0 CPU-min, and the CI run took 25 minutes on 8 cores (cases 24 and 36).
+  with no loop undecided, and the drawn opamp alone in the three positions
+  gave 53.9, 55.7 and 56.6 degrees from the unwrapped phase (cases 23, 38
+  and 39).
+- With en tied to a 1 us supply ramp the search ended on the settled
+  case's code at every corner (case 41).
+- The least margin beyond saturation of the opamps' tails was 32 mV at
+  slow_cold, and the first-stage loads were 20 mV in triode at fast_hot
+  (case 25).
+- The kit's antenna deck found no violation on the drawn opamp (case 43).
+- The count of all sign-off runs was 9.25e9 against 1.23e10, with
+  123.9 CPU-min, and the CI run took 25 minutes on 8 cores (cases 24, 36
+  and 40).

@@ -22,7 +22,7 @@ The opamp core is drawn by layout/opamp_core.py (39,478 µm², below) with the k
 
 ## 2. Results
 
-Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit bc78a4c (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
+Every figure below comes from the CI run of 2026-12-24 on a clean clone of commit fccff72 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -36,18 +36,25 @@ Every figure below comes from the CI run of 2026-12-23 on a clean clone of commi
 | gain spread at half cutoff over the settings | 0.4 dB | 0.125 dB | 0.237 dB | 0.029 dB |
 | HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -58.4 / -60.6 dBc | -51.1 / -54.4 dBc | -51.0 / -60.1 dBc |
 | output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 263 / 242 uV | 235 / 212 uV | 296 / 278 uV |
-| least phase margin, OA1 to OA3 and the replica, every loop and setting | 50 deg | 55.5 deg | 53.6 deg | 57.4 deg |
-| least phase margin of the drawn opamp alone, code of the corner, filter's loads (opamp.toml, extracted) | 50 deg | 55.7 deg | 54.3 deg | 56.9 deg |
+| output noise 10 kHz to 2 fc, 10 MHz (reported) | | 249 uV | 221 uV | 283 uV |
+| opamps' share of the output noise power, 5 / 10 / 20 MHz (noise bench, from the device generators) | | 64 / 60 / 57 % | 68 / 64 / 62 % | 62 / 58 / 56 % |
+| least local margin (angle from -1 at each crossing), OA1 to OA3 and the replica, every loop and setting | 50 deg | 55.5 deg | 53.6 deg | 57.4 deg |
+| least phase margin of the drawn opamp alone, phase unwrapped from 1 kHz, in the positions of OA1 to OA3 with their banks at the ideal code and the ideal code + 2 (opamp.toml, extracted) | 50 deg | 53.9 deg | 55.7 deg | 56.6 deg |
 | supply current after done, 20 MHz setting | 8 mA | 3.89 mA | 2.78 mA | 4.78 mA |
 | least overdrive of a closed bank switch (whole) | | 0.34 V | 0.20 V | 0.50 V |
+| least margin beyond saturation, OA1 to OA3, 20 MHz setting (whole): tails / first-stage loads / first-stage cascodes / second-stage loads | | 127 / 6.7 / 55 / 115 mV | 32 / 31 / 80 / 130 mV | 249 / -20 / -29 / 104 mV |
 | bias settling from a 1 us supply ramp | 3 us | 0.96 us | 1.00 us | 0.95 us |
+| en tied to a 1 us supply ramp (whole): trim code, replica bias settled to 1 % from the ramp's start, against the first trial ramp | | 15, 1.010 us, 1.201 us | 5, 1.019 us, 1.201 us | 27, 0.971 us, 1.201 us |
+| replica bias during the first trial ramp against the last, en tied to a 1 us supply ramp (whole) | 1 % | +0.003 % | +0.004 % | +0.001 % |
 | model cutoff against transistors, 5 / 10 / 20 MHz | +/-3 % | -0.39 / -0.45 / -0.54 % | -0.67 / -0.85 / -1.02 % | -0.43 / -0.50 / -0.45 % |
 | dynamic range, 20 MHz setting (model, stretch) | 60 dB | 61.6 dB | 62.9 dB | 60.3 dB |
 | two-tone IM3 at 0.8 Vppd, 20 MHz setting (model, stretch) | -50 dBc | -69.6 dBc | -53.1 dBc | -67.7 dBc |
 | logic bench failures (Icarus) | 0 | 0 | | |
 | routed logic: violations, setup and hold slack, slow and fast corners | 0, 0 ns, 0 ns | 0, 4.64 ns, 0.12 ns | | |
 
-The count of all sign-off runs was 8.51e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 133.0 CPU-min (cutoff 48.0, whole 27.8, stability 15.9, hd3 10.6, model 8.1, the faults' bench runs 7.3, noise 5.3, flow 2.4, startup 0.1, the opamp configuration 6.7 with its DRC, LVS and extraction, loads and other checks 0.7), against 162.5 CPU-min for the design before the 40-clock wait, the nodesets and the settings switched at the enable sources. The CI wall time was 25 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
+The stability bench breaks each loop of the filter, and a loop broken at OA1 still holds the resonator of OA2 and OA3, whose phase turns by up to 87 deg between adjacent points near 0.7 times the cutoff. Its figure is therefore the local margin, the angle between the loop gain and -1 at each crossing, and the bench fails as undecided when the phase steps by more than 30 deg between adjacent points within a decade below a crossing. No loop was undecided. OA1's resonance lies 16 to 18 times below its crossings at tt, and the largest step within a decade below any crossing is 9 deg (a single run of the stability bench at tt on the same design, extracted opamp). Each opamp's own margin is read by opamp_loop from the phase unwrapped from 1 kHz, where its loops are stable when opened, and the deck checks its method on a loop of gain 1000 with three poles at 1 MHz (-72.8 deg) in every run. The saturation margins are the least Vds - Vdsat of the extracted opamps' devices in the last 0.6 us of the whole bench, found by their connections to the cell's ports, and the first-stage loads and cascodes are in triode at fast_hot (listed in signoff/pending). The tied-ramp case of the whole bench holds the search's trim code at every corner; en may be tied to vdd for a supply ramp of up to 1.17 us (datasheet, section 3.1).
+
+The count of all sign-off runs was 9.25e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 123.9 CPU-min (cutoff 38.2, whole 26.9 with the tied-ramp case, stability 15.1, hd3 9.3, model 7.8, the faults' bench runs 7.2, noise 5.5, flow 2.5, startup 0.1, the opamp configuration 10.7 with its DRC, LVS and extraction, loads and other checks 0.8). The kit's antenna deck found no violation on the drawn opamp. The CI wall time was 25 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
 
 The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 
@@ -61,7 +68,7 @@ The pins of the analog top kitrac_core, with the logic kitrac_cal beside it, are
 | inp, inn | input | differential signal, 0.6 V common mode, 100 Ω source per side |
 | outp, outn | output | filter output, 1 pF and 10 kΩ per side |
 | clk | input | 40 MHz clock, running from en until done |
-| en | input | high starts calibration, low powers down and clears trim and done at once, with or without a clock |
+| en | input | high starts calibration, low powers down and clears trim and done at once, with or without a clock; may be tied to vdd for a supply ramp of up to 1.17 us, and must follow the supply for a slower ramp |
 | bw[1:0] | input | 00 is 5 MHz, 01 is 10 MHz, 10 and 11 are 20 MHz |
 | trim[4:0] | output | trim code, binary, a higher code is more resistance |
 | done | output | high once the trim is loaded |
@@ -89,13 +96,14 @@ The other targets are listed in the following table. Each installs what it needs
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model/kitrac_filter.osdi (also part of `make setup`) |
 | `make fit` | the capacitor fit on the model at tt and code 15, with the model's parameters from the extracted opamp; prints the .param lines of kitrac_core |
 | `make model-sweep` | the model's response, noise density, HD3 and IM3 against swing at tt, as plots and a table in build/model_sweep |
+| `make antennas` | the kit's KLayout antenna deck on every drawn cell, in build/antenna (also run by CI) |
 | `make flow` | kitrac_cal through the stock OpenROAD flow and the kit's DRC deck, in build/flow |
 
 ## 5. Sign-off
 
-The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock, and so are the limits of the unit branch, the comparator and the bias, whose configurations come with their layouts (listed in signoff/pending). `signoff run` runs every bench that a locked row reads at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the count and CPU time of every bench and their sums. The count of one ngspice run is the transistors of its deck to the power 1.3 times its Newton iterations, analysis points and 300 for every load of the circuit (the start and each reset), so it is the same on every run of a commit. The bench runs of the planted faults are counted too. CI fails when a bench run is missing or its count cannot be read, and when the sum exceeds 1.23e10, the count of 180 CPU-min at 1.14e6 counts a CPU-second, the ratio measured over single bench runs at tt on this machine. The project aims at 140 CPU-min for all sign-off runs, which CI prints beside the count. Open cases of the design are listed with their reasons in signoff/pending, which CI prints. Every row of the specification is met; the drawn unit branch, comparator and bias and the fifth-order version are not built yet and are listed there.
+The project needs the `signoff` tool. signoff/kitrac.toml judges the filter against the locked limits in signoff/kitrac.limits.toml, and signoff/opamp.toml judges the drawn opamp alone against signoff/opamp.limits.toml, with DRC in the kit's KLayout deck, LVS and extraction. Both limit files are copied unchanged from the project's lock, and so are the limits of the unit branch, the comparator and the bias, whose configurations come with their layouts (listed in signoff/pending). `signoff run` runs every bench that a locked row reads at the typical, slow and fast corners, with five fixed-seed mismatch samples for the cutoff rows, and plants the faults of tests/faults/ in a copy. Only SIGNOFF PASS, its last line, is signed off. CI runs both configurations and prints the count and CPU time of every bench and their sums. The count of one ngspice run is the transistors of its deck to the power 1.3 times its Newton iterations, analysis points and 300 for every load of the circuit (the start and each reset), so it is the same on every run of a commit. The bench runs of the planted faults are counted too. CI fails when a bench run is missing or its count cannot be read, and when the sum exceeds 1.23e10, the count of 180 CPU-min at 1.14e6 counts a CPU-second, the ratio measured over single bench runs at tt on this machine. The project aims at 140 CPU-min for all sign-off runs, which CI prints beside the count. signoff checks no antennas, so CI also runs the kit's KLayout antenna deck on every drawn cell (`make antennas`) and fails on a violation or on a missing or unparsed report. Open cases of the design are listed with their reasons in signoff/pending, which CI prints. Every row of the specification is met; the drawn unit branch, comparator and bias and the fifth-order version are not built yet and are listed there.
 
-The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 2.4 CPU-min in the CI run of bc78a4c on a clean clone.
+The search logic kitrac_cal goes from RTL to a routed layout through the stock OpenROAD flow of the ihp-sg13g2 platform, with a 25 ns clock. The flow repairs setup and hold at the slow and fast corners together, with 5 % early and late derates and a hold margin of 0.1 ns. The command bench `flow` runs it and then judges the routed result (6_final.odb and its GDS). Its `violations` adds the markers of the router's own checker, of the kit's KLayout deck sg13g2_maximal, of check_antennas and the nets left unrouted. Its setup and hold slack are the worst of the two corners, timed by OpenSTA on a fresh extraction with the same constraints. The kit's global density rules are not run on this block, because the fill is placed on the chip around it, and the stock `make drc` reports 15 density markers for the block without fill. The flow's own `make lvs` fails as installed and is not run, so the layout of kitrac_cal has no LVS. The bench took 2.5 CPU-min in the CI run of fccff72 on a clean clone.
 
 The model bench compares the Verilog-A model of the filter (model/kitrac_filter.va, compiled by OpenVAF) with the transistors at the run's own trim code and corner. Its parameters come from block decks of the same run: each opamp's transconductance, poles, output admittance, input capacitance, feedthrough and input-referred noise from AC and noise runs of the extracted opamp at the bias after done and the unit count of each setting, and each setting's bank resistance, time constant and capacitances from one bank at the code and the unit count of that setting. The cubic term makes the model opamp's HD3 in a lossy integrator equal to the transistor opamp's at the 20 MHz setting. The model's noise holds every resistor's thermal noise and each opamp's white input noise, so its dynamic range is a .noise estimate.
 

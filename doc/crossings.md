@@ -41,4 +41,4 @@ opamp_loop now takes its bias code from reference branches at the corner itself,
 | slow_low_rc | 28 (27.60) | 12.0 uA | 57.3 deg |
 | fast_high_rc | 4 (4.47) | 32.2 uA | 53.6 deg |
 
-Every crossing keeps the 50 degrees of the row, the least in the differential loop at 20 MHz with the fixed-load unit on. A first version of the deck that put OA1's four banks on every case gave 48.4 and 48.5 deg at slow_cold and fast_high_rc (Design failures, section 40).
+Every crossing keeps the 50 degrees of the row, the least in the differential loop at 20 MHz with the fixed-load unit on. A first version of the deck that put OA1's four banks on every case gave 48.4 and 48.5 deg at slow_cold and fast_high_rc (Design failures, section 40). These runs used that version of the deck. The deck has since placed OA1, OA2 and OA3 in their own positions with real banks at the ideal code and the ideal code + 2, and reads the margin from the phase unwrapped from 1 kHz (Design review, cases 38 and 39), so they are not rerun here.

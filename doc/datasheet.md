@@ -51,7 +51,7 @@ The pins of kitrac_core and kitrac_cal together are listed in the following tabl
 | inp, inn | input | 0.6 V common mode | differential signal, 100 ohm source per side |
 | outp, outn | output | vocm, 0.4 V at 1.2 V | differential output, up to 1 pF and 10 kohm per side |
 | clk | input | CMOS | 40 MHz clock, running from en until done |
-| en | input | CMOS | high starts the calibration; low powers the filter down and clears trim and done at once |
+| en | input | CMOS | high starts the calibration; low powers the filter down and clears trim and done at once. It may be tied to vdd for a supply ramp of up to 1.17 us, and must follow the supply for a slower ramp |
 | bw[1:0] | input | CMOS | 00 is 5 MHz, 01 is 10 MHz, 10 and 11 are 20 MHz |
 | trim[4:0] | output | CMOS | trim code, binary; a higher code is more resistance |
 | done | output | CMOS | high once the trim is loaded |
@@ -73,13 +73,23 @@ For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimme
 
 en must rise once the supply is within its range. The bias current that reaches the replica settles to within 1 % of its value in the last trial bit within about 0.1 us of en, and the search waits 1 us for it. Every calibrating bench prints this settling time and fails when it exceeds half the wait.
 
+en may also be tied to vdd, so that the search starts with the supply ramp. The bias then settles only as the supply arrives, and the first trial ramp starts 1.20 us after the start of the supply ramp. The whole bench runs this case at every corner with a 1 us ramp, the logic's en released at the start of the ramp and the logic's outputs taken through kit buffers on the ramping supply. It fails when the bias has not settled to within 1 % before the first trial ramp, or when the bias during the first trial ramp is more than 1 % off its value in the last. The longest ramp for which this holds is given in the following table (calibration_ramp bench, `signoff sim signoff/kitrac.toml calibration_ramp --corner C --at ramp_us=R`, extracted opamp). For a slower ramp en must follow the supply.
+
+| Corner | Longest tied ramp | First failing ramp | Trim code up to the longest ramp |
+|---|---|---|---|
+| tt | 1.19 us | 1.20 us | 15 |
+| slow_cold | 1.17 us | 1.18 us | 5 |
+| fast_hot | 1.19 us, the longest run (bias settled at 1.158 us) | not run | 27 |
+
+The trim codes are those of the settled case. At tt a 1.22 us ramp ends on code 16.
+
 ### 3.2 Bandwidth, enable and clock
 
 The trim is a ratio that serves every setting, so bw can change at any time after done and needs no new calibration. Code 11 selects 20 MHz. en low powers the filter and the calibration path down and clears trim and done at once, with or without a clock, and only its release is synchronised. The clock must run from en until done. A stop of the clock during a ramp leaves a wrong code, so en must then be cycled. The logic bench stops the clock for 1 us at eight points of the search and shows that a search after en is cycled ends on the nearest code.
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from the CI run of 2026-12-23 on a clean clone of commit bc78a4c (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
+Every figure in this section comes from the CI run of 2026-12-24 on a clean clone of commit fccff72 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -104,18 +114,35 @@ Minimum and maximum are taken over the three corners, and over the five fixed-se
 | HD3, 20 MHz setting | 0.8 Vppd out, tone at 6.67 MHz | | -60.6 | -54.4 | dBc | hd3 bench, extracted opamp |
 | IM3, 20 MHz setting | two tones near 6.7 MHz, 0.8 Vppd out | | -69.6 | -53.1 | dBc | model bench, model |
 | output noise, 5 MHz setting | 10 kHz to 10 MHz, .noise estimate | 235 | 263 | 296 | uVrms | noise bench, extracted opamp |
+| output noise, 10 MHz setting | 10 kHz to 20 MHz, .noise estimate | 221 | 249 | 283 | uVrms | noise bench, extracted opamp |
 | output noise, 20 MHz setting | 10 kHz to 40 MHz, .noise estimate | 212 | 242 | 278 | uVrms | noise bench, extracted opamp |
 | dynamic range, 20 MHz setting | 0.8 Vppd over model noise, 10 kHz to 40 MHz | 60.3 | 61.6 | 62.9 | dB | model bench, model |
-| least phase margin, OA1 to OA3 and the replica | every loop and setting | 53.6 | 55.5 | 57.4 | deg | stability bench, extracted opamp |
-| least phase margin of the opamp alone | every loop and setting, code of the corner, OA1's and OA3's loads | 54.3 | 55.7 | 56.9 | deg | opamp_loop, extracted |
+| least local margin, OA1 to OA3 and the replica | every loop and setting, angle from -1 at each crossing | 53.6 | 55.5 | 57.4 | deg | stability bench, extracted opamp |
+| least phase margin of the opamp alone | every loop and setting, phase unwrapped from 1 kHz, positions of OA1 to OA3 with their banks, ideal code and ideal code + 2 | 53.9 | 53.9 | 56.6 | deg | opamp_loop, extracted |
 | supply current after done, 20 MHz setting | | 2.78 | 3.89 | 4.78 | mA | whole bench, extracted opamp |
 | least overdrive of a closed bank switch | after done | 0.20 | 0.34 | 0.50 | V | whole bench, extracted opamp |
+| least margin beyond saturation, opamp tails | after done, 20 MHz setting, OA1 to OA3 | 32 | 127 | 250 | mV | whole bench, extracted opamp |
+| least margin beyond saturation, first-stage loads | after done, 20 MHz setting, OA1 to OA3 | -20 | 6.7 | 31 | mV | whole bench, extracted opamp |
+| least margin beyond saturation, first-stage cascodes | after done, 20 MHz setting, OA1 to OA3 | -29 | 55 | 80 | mV | whole bench, extracted opamp |
+| least margin beyond saturation, second-stage loads | after done, 20 MHz setting, OA1 to OA3 | 104 | 115 | 130 | mV | whole bench, extracted opamp |
 | done after en | 40 MHz clock | 2.93 | 2.95 | 2.95 | us | whole bench, extracted opamp |
 | replica bias settled to within 1 % | from en, no mismatch | 0.061 | 0.074 | 0.150 | us | cutoff bench's calibration deck, extracted opamp |
 | bias settling | from a 1 us supply ramp | 0.95 | 0.96 | 1.00 | us | startup bench, schematic |
+| replica bias settled to within 1 %, en tied to vdd | from the start of a 1 us supply ramp, first trial ramp at 1.20 us | 0.971 | 1.010 | 1.019 | us | whole bench, extracted opamp |
+| trim code, en tied to vdd | 1 us supply ramp | 5 | 15 | 27 | | whole bench, extracted opamp, the same as the settled case at every corner |
 | model cutoff against transistor cutoff | each setting, same trim code | -1.02 | -0.45 | -0.39 | % | model bench, model and extracted opamp |
 
 The limits of the specification are +/-5 % for the cutoff after calibration, -45 dBc for HD3, 300 uVrms for the integrated noise, 0.4 dB for the gain spread, 50 degrees for every phase margin, 8 mA for the supply current at tt, 3 us for the bias settling and +/-3 % for the model's agreement. The dynamic range (60 dB) and IM3 (-50 dBc) are stretch rows of the model. The cutoff spread between settings grows to 2.9 % at slow_cold and 1.9 % at fast_hot, because the switch resistance behind each bank's lead capacitor moves against the rppd bodies; it is listed as open in signoff/pending.
+
+The noise bench sums the generators of each device (flicker, channel, induced gate, body and terminal resistances), because the device totals of the kit's compact models are not the sum of their generators. The opamps' and the resistors' shares of the output noise power are given in the following table. The rest is the channel noise of the bank switches.
+
+| Setting | Opamps, tt / slow_cold / fast_hot | Resistors, tt / slow_cold / fast_hot |
+|---|---|---|
+| 5 MHz | 63.9 / 67.9 / 61.9 % | 34.5 / 29.2 / 37.2 % |
+| 10 MHz | 59.8 / 64.2 / 58.1 % | 38.4 / 32.6 / 41.1 % |
+| 20 MHz | 57.2 / 62.0 / 55.6 % | 40.9 / 34.6 / 43.5 % |
+
+The margins beyond saturation are the least Vds - Vdsat over the last 0.6 us of the whole bench, after done in the 20 MHz setting with the output tones, and the devices are found by their connections to the opamp's ports. The first-stage lower loads and their cascodes are in triode at fast_hot, and the first-stage common-mode tails keep 32 mV at slow_cold against an aim of 50 mV. Both are listed as open in signoff/pending.
 
 The response at tt after calibration is shown below, with the ladder dotted.
 
@@ -176,4 +203,4 @@ Each unit transconductor of the opamp is drawn once and placed as often as the s
 
 ![Layout of opamp_core](opamp_core.png)
 
-Antennas of the opamp are not checked. The en, u1, u2 and fix lines run on long Metal5 trunks into 0.13 um gates, and a protection diode at each must be placed at the chip level or the rule checked there.
+signoff does not check antennas, so CI runs the kit's KLayout antenna deck (run_drc.py --antenna_only, one thread) on the drawn opamp, and the opamp has no violation of its 31 rules (`make antennas` in the CI run named in section 4). The en, u1, u2 and fix lines run on long Metal5 trunks into 0.13 um gates, so their antennas are judged when the top is drawn.

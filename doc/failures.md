@@ -160,8 +160,28 @@ The model took the 5 MHz bank's resistance and capacitances at every setting, wh
 
 ## 40. Opamp alone below 50 degrees with OA1's load on OA3's position
 
-With each virtual ground of opamp_loop loaded by the trim strings of four banks at the corner's own code and 20 fF of wire, in every case and with a 2.4 pF integrating capacitor, the drawn opamp's least margin was 48.4 deg at slow_cold and 48.5 deg at the crossing fast_high_rc, against 50.05 deg at tt and 51.3 deg at fast_hot (signoff sim of opamp_loop, extracted opamp). The worst loop was the differential one at 20 MHz with the fixed-load unit on. At code 4 one bank puts 785 to 830 fF on its b end at slow_cold, so the virtual ground carried 3.2 to 3.3 pF and the crossover fell from 235 to 171 MHz, where the loop's phase is 5 deg lower. That case does not occur in the filter: only OA3 has the fixed-load unit, and its virtual ground carries one bank and 10 fF with C3 as its capacitor. The deck now loads each case as the filter loads the opamp's position, OA1's C1 with four banks and 20 fF, or OA3's C3 with one bank and 10 fF with the fixed-load unit on. The least margin is then 55.7, 54.3 and 56.9 deg at tt, slow_cold and fast_hot, still set by OA3's position at 20 MHz, and OA1's position gives 63.5 deg or more (signoff sim of opamp_loop, extracted opamp). The filter's own stability bench gives 57.9 deg for OA3 and 68.6 deg or more for OA1 at tt.
+With each virtual ground of opamp_loop loaded by the trim strings of four banks at the corner's own code and 20 fF of wire, in every case and with a 2.4 pF integrating capacitor, the drawn opamp's least margin was 48.4 deg at slow_cold and 48.5 deg at the crossing fast_high_rc, against 50.05 deg at tt and 51.3 deg at fast_hot (signoff sim of opamp_loop, extracted opamp). The worst loop was the differential one at 20 MHz with the fixed-load unit on. At code 4 one bank puts 785 to 830 fF on its b end at slow_cold, so the virtual ground carried 3.2 to 3.3 pF and the crossover fell from 235 to 171 MHz, where the loop's phase is 5 deg lower. That case does not occur in the filter: only OA3 has the fixed-load unit, and its virtual ground carries one bank and 10 fF with C3 as its capacitor. The deck then loaded each case as the filter loads the opamp's position, OA1's C1 with four banks and 20 fF, or OA3's C3 with one bank and 10 fF with the fixed-load unit on. The least margin is then 55.7, 54.3 and 56.9 deg at tt, slow_cold and fast_hot, still set by OA3's position at 20 MHz, and OA1's position gives 63.5 deg or more (signoff sim of opamp_loop, extracted opamp). The filter's own stability bench gives 57.9 deg for OA3 and 68.6 deg or more for OA1 at tt.
 
 ## 41. Dead 20 MHz response after a transient operating point
 
 The AC and noise decks were changed to switch settings by altering the unit-enable sources instead of alterparam and a reset, which saves the 4.5 CPU-s that each reset spends loading the circuit again. In the CI run of 653a380 the cutoff bench failed at slow_cold sample 3: the 10 MHz operating point missed Newton, gmin and source stepping and came from ngspice's transient operating point, and the 20 MHz sweep after it gave -240 dB, so no cutoff was found. ngspice keeps the source ramp of the transient operating point in the analyses that follow it without a reset. The bench now runs such a deck again with a reset at each setting whenever its log shows a transient operating point, which only the mismatch samples that need one pay for.
+
+## 42. Loop margin read from the wrapped phase
+
+opamp_loop and the stability bench took the margin as the angle between T and -1 at each fall through unity, so a phase of -180-e read as +e. The deck's own method gave 72.8 deg on a loop of gain 1000 with three poles at 1 MHz, whose phase at crossing is -252.8 deg. In opamp_loop, where each loop is stable when opened, the margin is now 180 deg plus the phase summed step by step from 1 kHz, and the deck checks itself on that loop at every run (-72.77 deg). The filter's loops broken at OA1 still hold the resonator of OA2 and OA3, whose phase turns by up to 87 deg between adjacent points, so the stability bench keeps the angle from -1 as the local margin and fails as undecided when the phase steps by more than 30 deg within a decade below a crossing.
+
+## 43. Count gate passed with one fault's runs missing
+
+The gate asked for at least one bench run anywhere under the faults' folder, so with only the bias fault's startup runs present the bank fault's cutoff reruns went uncounted. Each fault that fails spec:ROW must now leave runs of ROW's bench under its own folder, read from the configuration.
+
+## 44. Transient operating point unnoticed in the stability deck
+
+Only the decks that switch settings at the enable sources were run again with resets after a transient operating point (section 41), while the stability deck runs one operating point and then nine AC analyses a load. Every deck whose log shows a transient operating point and that runs more than one analysis on one load now runs again with a reset before each analysis. A reset drops the alter, save and option commands given since the last load, so they are repeated after each added reset, and a deck where a reset cannot be placed fails.
+
+## 45. Search on an unsettled bias with en tied to a slow supply ramp
+
+With en tied to the supply, the bias settles only as the supply arrives, and the first trial ramp starts 1.20 us after the start of the ramp. At tt the bias had not settled to within 1 % by then for a ramp of 1.20 us, and a 1.22 us ramp ended on code 16 instead of 15; at slow_cold the case failed at 1.18 us (calibration_ramp bench, extracted opamp). The wait is not lengthened for this. en may be tied to the supply for ramps up to 1.17 us, and must otherwise follow the supply, which the pin table states. The whole bench runs the tied case with a 1 us ramp at every corner.
+
+## 46. Noise shares from the device totals of the OSDI models
+
+The per-device noise totals that ngspice prints for the PSP transistors and rppd resistors add up, squared, to 6.3 to 7.3 times the output noise, because the OSDI models do not give their total as the sum of their generators. The noise bench now sums the generators of each device (flicker, channel, induced gate, body and terminal resistances) and fails when their sum misses ngspice's total by more than one part in a million.

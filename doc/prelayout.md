@@ -26,7 +26,7 @@ A one-device AC run at tt and 1 MHz (W 8 µm, L 1 µm, ng 4, gate driven and dra
 
 ## 2. Phase margin
 
-The locked row phase_margin of the drawn opamp (opamp_loop.pm_min_deg, at least 50 deg) was run once per corner on the extraction as written and once on a copy of it with pre_layout=1 on all 210 devices (build/prelayout/opamp_core.spice, taken in through `-D merged=`), with `signoff sim signoff/opamp.toml opamp_loop --corner C`. The deck takes the bias code from reference branches at each corner (14, 4 and 27 at tt, slow_cold and fast_hot) and loads the integrator as the filter loads the opamp's position: OA1's C1 with four banks' trim strings and 20 fF on each virtual ground, or, with the fixed-load unit on, OA3's C3 with one bank and 10 fF. It takes the least margin over every fall of the loop gain through unity, and every loop fell through unity once. The least margin of each loop over the three settings with the fixed-load unit off and on is given in the following table, with the case that sets it and the loop's unity-gain frequency there.
+The locked row phase_margin of the drawn opamp (opamp_loop.pm_min_deg, at least 50 deg) was run once per corner on the extraction as written and once on a copy of it with pre_layout=1 on all 210 devices (build/prelayout/opamp_core.spice, taken in through `-D merged=`), with `signoff sim signoff/opamp.toml opamp_loop --corner C`. The deck takes the bias code from reference branches at each corner (14, 4 and 27 at tt, slow_cold and fast_hot) and loads the integrator as the filter loads the opamp's position: OA1's C1 with four banks' trim strings and 20 fF on each virtual ground, or, with the fixed-load unit on, OA3's C3 with one bank and 10 fF. It takes the least margin over every fall of the loop gain through unity, and every loop fell through unity once. These runs used that version of the deck. The deck has since placed OA1, OA2 and OA3 in their own positions with real banks at the ideal code and the ideal code + 2, and reads the margin from the phase unwrapped from 1 kHz (Design review, cases 38 and 39), so they are not rerun here. The least margin of each loop over the three settings with the fixed-load unit off and on is given in the following table, with the case that sets it and the loop's unity-gain frequency there.
 
 | Corner | Loop | Least case | pre_layout=0 (as extracted) | pre_layout=1 | Change |
 |---|---|---|---|---|---|
