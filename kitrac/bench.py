@@ -14,6 +14,7 @@ from kitrac import cpu, measure
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["opamp", "rbank", "replica", "calpath", "kitrac_core"]
 SETTINGS = {"5mhz": (0, 0, 5e6), "10mhz": (1, 0, 10e6), "20mhz": (1, 1, 20e6)}
+OPAMPS = ["xoa1", "xoa2", "xoa3"]
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                         r"no such command|unable to open|undefined parameter|too (few|many) parameters")
 PROBE_TOLERANCE_V = 1e-9
@@ -48,6 +49,11 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
+def level_paths(skip=None):
+    """The level files of cells/, less skip, which a bench builds itself."""
+    return [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != skip]
+
+
 class Run:
     """One bench run in the folder that signoff gives, at its corner and seed."""
 
@@ -69,7 +75,7 @@ class Run:
     def deck(self, name, parts, params, control=(), levels=None, nodesets=None, resets=False):
         lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",
                  f".include {self.header}", f".include {self.netlist}"]
-        levels = levels or [ROOT / "cells" / (level + ".spice") for level in LEVELS]
+        levels = levels or level_paths()
         lines += [f".include {level}" for level in levels]
         if nodesets:
             lines.append(f".include {nodesets}")
@@ -583,7 +589,6 @@ SATURATION_GROUPS = {"tail": "tail", "first_load": "first-stage load", "first_ca
                      "second_load": "second-stage load"}
 SATURATION_PORTS = ["vdd", "vss", "ibias", "cm1", "cm1g", "cm2", "cm2g"]
 MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-FILTER_OPAMPS = ["xoa1", "xoa2", "xoa3"]
 
 # a device that carries less at the end of the run is off in this setting
 ON_CURRENT_A = 1e-6
@@ -636,7 +641,7 @@ def saturation_devices(text, cell=DRAWN):
             for group in SATURATION_GROUPS}
 
 
-def saturation_lines(groups, start_us, stop_us, opamps=FILTER_OPAMPS):
+def saturation_lines(groups, start_us, stop_us, opamps=OPAMPS):
     """save line and control lines that print, for every picked device of
     each opamp, its least Vds - Vdsat from start to stop and its current at
     the end. Each measure has its own name, because a failed one would keep
@@ -657,7 +662,7 @@ def saturation_lines(groups, start_us, stop_us, opamps=FILTER_OPAMPS):
     return save, lines
 
 
-def saturation_margins(text, groups, opamps=FILTER_OPAMPS):
+def saturation_margins(text, groups, opamps=OPAMPS):
     """{(group, opamp): (least Vds - Vdsat in V, device)} over the devices
     that carry current at the end; fails when a group carries none."""
     least = {}
@@ -741,7 +746,7 @@ def ramp_calibration(run, figures):
     """The calibration deck with en tied to a supply that ramps from 0; adds
     its figures as ramp_* and fails on ramp_failures."""
     ramp = ramp_length()
-    levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS] + [standard_cells(run, RAMP_BUFFERS)]
+    levels = level_paths() + [standard_cells(run, RAMP_BUFFERS)]
     text = run.simulate("calibration_ramp", RAMP_PARTS, {"ramp": f"{ramp:g}u"}, [], levels=levels)
     values = {name: printed(text, name) for name in RAMP_FIGURES}
     code = values["trim_code"]
@@ -756,7 +761,6 @@ def ramp_calibration(run, figures):
     figures.update({f"ramp_{name}": value for name, value in values.items()})
 
 
-OPAMPS = ["xoa1", "xoa2", "xoa3"]
 LOOPS = ["diff", "cm1", "cm2"]
 LOOP_BREAKS = """
 * {name}: differential loop broken at the inputs, common-mode loops at the load gates
@@ -881,7 +885,7 @@ def replica_control(run, ports):
 def replica_margins(run, code):
     """Local margin of every loop of the replica opamp in both phases."""
     replica, ports = loop_replica(run)
-    levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != "replica"] + [replica]
+    levels = level_paths(skip="replica") + [replica]
     cases = [("held_v > 0", replica_setup(run, "reset")), ("hold_r < 1", replica_setup(run, "ramp"))]
     points = nodesets(run, "replica_op", ["filter_fixture.cir"], fixture_params(code), cases, levels,
                       REPLICA_FORCE.split("\n"))
@@ -907,7 +911,7 @@ def margins_of(run, outputs):
 def stability_bench(run, figures):
     code, probe = calibrate(run)
     core, ports = loop_core(run)
-    levels = [ROOT / "cells" / (level + ".spice") for level in LEVELS if level != "kitrac_core"] + [core]
+    levels = level_paths(skip="kitrac_core") + [core]
     outputs = [f"loop_{key}_{name}_{loop}.dat" for key in SETTINGS for name in OPAMPS for loop in LOOPS]
     points = filter_nodesets(run, code, levels=levels, name="stability_op")
     text = run.simulate("stability", ["filter_fixture.cir"], fixture_params(code), outputs, loop_control(ports), levels,
