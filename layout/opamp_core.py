@@ -17,106 +17,100 @@ sys.path.append(KLAYOUT + "/python/pycell4klayout-api/source/python")
 # name        type  drain   gate    source  bulk        w       l     ng
 DEVICES = {
     "opamp_inv": [
-        ("xmp",   "p", "y       a       vdd     vdd",     1.0,   0.13,  1),
-        ("xmn",   "n", "y       a       vss     vss",     0.5,   0.13,  1),
+        ("xmp",   "p", "y       a       vdd     vdd",   1.0,   0.13,  1),
+        ("xmn",   "n", "y       a       vss     vss",   0.5,   0.13,  1),
     ],
     "opamp_nand": [
-        ("xmpa",  "p", "y       a       vdd     vdd",     1.0,   0.13,  1),
-        ("xmpb",  "p", "y       b       vdd     vdd",     1.0,   0.13,  1),
-        ("xmna",  "n", "y       a       x       vss",     1.0,   0.13,  1),
-        ("xmnb",  "n", "x       b       vss     vss",     1.0,   0.13,  1),
+        ("xmpa",  "p", "y       a       vdd     vdd",   1.0,   0.13,  1),
+        ("xmpb",  "p", "y       b       vdd     vdd",   1.0,   0.13,  1),
+        ("xmna",  "n", "y       a       x       vss",   1.0,   0.13,  1),
+        ("xmnb",  "n", "x       b       vss     vss",   1.0,   0.13,  1),
     ],
     "opamp_nor": [
-        ("xmpa",  "p", "x       a       vdd     vdd",     2.0,   0.13,  1),
-        ("xmpb",  "p", "y       b       x       vdd",     2.0,   0.13,  1),
-        ("xmna",  "n", "y       a       vss     vss",     0.5,   0.13,  1),
-        ("xmnb",  "n", "y       b       vss     vss",     0.5,   0.13,  1),
+        ("xmpa",  "p", "x       a       vdd     vdd",   2.0,   0.13,  1),
+        ("xmpb",  "p", "y       b       x       vdd",   2.0,   0.13,  1),
+        ("xmna",  "n", "y       a       vss     vss",   0.5,   0.13,  1),
+        ("xmnb",  "n", "y       b       vss     vss",   0.5,   0.13,  1),
     ],
     "opamp_tail_switch": [
-        ("xmpass", "n", "gate   ctl     pbias   vss",     1.0,   1.0,   1),
-        ("xmpull", "p", "gate   ctl     vdd     vdd",     0.5,   0.13,  1),
+        ("xmpass","n", "gate    ctl     pbias   vss",   1.0,   1.0,   1),
+        ("xmpull","p", "gate    ctl     vdd     vdd",   0.5,   0.13,  1),
     ],
     "opamp_load_switch": [
-        ("xmpass", "n", "gate   ctl     cmfb    vss",     4.0,   1.0,   1),
-        ("xmpull", "n", "gate   ctlb    vss     vss",     0.5,   0.13,  1),
+        ("xmpass","n", "gate    ctl     cmfb    vss",   5.6,   1.0,   1),
+        ("xmpull","n", "gate    ctlb    vss     vss",   0.5,   0.13,  1),
     ],
     "opamp_gm1": [
-        ("xmat",  "p", "tail    on      vdd     vdd",     20.0,  0.5,   4),
-        ("xmap",  "p", "o1n     inp     tail    tail",    26.0,  0.4,   2),
-        ("xman",  "p", "o1p     inn     tail    tail",    26.0,  0.4,   2),
-        ("xmdt",  "p", "taild   off     vdd     vdd",     20.0,  0.5,   4),
-        ("xmdp",  "p", "vss     inp     taild   taild",   26.0,  0.4,   2),
-        ("xmdn",  "p", "vss     inn     taild   taild",   26.0,  0.4,   2),
-        ("xmlp",  "n", "np      lg      vss     vss",     8.0,   1.0,   4),
-        ("xmln",  "n", "nn      lg      vss     vss",     8.0,   1.0,   4),
-        ("xmcp",  "n", "o1p     vcn     np      vss",     4.0,   0.2,   2),
-        ("xmcn",  "n", "o1n     vcn     nn      vss",     4.0,   0.2,   2),
+        ("xmat",  "p", "tail    on      vdd     vdd",   28.0,  0.5,   4),
+        ("xmap",  "p", "o1n     inp     tail    tail",  36.4,  0.4,   2),
+        ("xman",  "p", "o1p     inn     tail    tail",  36.4,  0.4,   2),
+        ("xmdt",  "p", "taild   off     vdd     vdd",   28.0,  0.5,   4),
+        ("xmdp",  "p", "vss     inp     taild   taild", 36.4,  0.4,   2),
+        ("xmdn",  "p", "vss     inn     taild   taild", 36.4,  0.4,   2),
+        ("xmlp",  "n", "np      lg      vss     vss",   11.2,  1.0,   4),
+        ("xmln",  "n", "nn      lg      vss     vss",   11.2,  1.0,   4),
+        ("xmcp",  "n", "o1p     vcn     np      vss",   28.0,  0.2,   4),
+        ("xmcn",  "n", "o1n     vcn     nn      vss",   28.0,  0.2,   4),
     ],
     "opamp_gm2": [
-        ("xmat",  "p", "tail    on      vdd     vdd",     50.0,  0.5,   10),
-        ("xmap",  "p", "outp    o1n     tail    tail",    27.0,  0.2,   3),
-        ("xman",  "p", "outn    o1p     tail    tail",    27.0,  0.2,   3),
-        ("xmft",  "p", "tailf   on      vdd     vdd",     65.0,  0.5,   13),
-        ("xmfp",  "p", "outp    inn     tailf   tailf",   52.0,  0.2,   6),
-        ("xmfn",  "p", "outn    inp     tailf   tailf",   52.0,  0.2,   6),
-        ("xmdt",  "p", "taild   off     vdd     vdd",     50.0,  0.5,   10),
-        ("xmdp",  "p", "vss     o1n     taild   taild",   27.0,  0.2,   3),
-        ("xmdn",  "p", "vss     o1p     taild   taild",   27.0,  0.2,   3),
-        ("xmet",  "p", "taile   off     vdd     vdd",     65.0,  0.5,   13),
-        ("xmep",  "p", "vss     inn     taile   taile",   52.0,  0.2,   6),
-        ("xmen",  "p", "vss     inp     taile   taile",   52.0,  0.2,   6),
-        ("xmlp",  "n", "outp    lg      vss     vss",     23.0,  1.0,   23),
-        ("xmln",  "n", "outn    lg      vss     vss",     23.0,  1.0,   23),
+        ("xmat",  "p", "tail    on      vdd     vdd",   70.0,  0.5,   10),
+        ("xmap",  "p", "outp    o1n     tail    tail",  37.8,  0.2,   3),
+        ("xman",  "p", "outn    o1p     tail    tail",  37.8,  0.2,   3),
+        ("xmft",  "p", "tailf   on      vdd     vdd",   91.0,  0.5,   13),
+        ("xmfp",  "p", "outp    inn     tailf   tailf", 72.8,  0.2,   8),
+        ("xmfn",  "p", "outn    inp     tailf   tailf", 72.8,  0.2,   8),
+        ("xmdt",  "p", "taild   off     vdd     vdd",   70.0,  0.5,   10),
+        ("xmdp",  "p", "vss     o1n     taild   taild", 37.8,  0.2,   3),
+        ("xmdn",  "p", "vss     o1p     taild   taild", 37.8,  0.2,   3),
+        ("xmet",  "p", "taile   off     vdd     vdd",   91.0,  0.5,   13),
+        ("xmep",  "p", "vss     inn     taile   taile", 72.8,  0.2,   8),
+        ("xmen",  "p", "vss     inp     taile   taile", 72.8,  0.2,   8),
+        ("xmlp",  "n", "outp    lg      vss     vss",   32.2,  1.0,   23),
+        ("xmln",  "n", "outn    lg      vss     vss",   32.2,  1.0,   23),
     ],
     "opamp_gmx": [
-        ("xmat",  "p", "tail    on      vdd     vdd",     25.0,  0.5,   5),
-        ("xmap",  "p", "outp    o1n     tail    tail",    14.0,  0.2,   2),
-        ("xman",  "p", "outn    o1p     tail    tail",    14.0,  0.2,   2),
-        ("xmft",  "p", "tailf   on      vdd     vdd",     25.0,  0.5,   5),
-        ("xmfp",  "p", "outp    inn     tailf   tailf",   20.0,  0.2,   2),
-        ("xmfn",  "p", "outn    inp     tailf   tailf",   20.0,  0.2,   2),
-        ("xmdt",  "p", "taild   off     vdd     vdd",     25.0,  0.5,   5),
-        ("xmdp",  "p", "vss     o1n     taild   taild",   14.0,  0.2,   2),
-        ("xmdn",  "p", "vss     o1p     taild   taild",   14.0,  0.2,   2),
-        ("xmet",  "p", "taile   off     vdd     vdd",     25.0,  0.5,   5),
-        ("xmep",  "p", "vss     inn     taile   taile",   20.0,  0.2,   2),
-        ("xmen",  "p", "vss     inp     taile   taile",   20.0,  0.2,   2),
-        ("xmlp",  "n", "outp    lg      vss     vss",     2.0,   1.0,   2),
-        ("xmln",  "n", "outn    lg      vss     vss",     2.0,   1.0,   2),
+        ("xmat",  "p", "tail    on      vdd     vdd",   25.0,  0.5,   5),
+        ("xmap",  "p", "outp    o1n     tail    tail",  14.0,  0.2,   2),
+        ("xman",  "p", "outn    o1p     tail    tail",  14.0,  0.2,   2),
+        ("xmft",  "p", "tailf   on      vdd     vdd",   25.0,  0.5,   5),
+        ("xmfp",  "p", "outp    inn     tailf   tailf", 20.0,  0.2,   2),
+        ("xmfn",  "p", "outn    inp     tailf   tailf", 20.0,  0.2,   2),
+        ("xmlp",  "n", "outp    lg      vss     vss",   2.0,   1.0,   2),
+        ("xmln",  "n", "outn    lg      vss     vss",   2.0,   1.0,   2),
     ],
     "opamp_core": [
-        ("xmbias", "p", "ibias  ibias   vdd     vdd",     10.0,  0.5,   2),
-        ("xmvt",  "p", "vcn     on0     vdd     vdd",     5.0,   0.5,   1),
-        ("xmvd",  "n", "vcn     vcn     vss     vss",     0.25,  0.2,   1),
-        ("xmct1", "p", "ct1     on0     vdd     vdd",     5.0,   0.5,   1),
-        ("xmcs1a", "p", "cs1    o1p     ct1     ct1",     1.0,   0.3,   1),
-        ("xmcs1b", "p", "cs1    o1n     ct1     ct1",     1.0,   0.3,   1),
-        ("xmcr1a", "p", "cm1    vocm    ct1     ct1",     1.0,   0.3,   1),
-        ("xmcr1b", "p", "cm1    vocm    ct1     ct1",     1.0,   0.3,   1),
-        ("xmck1a", "n", "cs1    vcn     ns1     vss",     1.0,   0.2,   1),
-        ("xmck1b", "n", "cm1    vcn     nr1     vss",     9.0,   0.2,   3),
-        ("xmcd1a", "n", "ns1    cs1     vss     vss",     2.0,   1.0,   1),
-        ("xmcd1b", "n", "nr1    cm1     vss     vss",     18.0,  1.0,   9),
-        ("xmcx1", "p", "cx1     on0     vdd     vdd",     20.0,  0.5,   4),
-        ("xmcy1", "p", "cm1     vocm    cx1     cx1",     40.0,  0.4,   4),
-        ("xmct2", "p", "ct2     on0     vdd     vdd",     10.0,  0.5,   2),
-        ("xmcs2", "p", "cs2     cms     ct2     ct2",     10.0,  0.3,   1),
-        ("xmcr2", "p", "cm2     vocm    ct2     ct2",     10.0,  0.3,   1),
-        ("xmcd2a", "n", "cs2    cs2     vss     vss",     2.0,   1.0,   2),
-        ("xmcd2b", "n", "cm2    cm2     vss     vss",     2.0,   1.0,   2),
+        ("xmbias","p", "ibias   ibias   vdd     vdd",   14.0,  0.5,   2),
+        ("xmvt",  "p", "vcn     on0     vdd     vdd",   14.0,  0.5,   2),
+        ("xmvc",  "n", "vcn     vcn     vx      vss",   1.4,   0.2,   1),
+        ("xmvl",  "n", "vx      vcn     vss     vss",   11.2,  1.0,   4),
+        ("xmct1", "p", "ct1     on0     vdd     vdd",   16.8,  0.5,   4),
+        ("xmcs1a","p", "cs1     o1p     ct1     ct1",   8.4,   0.3,   2),
+        ("xmcs1b","p", "cs1     o1n     ct1     ct1",   8.4,   0.3,   2),
+        ("xmcr1a","p", "cm1     vocm    ct1     ct1",   8.4,   0.3,   2),
+        ("xmcr1b","p", "cm1     vocm    ct1     ct1",   8.4,   0.3,   2),
+        ("xmcd1a","n", "cs1     cs1     vss     vss",   5.6,   1.0,   2),
+        ("xmck1b","n", "cm1     vcn     nr1     vss",   63.0,  0.2,   9),
+        ("xmcd1b","n", "nr1     cm1     vss     vss",   25.2,  1.0,   9),
+        ("xmcx1", "p", "cx1     on0     vdd     vdd",   23.1,  0.5,   3),
+        ("xmcy1", "p", "cm1     vocm    cx1     cx1",   56.0,  0.4,   4),
+        ("xmct2", "p", "ct2     on0     vdd     vdd",   14.0,  0.5,   2),
+        ("xmcs2", "p", "cs2     cms     ct2     ct2",   14.0,  0.3,   1),
+        ("xmcr2", "p", "cm2     vocm    ct2     ct2",   14.0,  0.3,   1),
+        ("xmcd2a","n", "cs2     cs2     vss     vss",   2.8,   1.0,   2),
+        ("xmcd2b","n", "cm2     cm2     vss     vss",   2.8,   1.0,   2),
     ],
 }
 
 # name    plus     minus   w      l
 RESISTORS = [
-    ("xrs1", "outp", "cms",  0.5,   200.0),
-    ("xrs2", "outn", "cms",  0.5,   200.0),
+    ("xrs1", "outp", "cms",  0.5,   143.0),
+    ("xrs2", "outn", "cms",  0.5,   143.0),
 ]
 
 # name    top      bottom  w      l
 CAPACITORS = [
-    ("xcs1", "outp", "cms",  5.8,   5.8),
-    ("xcs2", "outn", "cms",  5.8,   5.8),
+    ("xcs1", "outp", "cms",  6.86,  6.86),
+    ("xcs2", "outn", "cms",  6.86,  6.86),
 ]
 
 PORTS = "inp inn outp outn vocm ibias en u1 u2 fix vdd vss cm1 cm1g cm2 cm2g".split()
@@ -129,7 +123,7 @@ SUBCIRCUITS = {
     "opamp_load_switch": "ctl ctlb cmfb gate vss",
     "opamp_gm1":         "inp inn o1p o1n on off lg vcn vdd vss",
     "opamp_gm2":         "inp inn o1p o1n outp outn on off lg vdd vss",
-    "opamp_gmx":         "inp inn o1p o1n outp outn on off lg vdd vss",
+    "opamp_gmx":         "inp inn o1p o1n outp outn on lg vdd vss",
 }
 
 # instance  subcircuit            nets
@@ -143,7 +137,6 @@ INSTANCES = [
     ("xnor2",  "opamp_nor",         "u2 enb d2 vdd vss"),
     ("xnandx", "opamp_nand",        "fix en sxb vdd vss"),
     ("xinvx",  "opamp_inv",         "sxb sx vdd vss"),
-    ("xnorx",  "opamp_nor",         "fix enb dx vdd vss"),
     ("xton0",  "opamp_tail_switch", "en ibias on0 vdd vss"),
     ("xton1",  "opamp_tail_switch", "s1 ibias on1 vdd vss"),
     ("xtoff1", "opamp_tail_switch", "d1 ibias off1 vdd vss"),
@@ -154,7 +147,6 @@ INSTANCES = [
     ("xlg12",  "opamp_load_switch", "s2 s2b cm1g lg12 vss"),
     ("xlg22",  "opamp_load_switch", "s2 s2b cm2g lg22 vss"),
     ("xtonx",  "opamp_tail_switch", "sx ibias onx vdd vss"),
-    ("xtoffx", "opamp_tail_switch", "dx ibias offx vdd vss"),
     ("xlg2x",  "opamp_load_switch", "sx sxb cm2g lg2x vss"),
     ("xa0",    "opamp_gm1",         "inp inn o1p o1n on0 vdd cm1g vcn vdd vss"),
     ("xa1",    "opamp_gm1",         "inp inn o1p o1n on1 off1 lg11 vcn vdd vss"),
@@ -164,7 +156,7 @@ INSTANCES = [
     ("xb1",    "opamp_gm2",         "inp inn o1p o1n outp outn on1 off1 lg21 vdd vss"),
     ("xb2",    "opamp_gm2",         "inp inn o1p o1n outp outn on2 off2 lg22 vdd vss"),
     ("xb3",    "opamp_gm2",         "inp inn o1p o1n outp outn on2 off2 lg22 vdd vss"),
-    ("xbx",    "opamp_gmx",         "inp inn o1p o1n outp outn onx offx lg2x vdd vss"),
+    ("xbx",    "opamp_gmx",         "inp inn o1p o1n outp outn onx lg2x vdd vss"),
 ]
 
 # ---------------------------------------------------------------------------
@@ -192,10 +184,17 @@ UNIT_GROUPS = {
         ("vdd",   ["xmft", "xmet"]),
     ],
 }
-UNIT_GROUPS["opamp_gmx"] = UNIT_GROUPS["opamp_gm2"]
+UNIT_GROUPS["opamp_gmx"] = [
+    ("tail",  ["pair:xmap:xman"]),
+    ("vdd",   ["xmat"]),
+    (None,    ["xmlp", "xmln"]),
+    NEWLINE,
+    ("tailf", ["pair:xmfp:xmfn"]),
+    ("vdd",   ["xmft"]),
+]
 
-GATES = ["xinv0", "xnand1", "xinv1", "xnor1", "xnand2", "xinv2", "xnor2", "xnandx", "xinvx", "xnorx"]
-TAILS = ["xton0", "xton1", "xtoff1", "xton2", "xtoff2", "xtonx", "xtoffx"]
+GATES = ["xinv0", "xnand1", "xinv1", "xnor1", "xnand2", "xinv2", "xnor2", "xnandx", "xinvx"]
+TAILS = ["xton0", "xton1", "xtoff1", "xton2", "xtoff2", "xtonx"]
 LOADS = ["xlg11", "xlg21", "xlg12", "xlg22", "xlg2x"]
 
 # rows of the core's own devices and of the small gates, drawn flat
@@ -206,7 +205,7 @@ FLAT_ROWS = {
     ],
     "row_tails": [
         ("vdd",  [f"{i}.*p" for i in TAILS] + ["xmbias", "xmvt"]),
-        (None,   [f"{i}.*n" for i in TAILS] + ["xmvd"]),
+        (None,   [f"{i}.*n" for i in TAILS] + ["xmvc", "xmvl"]),
     ],
     "row_loads": [
         (None,   [f"{i}.*n" for i in LOADS]),
@@ -216,7 +215,7 @@ FLAT_ROWS = {
         ("ct1",  ["xmcs1a", "xmcs1b", "xmcr1a", "xmcr1b"]),
         ("cx1",  ["xmcy1"]),
         ("ct2",  ["xmcs2", "xmcr2"]),
-        (None,   ["xmck1a", "xmck1b", "xmcd1a", "xmcd1b", "xmcd2a", "xmcd2b"]),
+        (None,   ["xmck1b", "xmcd1a", "xmcd1b", "xmcd2a", "xmcd2b"]),
     ],
 }
 # bands from the bottom up; a row right of a unit runs its tracks above the unit's
