@@ -6,15 +6,15 @@
 * Reference branches and capacitor for the ideal code
 * ---------------------------------------------------------------------
 * One unit branch at code 0 and one at code 31, both 25 mV above vocm,
-* and a 2.5 pF square charged by 1 uA. They come after the calibration
+* and a 3.5 pF square charged by 1.4 uA. They come after the calibration
 * path so that they do not shift its mismatch draws.
 vrefb     refb   0      {vdd/3}
 vref0     ref0   0      {vdd/3+0.025}
 vref31    ref31  0      {vdd/3+0.025}
 xref0     ref0   refb   vdd    vdd    vdd    vdd    vdd    vdd    0 rbranch
 xref31    ref31  refb   0      0      0      0      0      vdd    0 rbranch
-xcref     cref   0      cap_cmim w=40.77u l=40.77u
-icref     0      cref   pulse(0 1u 100n 1n 1n 10u 20u)
+xcref     cref   0      cap_cmim w=48.24u l=48.24u
+icref     0      cref   pulse(0 1.4u 100n 1n 1n 10u 20u)
 rcref     cref   0      1g
 
 * ---------------------------------------------------------------------
@@ -135,10 +135,10 @@ while bit le 5
 end
 print ramp_lo_v ramp_hi_v drift_mv
 
-* ideal code: four branches on 2.5 pF give 200 ns
+* ideal code: four branches on 3.5 pF give 200 ns
 meas tran cref_1us find v(cref) at=1.1u
 meas tran cref_2us find v(cref) at=2.1u
-let cap_pf    = 1e-6*1e-6/(cref_2us - cref_1us)*1e12
+let cap_pf    = 1.4e-6*1e-6/(cref_2us - cref_1us)*1e12
 meas tran i_code0  find i(vref0)  at=1u
 meas tran i_code31 find i(vref31) at=1u
 let r_code0   = -0.025/i_code0

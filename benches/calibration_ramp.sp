@@ -26,9 +26,9 @@ ven       en     0      pwl(0 0 100p {vdd})
 xcal      vdd t0 t1 t2 t3 t4 load cal_en rst clk cmp_en cmp ib1 ib2 ib3 vocm vdd 0 calpath
 
 * the filter opamps hold about 0.4 V of PMOS diode on each bias line
-rib1      ib1    vdd    20k
-rib2      ib2    vdd    20k
-rib3      ib3    vdd    20k
+rib1      ib1    vdd    14.29k
+rib2      ib2    vdd    14.29k
+rib3      ib3    vdd    14.29k
 
 * ---------------------------------------------------------------------
 * Search logic through d_cosim, driven out from the ramping supply

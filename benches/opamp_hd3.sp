@@ -10,9 +10,9 @@ opamp_hd3
 * ---------------------------------------------------------------------
 .param nu    = 1
 .param fixon = 0
-.param r0    = {20k/nu}
-.param cf    = 2.4p
-.param cvg   = 1.14p
+.param r0    = {14.29k/nu}
+.param cf    = 3.36p
+.param cvg   = 1.596p
 .param cwire = 0.1p
 .param vcm   = {0.4*vdd/1.2}
 .param vu1   = {vdd*(nu>1.5)}
@@ -32,7 +32,7 @@ opamp_hd3
 * Lossy integrator
 * ---------------------------------------------------------------------
 vdd     vdd     0       {vdd}
-ib      ib      0       20u
+ib      ib      0       28u
 vcm     cm      0       {vcm}
 ven     en      0       {vdd}
 vu1     u1      0       {vu1}

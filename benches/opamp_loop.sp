@@ -62,7 +62,7 @@ vref31  ref31   0       {vdd/3+0.025}
 xref0   ref0    refb    vdd vdd vdd vdd vdd vdd 0 rbranch
 xref31  ref31   refb    0 0 0 0 0 vdd 0 rbranch
 vcref   cref    0       dc 0 ac 0
-xcref   cref    0       cap_cmim w=40.77u l=40.77u
+xcref   cref    0       cap_cmim w=48.24u l=48.24u
 
 * ---------------------------------------------------------------------
 * OA1: input, damping, feedback from OA2, return to ground

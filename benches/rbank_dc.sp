@@ -85,7 +85,7 @@ end
 
 * steps at 20 MHz, against 0.0177 Ru/4 and against the mean step
 let steps     = rbank[1,31] - rbank[0,30]
-let ideal     = 0.0177*20e3/4
+let ideal     = 0.0177*14.29e3/4
 let meanstep  = (rbank[31] - rbank[0])/31
 let nonmonotonic_steps = length(steps)*mean(steps le 0)
 let step_error_max_pct = 100*vecmax(abs(steps/ideal - 1))

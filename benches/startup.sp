@@ -20,10 +20,10 @@ xbias  vdd t0 t1 t2 t3 vdd load ibias1 ibias2 ibias3 ibias4 vocm vdd 0 gm_bias
 * Opamp bias diodes
 * ---------------------------------------------------------------------
 vsense vdd  d1  0
-xd1    ibias1  ibias1  d1   d1   sg13_lv_pmos  w=4u  l=0.5u  ng=1  as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
-xd2    ibias2  ibias2  vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1  as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
-xd3    ibias3  ibias3  vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1  as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
-xd4    ibias4  ibias4  vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1  as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
+xd1    ibias1  ibias1  d1   d1   sg13_lv_pmos  w=5.6u  l=0.5u  ng=1  as=1.624p  ad=1.624p  ps=11.78u  pd=11.78u
+xd2    ibias2  ibias2  vdd  vdd  sg13_lv_pmos  w=5.6u  l=0.5u  ng=1  as=1.624p  ad=1.624p  ps=11.78u  pd=11.78u
+xd3    ibias3  ibias3  vdd  vdd  sg13_lv_pmos  w=5.6u  l=0.5u  ng=1  as=1.624p  ad=1.624p  ps=11.78u  pd=11.78u
+xd4    ibias4  ibias4  vdd  vdd  sg13_lv_pmos  w=5.6u  l=0.5u  ng=1  as=1.624p  ad=1.624p  ps=11.78u  pd=11.78u
 
 .options method=gear reltol=1e-4
 

@@ -30,9 +30,9 @@ xrn4     sn3 inp tn0 tn1 tn2 tn3 tn4 vdd vss rbranch lead=1
 * ---------------------------------------------------------------------
 * Integrating capacitors
 * ---------------------------------------------------------------------
-* 2.5 pF: 200 ns with four unit branches at T = 1
-xcp      rampp inn cap_cmim w=40.77u l=40.77u
-xcn      rampn inp cap_cmim w=40.77u l=40.77u
+* 3.5 pF: 200 ns with four unit branches at T = 1
+xcp      rampp inn cap_cmim w=48.24u l=48.24u
+xcn      rampn inp cap_cmim w=48.24u l=48.24u
 
 * ---------------------------------------------------------------------
 * Wire estimates

@@ -18,15 +18,15 @@
 * whatever the divider ratio. The taps only set the common mode (vdd/3).
 xcalenn   calenb cal_en vss    vss    sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xcalenp   calenb cal_en vdd    vdd    sg13_lv_pmos w=1.00u l=0.13u ng=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u
-* top switch: 0.2 kohm, off leaves both taps at vss and the strings idle
-xdivsw    dtop   calenb vdd    vdd    sg13_lv_pmos w=8.00u l=0.13u ng=2 as=2.320p ad=1.160p ps=10.16u pd=5.16u
-* six 4 kohm units: hi is 3 units over vss, lo is 1 unit
-xdiv1     dtop   d1     vss    rppd   w=1u l=13u b=0
-xdiv2     d1     d2     vss    rppd   w=1u l=13u b=0
-xdiv3     d2     hi     vss    rppd   w=1u l=13u b=0
-xdiv4     hi     d4     vss    rppd   w=1u l=13u b=0
-xdiv5     d4     lo     vss    rppd   w=1u l=13u b=0
-xdiv6     lo     vss    vss    rppd   w=1u l=13u b=0
+* top switch: 0.14 kohm, off leaves both taps at vss and the strings idle
+xdivsw    dtop   calenb vdd    vdd    sg13_lv_pmos w=11.2u l=0.13u ng=2 as=3.248p ad=1.624p ps=14.22u pd=7.22u
+* six 2.9 kohm units: hi is 3 units over vss, lo is 1 unit
+xdiv1     dtop   d1     vss    rppd   w=1.4u l=13u b=0
+xdiv2     d1     d2     vss    rppd   w=1.4u l=13u b=0
+xdiv3     d2     hi     vss    rppd   w=1.4u l=13u b=0
+xdiv4     hi     d4     vss    rppd   w=1.4u l=13u b=0
+xdiv5     d4     lo     vss    rppd   w=1.4u l=13u b=0
+xdiv6     lo     vss    vss    rppd   w=1.4u l=13u b=0
 
 * ---------------------------------------------------------------------
 * Reset flop, rising edge
@@ -91,33 +91,33 @@ xrampp    rampb  ramp   vdd    vdd    sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.580
 * Transmission gates
 * ---------------------------------------------------------------------
 * feedback gates: small, because their charge lands on the capacitors
-xfpn      outp   res    inn    vss    sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xfpp      outp   resb   inn    vdd    sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u
-xfnn      outn   res    inp    vss    sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xfnp      outn   resb   inp    vdd    sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u
+xfpn      outp   res    inn    vss    sg13_lv_nmos w=1.40u l=0.13u ng=1 as=0.406p ad=0.406p ps=3.38u pd=3.38u
+xfpp      outp   resb   inn    vdd    sg13_lv_pmos w=2.80u l=0.13u ng=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u
+xfnn      outn   res    inp    vss    sg13_lv_nmos w=1.40u l=0.13u ng=1 as=0.406p ad=0.406p ps=3.38u pd=3.38u
+xfnp      outn   resb   inp    vdd    sg13_lv_pmos w=2.80u l=0.13u ng=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u
 
 * Bypass capacitors across the feedback gates. In reset the gate
 * resistance and the opamp's input capacitance made a pole inside the
 * follower loop (32 degrees with the extracted opamp). The bypass holds
 * the loop at higher frequencies and, being parallel to the integrating
 * capacitor in the ramp, moves no charge at the crossing.
-xcbp      outp   inn    cap_cmim w=18.2u l=18.2u   $ 0.5 pF, a fifth of the integrating capacitor
-xcbn      outn   inp    cap_cmim w=18.2u l=18.2u
+xcbp      outp   inn    cap_cmim w=21.53u l=21.53u   $ 0.7 pF, a fifth of the integrating capacitor
+xcbn      outn   inp    cap_cmim w=21.53u l=21.53u
 
 * Tap gates. The hi tap sits at vdd/2, where neither device of a plain
 * gate has overdrive at slow_cold (46 kohm for 2/4 um). Wide devices with
-* the PMOS well on the tap give 3 kohm there and settle the 0.4 V step of
+* the PMOS well on the tap give 2.1 kohm there and settle the 0.4 V step of
 * the reset in its two clocks.
-xtpn      rampp  res    lo     vss    sg13_lv_nmos w=4.00u l=0.13u ng=2 as=0.870p ad=0.580p ps=6.87u pd=4.58u
-xtpp      rampp  resb   lo     vdd    sg13_lv_pmos w=4.00u l=0.13u ng=2 as=0.870p ad=0.580p ps=6.87u pd=4.58u
-xtnn      rampn  res    hi     vss    sg13_lv_nmos w=8.00u l=0.13u ng=4 as=1.740p ad=1.160p ps=11.16u pd=7.16u
-xtnp      rampn  resb   hi     hi     sg13_lv_pmos w=16.0u l=0.30u ng=4 as=3.480p ad=2.320p ps=17.74u pd=11.16u
+xtpn      rampp  res    lo     vss    sg13_lv_nmos w=5.60u l=0.13u ng=2 as=1.218p ad=0.812p ps=9.62u pd=6.41u
+xtpp      rampp  resb   lo     vdd    sg13_lv_pmos w=5.60u l=0.13u ng=2 as=1.218p ad=0.812p ps=9.62u pd=6.41u
+xtnn      rampn  res    hi     vss    sg13_lv_nmos w=11.2u l=0.13u ng=4 as=2.436p ad=1.624p ps=15.62u pd=10.02u
+xtnp      rampn  resb   hi     hi     sg13_lv_pmos w=22.4u l=0.30u ng=4 as=4.872p ad=3.248p ps=24.84u pd=15.62u
 
 * output gates: the capacitor current crosses them, wells on the ramp nodes
-xopn      outp   ramp   rampp  vss    sg13_lv_nmos w=8.00u l=0.13u ng=4 as=1.740p ad=1.160p ps=11.16u pd=7.16u
-xopp      outp   rampb  rampp  rampp  sg13_lv_pmos w=16.0u l=0.30u ng=4 as=3.480p ad=2.320p ps=17.74u pd=11.16u
-xonn      outn   ramp   rampn  vss    sg13_lv_nmos w=8.00u l=0.13u ng=4 as=1.740p ad=1.160p ps=11.16u pd=7.16u
-xonp      outn   rampb  rampn  rampn  sg13_lv_pmos w=16.0u l=0.30u ng=4 as=3.480p ad=2.320p ps=17.74u pd=11.16u
+xopn      outp   ramp   rampp  vss    sg13_lv_nmos w=11.2u l=0.13u ng=4 as=2.436p ad=1.624p ps=15.62u pd=10.02u
+xopp      outp   rampb  rampp  rampp  sg13_lv_pmos w=22.4u l=0.30u ng=4 as=4.872p ad=3.248p ps=24.84u pd=15.62u
+xonn      outn   ramp   rampn  vss    sg13_lv_nmos w=11.2u l=0.13u ng=4 as=2.436p ad=1.624p ps=15.62u pd=10.02u
+xonp      outn   rampb  rampn  rampn  sg13_lv_pmos w=22.4u l=0.30u ng=4 as=4.872p ad=3.248p ps=24.84u pd=15.62u
 
 * ---------------------------------------------------------------------
 * Wire estimates

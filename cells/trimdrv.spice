@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------
 * trimdrv.spice    inverting drivers for the trim switch gates
 * ---------------------------------------------------------------------
-* Each output carries about 1.5 pF of switch gates from 16 banks. The
-* load is static, so 1 um / 2 um inverters with edges near 10 ns serve.
+* Each output carries about 2.1 pF of switch gates from 16 banks. The
+* load is static, so 1 um / 2 um inverters with edges near 14 ns serve.
 
 .subckt trimdrv t0 t1 t2 t3 t4 tn0 tn1 tn2 tn3 tn4 vdd vss
 

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------
 * unitdrv.spice    buffers for the unit enables u1 and u2
 * ---------------------------------------------------------------------
-* u1 carries 16 bank enable switches and u2 32, about 0.2 and 0.4 pF of
+* u1 carries 16 bank enable switches and u2 32, about 0.28 and 0.56 pF of
 * gates with the opamp control gates. The load is static between
 * settings, so two inverters per line with edges of a few ns serve.
 

@@ -26,17 +26,17 @@ FULL_SCALE_VPPD = 0.8
 NOISE_BAND = (1e4, 40e6)
 
 # block deck loads, a side, and analysis frequencies
-LOAD_R = 10e3
-LOAD_C = 2.5e-12
+LOAD_R = 7.143e3
+LOAD_C = 3.5e-12
 FIXED_R = 10e3
 FIXED_C = 1e-12
 BANK_F = 10e6
 CAP_F = 1e6
 
 # integrator of model_cubic.cir, a side, at one unit
-HD3_R = 20e3
-HD3_CF = 2.4e-12
-HD3_CVG = 1.14e-12
+HD3_R = 14.29e3
+HD3_CF = 3.36e-12
+HD3_CVG = 1.596e-12
 HD3_CWIRE = 0.1e-12
 HD3_PEAK = FULL_SCALE_VPPD / 2
 HD3_PERIODS = 4

@@ -23,6 +23,9 @@ CORE = ROOT / "cells" / "kitrac_core.spice"
 # the code that the calibration finds at tt (ideal code 14.26)
 CODE = 15
 
+# 20 MHz resistor of the ladder, a quarter of the 14.29 kohm unit branch
+LADDER_R = 3.571e3
+
 
 class TypicalRun(bench.Run):
     """A run folder at tt with the extracted opamp, outside signoff."""
@@ -47,12 +50,13 @@ class TypicalRun(bench.Run):
 
 
 def param_lines(capacitors, rms):
-    ladder_values = ladder.capacitors(20e6, 5e3)
+    ladder_values = ladder.capacitors(20e6, LADDER_R)
+    first, second, third = (1e12 * value for value in ladder_values)
     lines = ["* Fitted by tools/fit_caps.py on the filter's model at tt and code 15,",
              "* the code that the calibration finds there, with the model's",
              "* parameters from the extracted opamp, all three settings at once",
-             f"* ({rms:.3f} dB rms from the ladder). The ladder alone gives 1.140,",
-             "* 2.402 and 2.408 pF for 5 kohm."]
+             f"* ({rms:.3f} dB rms from the ladder). The ladder alone gives {first:.3f},",
+             f"* {second:.3f} and {third:.3f} pF for {LADDER_R / 1e3:.3f} kohm."]
     for k, (value, reference) in enumerate(zip(capacitors, ladder_values), 1):
         lines.append(f".param side_c{k} = {fit.side(value) * 1e6:.2f}u    "
                      f"$ {value * 1e12:.3f} pF, {value / reference:.4f} of the ladder")
