@@ -164,13 +164,13 @@ xb3     inp     inn     o1p     o1n     outp    outn    on2     off2    lg22    
 xbx     inp     inn     o1p     o1n     outp    outn    onx     lg2x    vdd     vss     opamp_gmx
 
 * cascode bias
-* A copy of one lower load under a cascode copy at twenty times the
+* Three fingers of a lower load under a cascode copy at twenty times the
 * cascode's current density. A copy at the cascode's own density tracks
 * Vdsat too steeply and leaves no room for the cascodes at fast_hot; the
 * denser copy keeps the loads near 60 mV beyond saturation at every corner.
 xmvt     vcn     on0     vdd     vdd     sg13_lv_pmos  w=14u     l=0.5u   ng=2  as=4.06p    ad=2.66p    ps=29.16u   pd=14.76u    $ 28 uA
 xmvc     vcn     vcn     vx      vss     sg13_lv_nmos  w=1.4u    l=0.2u   ng=1  as=0.406p   ad=0.406p   ps=3.38u    pd=3.38u
-xmvl     vx      vcn     vss     vss     sg13_lv_nmos  w=11.2u   l=1u     ng=4  as=2.688p   ad=2.128p   ps=18.72u   pd=12.72u    $ a lower load, in triode
+xmvl     vx      vcn     vss     vss     sg13_lv_nmos  w=8.4u    l=1u     ng=3  as=1.876p   ad=1.876p   ps=12.54u   pd=12.54u    $ three fingers of a lower load, in triode
 
 * first-stage common-mode loop
 * The sense tail is half the diode current, so the loop can move the loads

@@ -82,7 +82,7 @@ DEVICES = {
         ("xmbias","p", "ibias   ibias   vdd     vdd",   14.0,  0.5,   2),
         ("xmvt",  "p", "vcn     on0     vdd     vdd",   14.0,  0.5,   2),
         ("xmvc",  "n", "vcn     vcn     vx      vss",   1.4,   0.2,   1),
-        ("xmvl",  "n", "vx      vcn     vss     vss",   11.2,  1.0,   4),
+        ("xmvl",  "n", "vx      vcn     vss     vss",   8.4,   1.0,   3),
         ("xmct1", "p", "ct1     on0     vdd     vdd",   16.8,  0.5,   4),
         ("xmcs1a","p", "cs1     o1p     ct1     ct1",   8.4,   0.3,   2),
         ("xmcs1b","p", "cs1     o1n     ct1     ct1",   8.4,   0.3,   2),
