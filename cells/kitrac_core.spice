@@ -7,13 +7,14 @@
 * ---------------------------------------------------------------------------
 * Integrating capacitors, cap_cmim squares
 * ---------------------------------------------------------------------------
-* The squares of the last fit (tools/fit_caps.py at tt and code 15, 20 kohm
-* unit branch), each side times sqrt(1.4) for the unit branch of 14.29
-* kohm. They are not refitted on the opamp of the same scale yet. The
-* ladder alone gives 1.596, 3.362 and 3.372 pF for 3.571 kohm.
-.param side_c1 = 31.23u    $ 1.468 pF, 0.9196 of the ladder
-.param side_c2 = 46.10u    $ 3.195 pF, 0.9503 of the ladder
-.param side_c3 = 48.01u    $ 3.465 pF, 1.0277 of the ladder
+* Fitted by tools/fit_caps.py on the filter's model at tt and code 15,
+* the code that the calibration finds there, with the model's
+* parameters from the extracted opamp, all three settings at once
+* (0.027 dB rms from the ladder). The ladder alone gives 1.596,
+* 3.363 and 3.372 pF for 3.571 kohm.
+.param side_c1 = 31.23u    $ 1.468 pF, 0.9194 of the ladder
+.param side_c2 = 46.11u    $ 3.197 pF, 0.9506 of the ladder
+.param side_c3 = 47.97u    $ 3.459 pF, 1.0257 of the ladder
 
 .subckt kitrac_core inp inn outp outn clk en t0 t1 t2 t3 t4 load cal_en rst cmp_en cmp
 + u1 u2 vdd vss
