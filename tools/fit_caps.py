@@ -20,7 +20,7 @@ EXTRACTED = ROOT / "build" / "pex" / "opamp_core.spice"
 LEAVES = ["gm_bias", "rbranch", "trimdrv", "unitdrv", "comparator", "replica_front"]
 CORE = ROOT / "cells" / "kitrac_core.spice"
 
-# the code that the calibration finds at tt (ideal code 14.26)
+# the code that the calibration finds at tt (ideal code 14.18)
 CODE = 15
 
 # 20 MHz resistor of the ladder, a quarter of the 14.29 kohm unit branch
