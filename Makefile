@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER  ?= tt
 CONFIG  ?= signoff/kitrac.toml
 
-.PHONY: setup cosim model layout picture test whole signoff antennas fit model-sweep crossings hd3-floor calsweep flow clean
+.PHONY: setup cosim model layout picture test whole signoff antennas fit model-sweep crossings hd3-floor calsweep opsweep flow clean
 
 # ---------------------------------------------------------------------------
 # Set-up on a fresh machine
@@ -103,6 +103,14 @@ crossings: setup layout
 # ---------------------------------------------------------------------------
 calsweep: setup layout
 	$(PYTHON) tools/calsweep.py --corners tt,slow_cold --samples 30 --jobs 3
+
+# ---------------------------------------------------------------------------
+# Mismatch sweep of the opamp's operating point and HD3, outside CI (about 20 min, 2 cores)
+# ---------------------------------------------------------------------------
+# OPAMP_SCALE=1 runs opamp_op with the bias and banks of the opamp before
+# its 1.4 times scaling.
+opsweep: setup layout
+	$(PYTHON) tools/opsweep.py --corners tt,slow_cold --samples 30 --jobs 2 $(if $(OPAMP_SCALE),--scale $(OPAMP_SCALE))
 
 # ---------------------------------------------------------------------------
 # HD3 measurement floor at tt: tighter reltol, then half the swing

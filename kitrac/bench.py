@@ -75,7 +75,7 @@ class Run:
     def deck(self, name, parts, params, control=(), levels=None, nodesets=None, resets=False):
         lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",
                  f".include {self.header}", f".include {self.netlist}"]
-        levels = levels or level_paths()
+        levels = level_paths() if levels is None else levels
         lines += [f".include {level}" for level in levels]
         if nodesets:
             lines.append(f".include {nodesets}")
@@ -216,9 +216,12 @@ def printed(text, name):
     if len(values) != 1:
         raise BenchError(f"{len(values)} values of {name} in the log, one expected")
     try:
-        return float(values[0])
+        value = float(values[0])
     except ValueError:
-        raise BenchError(f"{name} = {values[0]} is not a number") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {values[0]} is not a number")
+    return value
 
 
 # ---------------------------------------------------------------------------
@@ -641,23 +644,30 @@ def saturation_devices(text, cell=DRAWN):
             for group in SATURATION_GROUPS}
 
 
-def saturation_lines(groups, start_us, stop_us, opamps=OPAMPS):
+def saturation_lines(groups, start_us, stop_us, opamps=OPAMPS, instance="xcore.{opamp}.xcore"):
     """save line and control lines that print, for every picked device of
     each opamp, its least Vds - Vdsat from start to stop and its current at
     the end. Each measure has its own name, because a failed one would keep
-    the value of the one before."""
+    the value of the one before.
+
+    instance is the path of the cell in the deck, with {opamp} standing for
+    each name of opamps. Without start_us the lines read the operating point
+    that the deck has just found, and each name of opamps only tags it."""
     devices = sorted({device[:2] for found in groups.values() for device in found})
     saves, lines = [], []
     for opamp in opamps:
         for name, kind in devices:
-            device = f"@n.xcore.{opamp}.xcore.{name}.nsg13_lv_{kind}mos"
+            device = f"@n.{instance.format(opamp=opamp)}.{name}.nsg13_lv_{kind}mos"
             tag = f"{opamp}_{name}"
             saves += [f"{device}[{value}]" for value in ("vds", "vdss", "ids")]
-            lines += [f"let vds_vdsat = {device}[vds] - {device}[vdss]",
-                      f"meas tran least_{tag} min vds_vdsat from={start_us:g}u to={stop_us:g}u",
-                      f"let margin_{tag} = least_{tag}",
-                      f"let current_{tag} = {device}[ids][length(vds_vdsat) - 1]",
-                      f"print margin_{tag} current_{tag}"]
+            if start_us is None:
+                lines += [f"let margin_{tag} = {device}[vds] - {device}[vdss]", f"let current_{tag} = {device}[ids]"]
+            else:
+                lines += [f"let vds_vdsat = {device}[vds] - {device}[vdss]",
+                          f"meas tran least_{tag} min vds_vdsat from={start_us:g}u to={stop_us:g}u",
+                          f"let margin_{tag} = least_{tag}",
+                          f"let current_{tag} = {device}[ids][length(vds_vdsat) - 1]"]
+            lines.append(f"print margin_{tag} current_{tag}")
     save = "save " + "\n+ ".join(" ".join(saves[index:index + 6]) for index in range(0, len(saves), 6))
     return save, lines
 

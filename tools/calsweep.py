@@ -23,23 +23,38 @@ class SweepError(Exception):
     """A sample did not run or printed no figures."""
 
 
-def read_sample(log):
-    """The figures that one sample printed as 'name = number'."""
+def read_log(log):
     if not log.exists():
         raise SweepError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    figures = {}
-    for name in FIGURES:
-        values = re.findall(rf"(?m)^{name} = (\S+)$", text)
-        if len(values) != 1:
-            raise SweepError(f"{len(values)} values of {name} in {log}")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            figures[name] = math.nan
-        if not math.isfinite(figures[name]):
-            raise SweepError(f"{name} = {values[0]} in {log} is not a number")
-    return figures
+    return log.read_text(errors="replace")
+
+
+def read_figure(text, name, log):
+    """The one value that a log printed as 'name = number'."""
+    values = re.findall(rf"(?m)^{name} = (\S+)$", text)
+    if len(values) != 1:
+        raise SweepError(f"{len(values)} values of {name} in {log}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SweepError(f"{name} = {values[0]} in {log} is not a number")
+    return value
+
+
+def read_sample(log, names=FIGURES):
+    """The figures that one sample printed as 'name = number'."""
+    text = read_log(log)
+    return {name: read_figure(text, name, log) for name in names}
+
+
+def spread(values):
+    """Mean and sigma of the samples; two at least."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise SweepError("fewer than two samples ran")
+    return float(values.mean()), float(values.std(ddof=1))
 
 
 def summary(errors):
@@ -47,20 +62,19 @@ def summary(errors):
 
     A code one step high leaves every resistor one step long, so the cutoff
     moves by -STEP for each step of code error."""
+    mean, sigma = spread(errors)
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 2:
-        raise SweepError("fewer than two samples ran")
-    mean = float(errors.mean())
-    sigma = float(errors.std(ddof=1))
     worst = float(errors[np.argmax(np.abs(errors))])
     low, high = sorted((-100 * STEP * (mean - 3 * sigma), -100 * STEP * (mean + 3 * sigma)))
     return {"mean": mean, "sigma": sigma, "worst": worst, "cutoff_low_pct": low, "cutoff_high_pct": high,
             "worst_cutoff_pct": -100 * STEP * worst}
 
 
-def sample_log(out, corner, sample):
-    found = sorted(Path(out).glob(f"**/{BENCH}/{corner}_sample_{sample}/command.log"))
-    return found[0] if found else Path(out) / BENCH / f"{corner}_sample_{sample}" / "command.log"
+def sample_log(out, corner, sample, bench=BENCH, name="command.log"):
+    """Log of one sample's run; signoff puts the settings of --at between corner and sample."""
+    found = sorted(path for pattern in (f"{corner}_sample_{sample}", f"{corner}_*_sample_{sample}")
+                   for path in Path(out).glob(f"**/{bench}/{pattern}/{name}"))
+    return found[0] if found else Path(out) / bench / f"{corner}_sample_{sample}" / name
 
 
 # ---------------------------------------------------------------------------
