@@ -184,7 +184,7 @@ xmcs1b   cs1     o1n     ct1     ct1     sg13_lv_pmos  w=8.4u    l=0.3u   ng=2  
 xmcr1a   cm1     vocm    ct1     ct1     sg13_lv_pmos  w=8.4u    l=0.3u   ng=2  as=2.436p   ad=1.596p   ps=17.96u   pd=9.16u
 xmcr1b   cm1     vocm    ct1     ct1     sg13_lv_pmos  w=8.4u    l=0.3u   ng=2  as=2.436p   ad=1.596p   ps=17.96u   pd=9.16u
 xmcd1a   cs1     cs1     vss     vss     sg13_lv_nmos  w=5.6u    l=1u     ng=2  as=1.624p   ad=1.064p   ps=12.36u   pd=6.36u
-xmck1b   cm1     vcn     nr1     vss     sg13_lv_nmos  w=63u     l=0.2u   ng=9  as=12.67p   ad=12.67p   ps=73.62u   pd=73.62u
+xmck1b   cm1     vcn     nr1     vss     sg13_lv_nmos  w=126u    l=0.2u   ng=18 as=25.34p   ad=23.94p   ps=147.24u  pd=132.84u   $ wide: little drop in triode
 xmcd1b   nr1     cm1     vss     vss     sg13_lv_nmos  w=25.2u   l=1u     ng=9  as=5.068p   ad=5.068p   ps=31.62u   pd=31.62u    $ 63 uA in fingers of the lower loads
 xmcx1    cx1     on0     vdd     vdd     sg13_lv_pmos  w=23.1u   l=0.5u   ng=3  as=5.159p   ad=5.159p   ps=32.14u   pd=32.14u    $ 46.2 uA
 xmcy1    cm1     vocm    cx1     cx1     sg13_lv_pmos  w=56u     l=0.4u   ng=4  as=13.44p   ad=10.64p   ps=85.92u   pd=57.52u

@@ -588,8 +588,11 @@ def whole_bench(run, figures):
 # vdd whose gate line a tail switch joins to ibias, a load an NMOS to vss
 # whose gate line a load switch joins to cm1g or cm2g (or the loop's own
 # line, cm1 or cm2), and a cascode an NMOS on the drain of a first-stage load.
+# The cascode whose drain is cm1 only holds the cm1 diode's drain near the
+# loads' drains and runs in triode at fast_hot by design, so it is printed
+# as a group of its own.
 SATURATION_GROUPS = {"tail": "tail", "first_load": "first-stage load", "first_cascode": "first-stage cascode",
-                     "second_load": "second-stage load"}
+                     "second_load": "second-stage load", "diode_cascode": "cm1 diode cascode"}
 SATURATION_PORTS = ["vdd", "vss", "ibias", "cm1", "cm1g", "cm2", "cm2g"]
 MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
@@ -635,8 +638,10 @@ def saturation_devices(text, cell=DRAWN):
              "first_load": from_rail("vss", "n", switched("cm1g") | {"cm1"}),
              "second_load": from_rail("vss", "n", switched("cm2g") | {"cm2"})}
     lower = {drain if source == "vss" else source for _, drain, _, source, _ in found["first_load"]}
-    found["first_cascode"] = [device for device in devices
-                              if device[4] == "n" and lower & {device[1], device[3]} and "vss" not in (device[1], device[3])]
+    cascodes = [device for device in devices
+                if device[4] == "n" and lower & {device[1], device[3]} and "vss" not in (device[1], device[3])]
+    found["diode_cascode"] = [device for device in cascodes if "cm1" in (device[1], device[3])]
+    found["first_cascode"] = [device for device in cascodes if device not in found["diode_cascode"]]
     empty = [SATURATION_GROUPS[group] for group in SATURATION_GROUPS if not found[group]]
     if empty:
         raise BenchError(f"no {', '.join(empty)} found in {cell}")

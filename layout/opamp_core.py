@@ -89,7 +89,7 @@ DEVICES = {
         ("xmcr1a","p", "cm1     vocm    ct1     ct1",   8.4,   0.3,   2),
         ("xmcr1b","p", "cm1     vocm    ct1     ct1",   8.4,   0.3,   2),
         ("xmcd1a","n", "cs1     cs1     vss     vss",   5.6,   1.0,   2),
-        ("xmck1b","n", "cm1     vcn     nr1     vss",   63.0,  0.2,   9),
+        ("xmck1b","n", "cm1     vcn     nr1     vss",   126.0, 0.2,   18),
         ("xmcd1b","n", "nr1     cm1     vss     vss",   25.2,  1.0,   9),
         ("xmcx1", "p", "cx1     on0     vdd     vdd",   23.1,  0.5,   3),
         ("xmcy1", "p", "cm1     vocm    cx1     cx1",   56.0,  0.4,   4),

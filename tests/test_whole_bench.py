@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases" / "saturation"
 STAND_IN = (CASES / "opamp_core.spice").read_text()
 
 GROUPS = {"tail": ["x10", "x18", "x20", "x3"], "first_load": ["x22", "x6", "x7"],
-          "second_load": ["x13", "x14", "x19"], "first_cascode": ["x23", "x8", "x9"]}
+          "second_load": ["x13", "x14", "x19"], "first_cascode": ["x8", "x9"], "diode_cascode": ["x23"]}
 
 
 def without(text, *devices):
@@ -49,7 +49,8 @@ def test_picking_ignores_inner_net_names():
     assert names(bench.saturation_devices(renamed)) == GROUPS
 
 
-@pytest.mark.parametrize("devices, group", [(["X8", "X9", "X23"], "first-stage cascode"),
+@pytest.mark.parametrize("devices, group", [(["X8", "X9"], "first-stage cascode"),
+                                            (["X23"], "cm1 diode cascode"),
                                             (["X3", "X10", "X18", "X20"], "tail"),
                                             (["X1", "X15"], "tail"),
                                             (["X6", "X7", "X22"], "first-stage load"),
