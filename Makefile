@@ -107,10 +107,8 @@ calsweep: setup layout
 # ---------------------------------------------------------------------------
 # Mismatch sweep of the opamp's operating point and HD3, outside CI (about 20 min, 2 cores)
 # ---------------------------------------------------------------------------
-# OPAMP_SCALE=1 runs opamp_op with the bias and banks of the opamp before
-# its 1.4 times scaling.
 opsweep: setup layout
-	$(PYTHON) tools/opsweep.py --corners tt,slow_cold --samples 30 --jobs 2 $(if $(OPAMP_SCALE),--scale $(OPAMP_SCALE))
+	$(PYTHON) tools/opsweep.py --corners tt,slow_cold --samples 30 --jobs 2
 
 # ---------------------------------------------------------------------------
 # HD3 measurement floor at tt: tighter reltol, then half the swing

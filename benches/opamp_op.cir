@@ -1,18 +1,37 @@
 * ---------------------------------------------------------------------------
 * opamp_op.cir    drawn opamp alone at OA1's operating point
 * ---------------------------------------------------------------------------
-* Parameters set by the bench: ibias, r0 (5 MHz), cf, cvg, nu (unit count),
-* u1v, u2v (setting), open (first-stage loop open) and drive (cm1g when open).
+* Parameters set by the bench: code (bias trim), r0 (5 MHz), cf, cvg, nu
+* (unit count), u1v, u2v (setting), open (first-stage loop open) and drive
+* (cm1g when open). The bench includes cells/gm_bias.spice.
 
 * ---------------------------------------------------------------------------
-* Supply, controls and bias
+* Supply and controls
 * ---------------------------------------------------------------------------
 vsup    vdd     0       {vdd}
 ven     en      0       {vdd}
+vload   load    0       {vdd}
 vu1     u1      0       {u1v*vdd}
 vu2     u2      0       {u2v*vdd}
 vfix    fix     0       0
-ib      ib      0       {ibias}
+vt0     t0      0       {vdd*(floor(code/1) - 2*floor(code/2))}
+vt1     t1      0       {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2     t2      0       {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3     t3      0       {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4     t4      0       {vdd*floor(code/16)}
+
+* ---------------------------------------------------------------------------
+* Constant-gm bias at the trim code
+* ---------------------------------------------------------------------------
+* The first output feeds the opamp, and the others run into vdd, each
+* through a 0 V source. vocm comes from the source, because R21 and R12
+* return to it and would load the bias's own divider, which drives only
+* gates in the filter.
+xbias   en t0 t1 t2 t3 t4 load bias1 bias2 bias3 bias4 divider vdd 0 gm_bias
+vib1    ib      bias1   dc 0
+vib2    vdd     bias2   dc 0
+vib3    vdd     bias3   dc 0
+vib4    vdd     bias4   dc 0
 vocm    cm      0       {vdd/3}
 
 * ---------------------------------------------------------------------------

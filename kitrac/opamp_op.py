@@ -9,18 +9,16 @@ from kitrac import bench
 from kitrac.bench import BenchError, printed
 
 # ---------------------------------------------------------------------------
-# Bias and integrator values
+# Trim code and integrator values
 # ---------------------------------------------------------------------------
-# The values are those of the opamp with every unit 1.4 times as wide and
-# its current 1.4 times as large; r0 is the 5 MHz bank, divided by the unit
-# count. `signoff sim --at opamp_scale=1` gives the values of the opamp
-# before that scaling. Each value goes with its power of the scale.
-SCALE = 1.4
+# trim codes found by the calibration deck at each corner
+CODES = {"tt": 15, "slow_cold": 5, "fast_hot": 27}
+
+# r0 is the 5 MHz bank, divided by the unit count
 VALUES = {
-    "ibias": (28e-6,          1),
-    "r0":    (20e3 / 1.4,    -1),
-    "cf":    (2.4e-12 * 1.4,  1),
-    "cvg":   (1.14e-12 * 1.4, 1),
+    "r0":  14.2857e3,
+    "cf":  3.36e-12,
+    "cvg": 1.596e-12,
 }
 
 # cm1g of the open first-stage loop, as fractions of vdd: each side's step,
@@ -29,18 +27,24 @@ DRIVES = {"high": (0.75, 1.0), "low": (0.1, 0.0)}
 SAME_CURRENT = 0.005
 RANGE_SETTING = "5mhz"
 FIRST_STAGE = ["o1p", "o1n"]
+BIAS = bench.ROOT / "cells" / "gm_bias.spice"
 
 
-def values():
-    """The table's values at the scale that the run asks for."""
-    text = os.environ.get("SIGNOFF_OPAMP_SCALE", "")
+def trim_code():
+    """The code of the bias, from `signoff sim --at code=N` or else the corner's in CODES."""
+    text = os.environ.get("SIGNOFF_CODE", "")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not text:
+        if corner not in CODES:
+            raise BenchError(f"no trim code is known at corner {corner or '(unset)'}; give one with --at code=N")
+        return CODES[corner], f"at {corner}"
     try:
-        scale = float(text) if text else SCALE
+        code = float(text)
     except ValueError:
-        raise BenchError(f"opamp_scale = {text} is not a number") from None
-    if not 0.5 <= scale <= 3:
-        raise BenchError(f"opamp_scale = {scale:g} is outside 0.5 to 3")
-    return {name: value * (scale / SCALE) ** power for name, (value, power) in VALUES.items()}, scale
+        code = math.nan
+    if not math.isfinite(code) or code != int(code) or not 0 <= code <= 31:
+        raise BenchError(f"code = {text} is not a five-bit code")
+    return int(code), f"set by --at at {corner or '(unset)'}"
 
 
 # ---------------------------------------------------------------------------
@@ -72,6 +76,8 @@ def control(run, groups):
         if index:
             lines += [f"alterparam nu={1 + u1 + 2 * u2}", f"alterparam u1v={u1}", f"alterparam u2v={u2}", "reset"]
         lines += ["op"] + setting_lines(key, groups)
+        if not index:
+            lines += ["let ibias = i(vib1)", "print ibias"]
     u1, u2, _ = bench.SETTINGS[RANGE_SETTING]
     lines += [f"alterparam nu={1 + u1 + 2 * u2}", f"alterparam u1v={u1}", f"alterparam u2v={u2}", "alterparam open=1",
               "reset"] + drive_lines(run.vdd)
@@ -121,15 +127,20 @@ def require_nets(text, nets=FIRST_STAGE):
 
 
 def opamp_op_bench(run, figures):
-    table, scale = values()
+    code, source = trim_code()
     text = run.netlist.read_text(errors="replace")
     require_nets(text)
     groups = bench.saturation_devices(text)
-    params = {"ibias": f"{table['ibias']:.6g}", "r0": f"{table['r0']:.6g}", "cf": f"{table['cf']:.6g}",
-              "cvg": f"{table['cvg']:.6g}", "nu": 1, "u1v": 0, "u2v": 0, "open": 0, "drive": 0}
-    log = run.simulate("opamp_op", ["opamp_op.cir"], params, [], control(run, groups), levels=[])
+    params = {"code": code, "r0": f"{VALUES['r0']:.6g}", "cf": f"{VALUES['cf']:.6g}", "cvg": f"{VALUES['cvg']:.6g}",
+              "nu": 1, "u1v": 0, "u2v": 0, "open": 0, "drive": 0}
+    log = run.simulate("opamp_op", ["opamp_op.cir"], params, [], control(run, groups), levels=[BIAS])
 
-    print(f"opamp at scale {scale:g}: ibias {1e6 * table['ibias']:.4g} uA, R0 {table['r0'] / 1e3:.4g} kohm at 5 MHz")
+    ibias = printed(log, "ibias")
+    if not ibias > 0:
+        raise BenchError(f"the bias gives {1e6 * ibias:.4g} uA into ibias at code {code}")
+    print(f"trim code {code} {source}: bias {1e6 * ibias:.4g} uA into ibias, R0 {VALUES['r0'] / 1e3:.4g} kohm at 5 MHz")
+    figures["trim_code"] = code
+    figures["ibias_ua"] = 1e6 * ibias
     keys = list(bench.SETTINGS)
     for key in keys:
         first = 1e3 * printed(log, f"first_cm_{key}")

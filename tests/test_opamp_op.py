@@ -13,26 +13,36 @@ KEYS = list(bench.SETTINGS)
 
 
 # ---------------------------------------------------------------------------
-# Values
+# Trim code
 # ---------------------------------------------------------------------------
-def test_values_of_the_scaled_opamp(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_OPAMP_SCALE", raising=False)
-    table, scale = opamp_op.values()
-    assert scale == 1.4
-    assert table == pytest.approx({"ibias": 28e-6, "r0": 20e3 / 1.4, "cf": 3.36e-12, "cvg": 1.596e-12})
+@pytest.mark.parametrize("corner, code", [("tt", 15), ("slow_cold", 5), ("fast_hot", 27)])
+def test_each_corner_has_its_code(monkeypatch, corner, code):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert opamp_op.trim_code() == (code, f"at {corner}")
 
 
-def test_values_of_the_opamp_before_scaling(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_OPAMP_SCALE", "1.0")
-    table, _ = opamp_op.values()
-    assert table == pytest.approx({"ibias": 20e-6, "r0": 20e3, "cf": 2.4e-12, "cvg": 1.14e-12})
+@pytest.mark.parametrize("corner", ["fast_hot_low", ""])
+def test_a_corner_without_a_code_fails(monkeypatch, corner):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    with pytest.raises(bench.BenchError, match="no trim code is known at corner .*--at code=N"):
+        opamp_op.trim_code()
 
 
-@pytest.mark.parametrize("text", ["x", "0.1", "nan"])
-def test_a_bad_scale_fails(monkeypatch, text):
-    monkeypatch.setenv("SIGNOFF_OPAMP_SCALE", text)
-    with pytest.raises(bench.BenchError, match="opamp_scale"):
-        opamp_op.values()
+@pytest.mark.parametrize("corner", ["slow_cold", "fast_hot_low"])
+def test_the_code_given_wins(monkeypatch, corner):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_CODE", "16.0")
+    assert opamp_op.trim_code() == (16, f"set by --at at {corner}")
+
+
+@pytest.mark.parametrize("text", ["x", "nan", "inf", "15.5", "-1", "32"])
+def test_a_code_that_is_no_five_bit_code_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(bench.BenchError, match=f"code = {text} is not a five-bit code"):
+        opamp_op.trim_code()
 
 
 # ---------------------------------------------------------------------------
@@ -91,7 +101,7 @@ def answer(groups, drop=None, replace=None):
         for found in groups.values():
             for name, *_ in found:
                 values |= {f"margin_{key}_{name}": 0.1 - 0.01 * index, f"current_{key}_{name}": 20e-6}
-    values |= {"cm1_high_0": 40.01e-6, "cm1_high_1": 40e-6, "cm1_low_0": 50e-6, "cm1_low_1": 50e-6}
+    values |= {"ibias": 28.5e-6, "cm1_high_0": 40.01e-6, "cm1_high_1": 40e-6, "cm1_low_0": 50e-6, "cm1_low_1": 50e-6}
     text = "".join(f"{name} = {value:.10e}\n" for name, value in values.items() if name != drop)
     if replace:
         text = text.replace(*replace)
@@ -100,7 +110,8 @@ def answer(groups, drop=None, replace=None):
 
 @pytest.fixture
 def op_run(stand_in_ngspice, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_OPAMP_SCALE", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
     groups = bench.saturation_devices(STAND_IN.read_text())
 
     def make(**changes):
@@ -121,7 +132,10 @@ def test_the_bench_reads_every_figure(op_run, capsys):
     assert figures["cm1_range_pct"] == pytest.approx(100 / 9, rel=1e-3)
     assert figures["tail_margin_mv"] == pytest.approx(80)
     assert {"first_load_margin_mv", "first_cascode_margin_mv", "second_load_margin_mv"} <= set(figures)
-    assert "5mhz   first-stage common mode  +12.00 mV" in capsys.readouterr().out
+    assert figures["trim_code"] == 15 and figures["ibias_ua"] == pytest.approx(28.5)
+    out = capsys.readouterr().out
+    assert "trim code 15 at tt: bias 28.5 uA into ibias" in out
+    assert "5mhz   first-stage common mode  +12.00 mV" in out
 
     name, deck = decks[0]
     assert name == "opamp_op.sp"
@@ -131,9 +145,39 @@ def test_the_bench_reads_every_figure(op_run, capsys):
     assert deck.count("\nop\n") == 3 + 4
     assert "alterparam open=1" in deck and "alter vdrive dc = 0" in deck
     assert "@n.xdut.x3.nsg13_lv_pmos[vdss]" in deck
+    assert f"\n.include {opamp_op.BIAS}\n" in deck
+    assert "\n.param code = 15\n" in deck
+    assert "\nxbias   en t0 t1 t2 t3 t4 load bias1 bias2 bias3 bias4 divider vdd 0 gm_bias\n" in deck
+    assert "\nvib1    ib      bias1   dc 0\n" in deck
+    assert deck.index("let ibias = i(vib1)") < deck.index("alterparam nu=2")
 
 
-@pytest.mark.parametrize("drop", ["first_cm_10mhz", "output_offset_20mhz", "cm1_low_1", "margin_5mhz_x3",
+def test_the_code_given_reaches_the_deck(op_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CODE", "27.0")
+    run, decks = op_run()
+    figures = {}
+    opamp_op.opamp_op_bench(run, figures)
+    assert figures["trim_code"] == 27
+    assert "\n.param code = 27\n" in decks[0][1]
+    assert "trim code 27 set by --at at tt:" in capsys.readouterr().out
+
+
+def test_an_unknown_corner_without_a_code_runs_nothing(op_run, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_hot_low")
+    run, decks = op_run()
+    with pytest.raises(bench.BenchError, match="no trim code is known at corner fast_hot_low"):
+        opamp_op.opamp_op_bench(run, {})
+    assert decks == []
+
+
+@pytest.mark.parametrize("current", ["0.0000000000e+00", "-2.8500000000e-05"])
+def test_a_bias_that_feeds_no_current_fails(op_run, current):
+    run, _ = op_run(replace=("ibias = 2.8500000000e-05", f"ibias = {current}"))
+    with pytest.raises(bench.BenchError, match="the bias gives .* uA into ibias at code 15"):
+        opamp_op.opamp_op_bench(run, {})
+
+
+@pytest.mark.parametrize("drop", ["ibias", "first_cm_10mhz", "output_offset_20mhz", "cm1_low_1", "margin_5mhz_x3",
                                   "current_20mhz_x22"])
 def test_a_missing_value_fails(op_run, drop):
     run, _ = op_run(drop=drop)

@@ -10,7 +10,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent.parent / "tools"))
 import opsweep  # noqa: E402
 
-OP_LOG = """opamp at scale 1.4: ibias 28 uA, R0 14.29 kohm at 5 MHz
+OP_LOG = """trim code 15 at tt: bias 28.47 uA into ibias, R0 14.29 kohm at 5 MHz
+trim_code = 15
+ibias_ua = 28.47
 first_cm_5mhz_mv = 14.455
 first_cm_mv = {first_cm}
 output_offset_mv = -0.8
@@ -36,9 +38,9 @@ def write(out, bench, folder, text):
     path.write_text(text)
 
 
-def sample(out, number, corner="tt", first_cm=14.7, load=15.0, hd3=-57.2, suffix=""):
-    write(out, "opamp_op", f"{corner}{suffix}_sample_{number}", OP_LOG.format(first_cm=first_cm, load=load))
-    write(out, "opamp_hd3", f"{corner}{suffix}_sample_{number}", HD3_LOG.format(hd3=hd3))
+def sample(out, number, corner="tt", first_cm=14.7, load=15.0, hd3=-57.2):
+    write(out, "opamp_op", f"{corner}_sample_{number}", OP_LOG.format(first_cm=first_cm, load=load))
+    write(out, "opamp_hd3", f"{corner}_sample_{number}", HD3_LOG.format(hd3=hd3))
 
 
 def rows(values, missing, samples):
@@ -55,13 +57,6 @@ def test_reads_both_benches_of_each_sample(tmp_path):
     assert missing == {}
     assert values["first_load_margin_mv"] == {1: 15.0, 2: -3.0}
     assert values["hd3_fix_dbc"] == {1: -55.3711, 2: -55.3711}
-
-
-def test_finds_samples_run_with_a_setting(tmp_path):
-    sample(tmp_path, 1, suffix="_opamp_scale_1.0")
-    sample(tmp_path, 11, suffix="_opamp_scale_1.0", load=-9.0)
-    values, missing = opsweep.read_corner(tmp_path, "tt", 1)
-    assert missing == {} and values["first_load_margin_mv"] == {1: 15.0}
 
 
 def test_a_missing_log_leaves_its_bench_out(tmp_path):
@@ -180,13 +175,6 @@ def test_sweep_writes_the_table(monkeypatch, tmp_path, capsys):
     assert "| slow_cold | first_load_margin_mv | 3 of 3 | -5 | 10 | -15 | 2 (-5), 3 (-15) | none |" in table
     assert "tt,3,hd3_fix_dbc,-55.3711" in (tmp_path / "sweep" / "samples.csv").read_text()
     assert "not run" not in capsys.readouterr().out
-
-
-def test_sweep_passes_the_scale(monkeypatch, tmp_path):
-    commands = stand_in_signoff(monkeypatch, tmp_path)
-    opsweep.main(["--samples", "3", "--scale", "1", "--out", "sweep"])
-    assert commands[0][3] == "opamp_op" and commands[0][-2:] == ["--at", "opamp_scale=1"]
-    assert commands[1][3] == "opamp_hd3" and "--at" not in commands[1]
 
 
 def test_a_sample_that_did_not_run_fails_the_sweep(monkeypatch, tmp_path, capsys):

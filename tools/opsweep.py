@@ -115,7 +115,6 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,slow_cold")
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--scale", type=float, help="opamp_scale of opamp_op (the bench's own when left out)")
     parser.add_argument("--out", default="build/opsweep")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
@@ -123,14 +122,11 @@ def main(argv=None):
     if args.samples < 2:
         parser.error("--samples must be at least 2")
 
-    # one run of signoff a bench, because signoff refuses a setting of --at that a deck never uses
     failed = []
     for bench in LOGS:
         shutil.rmtree(ROOT / args.out / bench, ignore_errors=True)
         command = ["signoff", "sim", CONFIG, bench, "--corner", args.corners, "--samples", str(args.samples),
                    "-j", str(args.jobs), "--out", f"{args.out}/{bench}"]
-        if bench == "opamp_op" and args.scale is not None:
-            command += ["--at", f"opamp_scale={args.scale:g}"]
         print(" ".join(command), flush=True)
         done = subprocess.run(command, cwd=ROOT)
         if done.returncode != 0:
@@ -144,8 +140,7 @@ def main(argv=None):
         reasons += sorted({(corner, sample, reason) for (_, sample), reason in missing.items()}, key=lambda item: item[1])
         records += [f"{corner},{sample},{figure},{value:.6g}" for figure, found in values.items()
                     for sample, value in sorted(found.items())]
-    scale = "its own opamp_scale" if args.scale is None else f"opamp_scale {args.scale:g}"
-    text = table(results, f"Mismatch sweep of opamp_op at {scale} and opamp_hd3, {args.samples} fixed-seed samples a corner.")
+    text = table(results, f"Mismatch sweep of opamp_op and opamp_hd3, {args.samples} fixed-seed samples a corner.")
     out.mkdir(parents=True, exist_ok=True)
     (out / "table.md").write_text(text + "\n")
     (out / "samples.csv").write_text("\n".join(records) + "\n")
