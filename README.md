@@ -14,9 +14,9 @@ Kitrac is a self-calibrating third-order opamp-RC lowpass filter for the receive
  replica integrator ─> comparator ─> kitrac_cal (SV) ─> trim[4:0], done, u1, u2
 ```
 
-Each filter resistor is a bank of unit branches (rppd body with a small lead capacitor across it, enable switch, five-bit trim string at the virtual ground). The lead capacitor cancels the delay of the trim string, so the cutoff error is the same at all three settings. u1 and u2 reach the banks and opamps through buffers in the analog top. Each opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage; a unit that is off steers its current into a dummy pair, so the input capacitance stays constant. OA3 carries one more output unit, strapped on, for the fixed 1 pF and 10 kΩ load. The banks Rg (2 R0 per side to ground) return OA1's virtual ground from the 0.6 V input common mode to vocm.
+Each filter resistor is a bank of unit branches (rppd body with a small lead capacitor across it, enable switch, five-bit trim string at the virtual ground). The lead capacitor cancels the delay of the trim string, so the cutoff error is the same at all three settings. u1 and u2 reach the banks and opamps through buffers in the analog top. Each opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage; a unit that is off steers its current into a dummy pair, so the input capacitance stays constant. OA3 carries one more output unit, strapped on, for the fixed 1 pF and 10 kΩ load; in OA1, OA2 and the replica it is switched fully off. The impedance of the filter is scaled by 1.4 against the first design, for 1.4 times less noise power at 1.4 times the current. The banks Rg (2 R0 per side to ground) return OA1's virtual ground from the 0.6 V input common mode to vocm.
 
-The opamp core is drawn by layout/opamp_core.py (39,478 µm², below) with the kit's PCells: each unit transconductor is drawn once and placed as often as the schematic has it, the input pairs are interdigitated with dummies, and every well group has its guard ring. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS. All four opamps of the filter and the replica are simulated as its extraction, with the gate fingers of each device merged back into one instance and every parasitic capacitor kept.
+The opamp core is drawn by layout/opamp_core.py (44,621 µm², below) with the kit's PCells: each unit transconductor is drawn once and placed as often as the schematic has it, the input pairs are interdigitated with dummies, and every well group has its guard ring. It is DRC clean in the kit's KLayout deck and matches its schematic in LVS. All four opamps of the filter and the replica are simulated as its extraction, with the gate fingers of each device merged back into one instance and every parasitic capacitor kept.
 
 ![Layout of opamp_core](doc/opamp_core.png)
 

@@ -1,6 +1,6 @@
 # Calibration under mismatch
 
-The replica integrator ramps 0.4 V differential (0.36 V at 1.08 V) through four trimmed unit branches into 2.5 pF, and the comparator checks at the strobe, 200 ns after the reset release, whether the ramp has crossed zero. The search ends on the code nearest to the ideal code because the replica runs half a step fast. Mismatch moves the code through two offsets, each of which enters the crossing time once: the replica opamp's input offset, which shifts the virtual ground and so the integrating current, and the comparator's offset. The plan allows each a sigma of 1.4 mV on the 0.36 V threshold at 1.08 V, which gives 1.65 % of cutoff at three sigma together. One trim step is 0.0177 of R, so a code one step high moves the cutoff by -1.77 %.
+The replica integrator ramps 0.4 V differential (0.36 V at 1.08 V) through four trimmed unit branches into 3.5 pF (2.5 pF before the impedance scale of the filter, which the sweep below ran on), and the comparator checks at the strobe, 200 ns after the reset release, whether the ramp has crossed zero. The search ends on the code nearest to the ideal code because the replica runs half a step fast. Mismatch moves the code through two offsets, each of which enters the crossing time once: the replica opamp's input offset, which shifts the virtual ground and so the integrating current, and the comparator's offset. The plan allows each a sigma of 1.4 mV on the 0.36 V threshold at 1.08 V, which gives 1.65 % of cutoff at three sigma together. One trim step is 0.0177 of R, so a code one step high moves the cutoff by -1.77 %.
 
 ## 1. Method
 

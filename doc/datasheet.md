@@ -11,7 +11,7 @@ Kitrac is a self-calibrating third-order opamp-RC lowpass filter in IHP SG13G2 f
 - HD3 below -50 dBc at 0.8 Vppd output, tone at a third of cutoff
 - Integrated output noise below 300 uVrms at every setting
 - Drives 1 pF and 10 kohm per side
-- Supply current below 5 mA at the 20 MHz setting
+- Supply current below 6 mA at the 20 MHz setting, typical
 
 ### 1.2 Block diagram
 
@@ -27,17 +27,21 @@ The signal path and the calibration path are shown below.
  replica integrator ─> comparator ─> kitrac_cal ─> trim[4:0], done, u1, u2
 ```
 
-Every filter resistor is a bank of unit branches, each an rppd body with a 45 fF lead capacitor across it, an enable switch and a five-bit trim string at the virtual ground. Every opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage. A setting enables 1, 2 or 4 units of both, so the product of transconductance and resistance is the same at every setting. A unit that is off steers its current into a dummy pair, so the opamp's input capacitance stays constant. The integrating capacitors are cap_cmim squares of 1.049, 2.282 and 2.477 pF per side, fitted on the model at tt (`make fit`). The constant-gm bias takes the same trim as the filter once done rises.
+Every filter resistor is a bank of unit branches, each an rppd body with a 62 fF lead capacitor across it, an enable switch and a five-bit trim string at the virtual ground. Every opamp is a two-stage feedforward amplifier of unit transconductors with a common-mode loop on each stage. A setting enables 1, 2 or 4 units of both, so the product of transconductance and resistance is the same at every setting. A unit that is off steers its current into a dummy pair, so the opamp's input capacitance stays constant. The integrating capacitors are cap_cmim squares of 1.468, 3.197 and 3.459 pF per side, fitted on the model at tt (`make fit`). The constant-gm bias takes the same trim as the filter once done rises.
+
+The filter's impedance is scaled by 1.4 against the first design, to bring the output noise down by the square root of 1.4: every integrating capacitor and the replica's capacitor are 1.4 times larger, the unit branch is 1.4 times wider (10.71 kohm at code 0), and every opamp unit and the bias core carry 1.4 times the current at the same current density. The fixed-load unit of OA3 keeps its size, because the 10 kohm load does not scale. In OA1, OA2 and the replica that unit is switched fully off.
+
+Each first-stage lower load is held near 60 mV beyond saturation by its cascode, whose gate vcn comes from three fingers of a lower load in triode under a copy of the cascode at twenty times its current density. The first-stage common-mode loop has a sense tail of half the cm1 diode's current, so it can move the loads by 27 % of their current either way.
 
 The blocks are listed in the following table.
 
 | Block | Cell | Content |
 |---|---|---|
 | analog top | kitrac_core | three opamps, sixteen banks per side, capacitors, calibration path, trim and unit drivers |
-| opamp | opamp_core (drawn), opamp | two stages of unit transconductors (weights 1, 1, 2), feedforward, two common-mode loops, a fixed-load output unit strapped on in OA3 |
+| opamp | opamp_core (drawn), opamp | two stages of unit transconductors (weights 1, 1, 2), feedforward, two common-mode loops, a fixed-load output unit on in OA3 and off in OA1, OA2 and the replica |
 | resistor bank | rbank, rbranch | three unit branches (weights 1, 1, 2), rppd body, enable switch, binary trim string |
 | bias | gm_bias | constant-gm bias with start-up, its resistor a trimmed unit branch, vocm divider |
-| replica | replica, replica_front | fully differential RC integrator, 2.5 pF and four unit branches per side, reset flop |
+| replica | replica, replica_front | fully differential RC integrator, 3.5 pF and four unit branches per side, reset flop |
 | comparator | comparator | dynamic latch with an output latch |
 | search | kitrac_cal | SystemVerilog successive-approximation search, bandwidth decode |
 
@@ -69,7 +73,7 @@ The filter runs once en is high and done has risen. The sequence from en is give
 | each of five trial bits: set the bit, settle, reset, ramp 8 clocks, decide | 15 | 375 ns |
 | done, trim loaded into the bias, replica and comparator powered down | 118 in all | 2.93 to 2.95 us after en |
 
-For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimmed unit branches into 2.5 pF, and the comparator is strobed 200 ns after the reset release. The bit is kept when the ramp has crossed zero, because the product of resistance and capacitance is then at or below its target. The replica's branches are half a trim step short, so the search ends on the nearest code. One trim step is 1.77 % of resistance, and codes 0 to 31 span 0.75 to 1.30 of the nominal resistance.
+For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimmed unit branches into 3.5 pF, and the comparator is strobed 200 ns after the reset release. The bit is kept when the ramp has crossed zero, because the product of resistance and capacitance is then at or below its target. The replica's branches are half a trim step short, so the search ends on the nearest code. One trim step is 1.77 % of resistance, and codes 0 to 31 span 0.75 to 1.30 of the nominal resistance.
 
 en must rise once the supply is within its range. The bias current that reaches the replica settles to within 1 % of its value in the last trial bit within about 0.1 us of en, and the search waits 1 us for it. Every calibrating bench prints this settling time and fails when it exceeds half the wait.
 
@@ -196,7 +200,7 @@ The opamp core is drawn by layout/opamp_core.py with gdstk and the kit's PCells,
 
 | Part | Size | Checks |
 |---|---|---|
-| opamp_core | 39,478 um2 | DRC clean in the kit's KLayout deck, LVS match, capacitance extraction (signoff/opamp.toml) |
+| opamp_core | 44,621 um2 | DRC clean in the kit's KLayout deck, LVS match, capacitance extraction (signoff/opamp.toml) |
 | kitrac_cal | 115.8 um square, 163 cells | routed with no violation, KLayout deck sg13g2_maximal without density rules, no LVS (the flow's make lvs fails as installed) |
 
 Each unit transconductor of the opamp is drawn once and placed as often as the schematic has it. The input pairs are interdigitated with dummies at both ends, every well group has its guard ring, and the common-mode loop points cm1, cm1g, cm2 and cm2g are pins, so the stability bench can open every loop of the extraction. The extraction merges the gate fingers of each device back into one instance and keeps every parasitic capacitor. It is the opamp of every filter bench (OA1 to OA3 and the replica).

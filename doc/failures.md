@@ -185,3 +185,15 @@ With en tied to the supply, the bias settles only as the supply arrives, and the
 ## 46. Noise shares from the device totals of the OSDI models
 
 The per-device noise totals that ngspice prints for the PSP transistors and rppd resistors add up, squared, to 6.3 to 7.3 times the output noise, because the OSDI models do not give their total as the sum of their generators. The noise bench now sums the generators of each device (flicker, channel, induced gate, body and terminal resistances) and fails when their sum misses ngspice's total by more than one part in a million.
+
+## 47. Cascode bias copied at the cascode's own current density
+
+The first vcn for the scaled opamp came from a copy of the cascode at its own current density, diode-connected, over a narrower copy of a lower load with its gate on vcn, so that the copy ran in triode at the load's Vdsat plus a margin. Its drain voltage goes with I/beta of a device in triode, which rises from slow_cold to fast_hot much faster than the loads' Vdsat. The loads kept 46, 66 and 90 mV beyond saturation at slow_cold, tt and fast_hot, and the first-stage cascodes only 6 mV at fast_hot, where o1 sits at 0.44 V and the two Vdsat already take 0.34 V (design deck of the opamp in its filter positions, schematic, before the scale). A denser cascode copy adds its own overdrive, which moves the other way over the corners. At twenty times the cascode's density over three fingers of a lower load, the loads keep 57, 53 and 65 mV at tt, slow_cold and fast_hot, and the cascodes 65, 93 and 35 mV (opamp_op on the extraction, at the calibration deck's code of each corner).
+
+## 48. First-stage common-mode diode without its cascode
+
+With the cm1 diode connected straight to cm1, it runs at Vds = Vgs (0.37 V at tt, 0.43 V at slow_cold), while the loads that copy it sit at 0.17 to 0.22 V, close enough to Vdsat that they carry less current at the same gate voltage. The diode then had to carry 9 % more than the loads' copy at tt and 19 % more at slow_cold, which used most of the loop's range, and the first-stage common mode rose up to 100 mV above vocm at slow_cold (design deck, schematic). The diode keeps its cascode on vcn, which holds its drain at the loads' drains. At fast_hot the diode's gate is only about 70 mV above the loads' drains, so the cascode runs in triode there; it is 126 um wide so that its drop leaves the diode 59 mV beyond saturation (opamp_op on the extraction). The benches print it as a group of its own.
+
+## 49. Start-up kick too small for the scaled bias
+
+With the bias core 1.4 times wider and its start-up devices left as they were, the replica's bias took 0.159 us instead of 0.074 us to settle to within 1 % after en at tt (calibration deck, extracted opamp), because the same kick charges 1.4 times the capacitance. xsup and xsui now scale with the core, and the bias settles in 0.094 us.
