@@ -92,6 +92,7 @@ The other targets are listed in the following table. Each installs what it needs
 | `make signoff` | the sign-off of one configuration (`CONFIG=signoff/opamp.toml` for the drawn opamp) |
 | `make crossings` | the shortest bench of each block at the crossings of benches/crossings.toml, outside CI |
 | `make calsweep` | 30 fixed-seed mismatch samples of the calibration deck at tt and slow_cold, outside CI |
+| `make opsweep` | 30 fixed-seed mismatch samples of opamp_op and opamp_hd3 at tt and slow_cold, outside CI, tabled in build/opsweep |
 | `make hd3-floor` | the hd3 bench at tt with reltol 1e-5 and at half the swing |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model/kitrac_filter.osdi (also part of `make setup`) |
 | `make fit` | the capacitor fit on the model at tt and code 15, with the model's parameters from the extracted opamp; prints the .param lines of kitrac_core |
@@ -120,7 +121,7 @@ The files are described in the following table.
 | benches/ | ngspice decks of the blocks and of the filter, and the crossing corners |
 | model/ | kitrac_filter.va, the state-space model of the filter, and the opamp model of its block decks |
 | kitrac/ | measurement code, the command benches, the model's parameters, the capacitor fit and the count gate (Python) |
-| tools/ | the capacitor fit, the model sweep, the calibration sweep and the datasheet plots |
+| tools/ | the capacitor fit, the model sweep, the calibration and opamp sweeps and the datasheet plots |
 | tests/ | pytest tests of known answers, the logic's Icarus benches and the planted faults |
-| doc/ | datasheet, design review table, design failures, calibration under mismatch, crossings, the pre-layout flag of the extraction and plots |
+| doc/ | datasheet, design review table, design failures, calibration and the opamp under mismatch, crossings, the pre-layout flag of the extraction and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
