@@ -274,11 +274,21 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        share from the input pairs and lower loads of the one unit that runs
        at 5 MHz.
      - high
-     - Lower that unit's own noise (input pair area and gm/Id, a smaller load
-       gm), or scale the filter's impedance, and add 10 MHz to the noise
-       bench.
-     - noise rows at every corner, aiming at 267 uV
-     - Open, listed in signoff/pending (noise_margin).
+     - The filter's impedance is scaled by 1.4: every integrating capacitor
+       and the replica's capacitor 1.4 times larger, the unit branch 1.4
+       times wider, every opamp unit and the bias core at 1.4 times the
+       current and the same density, the fixed-load unit unchanged and
+       switched fully off in OA1, OA2 and the replica. The first-stage
+       unit's own noise was not the lever: its input pairs and loads give
+       61 % of the noise power, a 26 % cut of the whole was needed, twice
+       the pairs' area removes about half of their flicker, some 10 % of the
+       whole by the breakdown of the finding, and a smaller load gm needs a larger Vdsat than the
+       0.36 V at the first stage's output leaves at slow_cold.
+     - noise rows at every corner, aiming at 255 uV before the banks are
+       drawn
+     - Met: 253.1 uV at worst (fast_hot, 5 MHz setting), 242.0 uV at 10 MHz
+       and 237.2 uV at 20 MHz there (CI run of 2026-12-24, clean clone of 870ea97). The supply current at tt
+       rose from 3.89 to 5.19 mA, against an aim of 6 mA.
    * - 23
      - The drawn opamp's locked row ran at a bias code chosen by the supply
        (3 at 1.08 V, 27 at 1.32 V), read the margin at the last fall of the
@@ -314,23 +324,35 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        run with OA1's real input network, and the schematic headroom deck,
        on an ideal 20 uA and vdd/3 inputs, missed them.
      - medium
-     - vcn from a replica of the load and its cascode; headroom measured at
-       the trimmed bias and the filter's own common modes.
-     - whole bench, every load and tail beyond saturation
-     - The whole bench prints every tail, load and cascode of the
-       extraction. The first-stage loads keep 6.7 mV at tt and 31 mV at
-       slow_cold and are 20 mV in triode at fast_hot, where their cascodes
-       are 29 mV in triode (CI run of 2026-12-24, clean clone of fccff72). Open, listed in signoff/pending
-       (first_stage_loads).
+     - vcn from three fingers of a lower load in triode under a copy of the
+       cascode at twenty times its current density (a copy at the cascode's
+       own density tracked Vdsat too steeply, Design failures, section 47);
+       headroom measured at the trimmed bias and the filter's own common
+       modes.
+     - whole bench, every load and tail beyond saturation; rows
+       tail_saturation and first_load_saturation of signoff/kitrac.toml at
+       50 mV
+     - Met: tails 154, 52 and 279 mV and first-stage loads with the cm1 diode
+       56, 51 and 63 mV at tt, slow_cold and fast_hot (CI run of 2026-12-24, clean clone of 870ea97). The first-stage
+       cascodes keep 43, 72 and 16 mV, listed in signoff/pending
+       (first_cascodes), and the cm1 diode's cascode runs in triode at
+       fast_hot by design (Design failures, section 48).
    * - 26
      - The first-stage common-mode loop corrects only +/-11 % of a unit's load
        current, because its sense tail is 10 uA against a fixed 40 uA
        injection.
      - medium
-     - Give the sense path at least a quarter of the diode current, and place
-       the copy among the units.
-     - operating point and hd3 bench over 30 fixed-seed samples
-     - Open, listed in signoff/pending (cm1_range).
+     - The sense tail carries half the cm1 diode's current (33.6 of 63 uA),
+       the fixed injection the rest, and the sense pair is wide for its
+       tail's headroom. The copy devices are placed among the units when the
+       opamp is redrawn symmetric (signoff/pending, opamp_symmetry).
+     - opamp_op on the extraction, row cm1_range of signoff/opamp.toml at
+       25 %; opamp_op and opamp_hd3 over 30 fixed-seed samples (make
+       opsweep)
+     - Met: 26.9, 26.7 and 27.1 % at tt, slow_cold and fast_hot (CI run of 2026-12-24, clean clone of 870ea97).
+       Over 30 samples at tt and slow_cold the first-stage common mode moves
+       by 10 mV sigma against 37 and 43 mV before, no sample rails, and HD3
+       is -54.1 dBc at worst against -43.7 dBc before (doc/opamp_mismatch.md).
    * - 27
      - The cutoff has thin margin (+3.35 % at fast_hot, -3.04 to +3.22 % under
        mismatch), the search ends 0.74, 0.76 and 0.33 step above the ideal
@@ -446,7 +468,10 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - rbranch, comparator and gm_bias configurations
      - The locked limits are copied into signoff/. The leaves are not drawn
        yet, so the three configurations do not exist (listed in
-       signoff/pending under rbranch, comparator and gm_bias).
+       signoff/pending under rbranch, comparator and gm_bias). For the
+       impedance scale every device of the bias core is 1.4 times wider, so
+       its current rose 1.399 times at the same density (startup bench at
+       tt, 27.33 against 19.53 uA).
    * - 38
      - The loop margin was read as the angle between T and -1, so a phase of
        -180-e read as +e. A loop of gain 1000 with three poles at 1 MHz read
@@ -553,21 +578,21 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - medium
      - opamp_loop fails on an ideal code or an ideal code + 2 outside 0 to
        31 instead of clamping it. The replica's capacitor and both reference
-       squares scale with the branch when it is scaled.
+       squares are scaled with the branch (48.24 um sides, 3.5 pF).
      - the printed ideal code at every corner
-     - The clamp is gone; the deck stops with an error outside the range.
-       The scaling is open, listed in signoff/pending (reference_scale).
+     - Met: ideal codes 14.18, 4.32 and 26.51 at tt, slow_cold and fast_hot in
+       the calibration deck, and 14.21, 4.34 and 26.55 in opamp_loop
+       (CI run of 2026-12-24, clean clone of 870ea97), against 14.26, 4.24 and 26.67 before the scale.
    * - 47
      - The noise target before the banks are drawn had no ceiling after.
      - medium
      - 255 uV before the banks are drawn and 267 uV after, with the
-       capacitors refitted on the extraction. The noise bench now prints
-       the 10 MHz setting and the shares of the opamps and the resistors.
+       capacitors refitted on the extraction. The noise bench prints the
+       10 MHz setting and the shares of the opamps and the resistors.
      - noise bench at every corner
-     - The 10 MHz setting gives 249, 221 and 283 uV at tt, slow_cold and
-       fast_hot, and the opamps give 62 to 68 % of the noise power at 5 MHz
-       (CI run of 2026-12-24, clean clone of fccff72). The margin is open, listed in signoff/pending
-       (noise_margin).
+     - 255 uV met: 253.1 uV at worst (CI run of 2026-12-24, clean clone of 870ea97). The opamps give 63 to 68 % of
+       the noise power at 5 MHz. The 267 uV with the banks drawn is open,
+       listed in signoff/pending (rbranch).
    * - 48
      - A tied supply ramp could not be judged with bridges that switch at
        half the final supply, since logic on its own supply leaves reset at
@@ -582,37 +607,40 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
 2. Results of the runs
 ======================
 
-The CI run of 2026-12-24 on a clean clone of fccff72 gave the following
+The CI run of 2026-12-24 on a clean clone of 870ea97 gave the following
 results for the cases above, with the opamps as the drawn opamp's
-extraction and the other blocks as schematics.
+extraction and the other blocks as schematics. The filter's impedance is
+scaled by 1.4 against the run of fccff72 that the earlier results came from.
 
 - The calibration ended on codes 15, 5 and 27 at tt, slow_cold and fast_hot,
-  against ideal codes of 14.26, 4.24 and 26.67 from reference copies of a
-  branch and a capacitor in the same deck (+0.74, +0.76 and +0.33 step).
-  The 30-sample sweep gives +0.74 and +0.76 step on average at tt and
-  slow_cold, and +1.8 step at worst (doc/calibration_mismatch.md); the
-  search is no longer half a step fast (case 27, open).
+  against ideal codes of 14.18, 4.32 and 26.51 from reference copies of a
+  branch and a capacitor in the same deck (+0.82, +0.68 and +0.49 step).
+  The 30-sample sweep of the design before the scale gave +0.74 and +0.76
+  step on average at tt and slow_cold, and +1.8 step at worst
+  (doc/calibration_mismatch.md); the search is no longer half a step fast
+  (case 27, open).
 - done rose 2.93 to 2.95 us after en, and the replica's bias settled to
-  within 1 % 0.061 to 0.150 us after en without mismatch and at most 0.185 us
-  in the mismatch samples (case 35).
-- Cutoff errors after trim were +0.45, +0.47 and +0.51 % at tt, within
-  -2.43 and +3.35 % over the corners, and within -3.04 and +3.22 % over the
-  fifteen mismatch samples. The gain spread at half cutoff was at most
-  0.237 dB.
-- HD3 at 0.8 Vppd was -51.0 dBc at worst (fast_hot, 5 MHz setting).
-- Output noise was 295.8 uV at worst (fast_hot, 5 MHz setting, case 22),
-  and 283.4 uV at fast_hot in the 10 MHz setting (case 47).
+  within 1 % 0.070 to 0.152 us after en without mismatch (case 35).
+- Cutoff errors after trim were +0.47, +0.33 and +0.25 % at tt, within
+  -2.50 and +3.04 % over the corners, and within -2.92 and +4.35 % over the
+  fifteen mismatch samples, where fast_hot sample 3 ended one code low. The
+  gain spread at half cutoff was at most 0.297 dB.
+- HD3 at 0.8 Vppd was -51.8 dBc at worst (fast_hot, 5 MHz setting).
+- Output noise was 253.1 uV at worst (fast_hot, 5 MHz setting, cases 22 and
+  47), and 242.0 uV at fast_hot in the 10 MHz setting.
 - The least local margin of OA1 to OA3 and the replica, over every loop and
-  setting, was 55.5, 53.6 and 57.4 degrees at tt, slow_cold and fast_hot,
+  setting, was 55.9, 53.7 and 55.7 degrees at tt, slow_cold and fast_hot,
   with no loop undecided, and the drawn opamp alone in the three positions
-  gave 53.9, 55.7 and 56.6 degrees from the unwrapped phase (cases 23, 38
+  gave 56.5, 58.6 and 54.5 degrees from the unwrapped phase (cases 23, 38
   and 39).
 - With en tied to a 1 us supply ramp the search ended on the settled
   case's code at every corner (case 41).
-- The least margin beyond saturation of the opamps' tails was 32 mV at
-  slow_cold, and the first-stage loads were 20 mV in triode at fast_hot
-  (case 25).
+- The least margin beyond saturation of the opamps' tails was 52 mV and of
+  the first-stage loads 51 mV, both at slow_cold, and the first-stage
+  common-mode loop moves the loads by 26.7 % or more of their current
+  (cases 25 and 26).
+- The supply current at tt was 5.19 mA in the 20 MHz setting.
 - The kit's antenna deck found no violation on the drawn opamp (case 43).
-- The count of all sign-off runs was 9.25e9 against 1.23e10, with
-  123.9 CPU-min, and the CI run took 25 minutes on 8 cores (cases 24, 36
+- The count of all sign-off runs was 8.52e9 against 1.23e10, with
+  134.7 CPU-min, and the CI run took 28 minutes on 8 cores (cases 24, 36
   and 40).

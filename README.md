@@ -22,39 +22,42 @@ The opamp core is drawn by layout/opamp_core.py (44,621 µm², below) with the k
 
 ## 2. Results
 
-Every figure below comes from the CI run of 2026-12-24 on a clean clone of commit fccff72 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's. The figures are listed in the following table.
+Every figure below comes from the CI run of 2026-12-24 on a clean clone of commit 870ea97 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml; tt, slow_cold and fast_hot, five fixed-seed mismatch samples a corner for the cutoff rows). Both configurations end SIGNOFF PASS, with the three planted faults of kitrac.toml and the layout fault of opamp.toml caught. The opamps are the drawn opamp's extraction; the other blocks are schematics with junction areas and estimated wire loads. Each command bench first runs the calibration deck on transistors and holds the run's own trim code. Model figures come from the Verilog-A model with its parameters from the same run. The limits are the specification's, and the aims are the design's own. The figures are listed in the following table.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
+| Figure | Limit (aim) | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -2.99 dB | -3.51 dB | -2.43 dB |
-| trim code found (ideal, from reference copies) | | 15 (14.26) | 5 (4.24) | 27 (26.67) |
+| gain at the nominal 20 MHz cutoff after done (function) | -4.0 to -2.2 dB | -3.04 dB | -3.52 dB | -2.49 dB |
+| trim code found (ideal, from reference copies) | | 15 (14.18) | 5 (4.32) | 27 (26.51) |
 | done after en | | 2.95 us | 2.95 us | 2.93 us |
-| replica bias settled to 1 % after en (calibration deck) | half the 1 us wait | 0.074 us | 0.061 us | 0.150 us |
-| cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | +0.45 / +0.47 / +0.51 % | +0.48 / -0.46 / -2.43 % | +1.44 / +2.11 / +3.35 % |
-| cutoff error under mismatch, range of 5 samples | +/-5 % | +0.06 to +2.50 % | -3.04 to +2.72 % | +0.13 to +3.22 % |
-| cutoff error before trim, code 16 (reported) | | -1.8 % | -18.4 % | +21.2 % |
-| gain spread at half cutoff over the settings | 0.4 dB | 0.125 dB | 0.237 dB | 0.029 dB |
-| HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc | -58.4 / -60.6 dBc | -51.1 / -54.4 dBc | -51.0 / -60.1 dBc |
-| output noise 10 kHz to 2 fc, 5 / 20 MHz (.noise estimate) | 300 uV | 263 / 242 uV | 235 / 212 uV | 296 / 278 uV |
-| output noise 10 kHz to 2 fc, 10 MHz (reported) | | 249 uV | 221 uV | 283 uV |
-| opamps' share of the output noise power, 5 / 10 / 20 MHz (noise bench, from the device generators) | | 64 / 60 / 57 % | 68 / 64 / 62 % | 62 / 58 / 56 % |
-| least local margin (angle from -1 at each crossing), OA1 to OA3 and the replica, every loop and setting | 50 deg | 55.5 deg | 53.6 deg | 57.4 deg |
-| least phase margin of the drawn opamp alone, phase unwrapped from 1 kHz, in the positions of OA1 to OA3 with their banks at the ideal code and the ideal code + 2 (opamp.toml, extracted) | 50 deg | 53.9 deg | 55.7 deg | 56.6 deg |
-| supply current after done, 20 MHz setting | 8 mA | 3.89 mA | 2.78 mA | 4.78 mA |
-| least overdrive of a closed bank switch (whole) | | 0.34 V | 0.20 V | 0.50 V |
-| least margin beyond saturation, OA1 to OA3, 20 MHz setting (whole): tails / first-stage loads / first-stage cascodes / second-stage loads | | 127 / 6.7 / 55 / 115 mV | 32 / 31 / 80 / 130 mV | 249 / -20 / -29 / 104 mV |
-| bias settling from a 1 us supply ramp | 3 us | 0.96 us | 1.00 us | 0.95 us |
-| en tied to a 1 us supply ramp (whole): trim code, replica bias settled to 1 % from the ramp's start, against the first trial ramp | | 15, 1.010 us, 1.201 us | 5, 1.019 us, 1.201 us | 27, 0.971 us, 1.201 us |
-| replica bias during the first trial ramp against the last, en tied to a 1 us supply ramp (whole) | 1 % | +0.003 % | +0.004 % | +0.001 % |
-| model cutoff against transistors, 5 / 10 / 20 MHz | +/-3 % | -0.39 / -0.45 / -0.54 % | -0.67 / -0.85 / -1.02 % | -0.43 / -0.50 / -0.45 % |
-| dynamic range, 20 MHz setting (model, stretch) | 60 dB | 61.6 dB | 62.9 dB | 60.3 dB |
-| two-tone IM3 at 0.8 Vppd, 20 MHz setting (model, stretch) | -50 dBc | -69.6 dBc | -53.1 dBc | -67.7 dBc |
+| replica bias settled to 1 % after en (calibration deck) | half the 1 us wait | 0.094 us | 0.070 us | 0.152 us |
+| cutoff error 5 / 10 / 20 MHz after trim | +/-5 % | +0.47 / +0.33 / +0.25 % | +0.57 / -0.41 / -2.50 % | +1.49 / +2.02 / +3.04 % |
+| cutoff error under mismatch, range of 5 samples | +/-5 % | -0.11 to +2.41 % | -2.92 to +0.67 % | +1.16 to +4.35 % |
+| cutoff error before trim, code 16 (reported) | | -2.0 % | -18.6 % | +21.5 % |
+| gain spread at half cutoff over the settings | 0.4 dB | 0.186 dB | 0.297 dB | 0.088 dB |
+| HD3 at 0.8 Vppd, fc/3, 5 / 20 MHz | -45 dBc (-50 dBc) | -59.7 / -61.0 dBc | -52.8 / -55.1 dBc | -51.8 / -60.7 dBc |
+| output noise 10 kHz to 2 fc, 5 / 10 / 20 MHz (.noise estimate) | 300 uV (255 uV) | 224 / 212 / 206 uV | 199 / 188 / 180 uV | 253 / 242 / 237 uV |
+| opamps' share of the output noise power, 5 / 10 / 20 MHz (noise bench, from the device generators) | | 64 / 60 / 58 % | 68 / 65 / 62 % | 63 / 59 / 56 % |
+| least local margin (angle from -1 at each crossing), OA1 to OA3 and the replica, every loop and setting | 50 deg (52 deg) | 55.9 deg | 53.7 deg | 55.7 deg |
+| least phase margin of the drawn opamp alone, phase unwrapped from 1 kHz, in the positions of OA1 to OA3 with their banks at the ideal code and the ideal code + 2 (opamp.toml, extracted) | 50 deg (52 deg) | 56.5 deg | 58.6 deg | 54.5 deg |
+| supply current after done, 20 MHz setting | 8 mA at tt (6 mA) | 5.19 mA | 3.72 mA | 6.38 mA |
+| least overdrive of a closed bank switch (whole) | | 0.35 V | 0.21 V | 0.52 V |
+| least margin beyond saturation, OA1 to OA3, 20 MHz setting (whole): tails / first-stage loads and the cm1 diode | (50 mV) | 154 / 56 mV | 52 / 51 mV | 279 / 63 mV |
+| least margin beyond saturation, as above: first-stage cascodes / second-stage loads / cm1 diode cascode | | 43 / 117 / 9 mV | 72 / 132 / 133 mV | 16 / 106 / -97 mV |
+| range of the first-stage common-mode loop, share of a unit's load current either way (opamp_op, opamp.toml, extracted) | (25 %) | 26.9 % | 26.7 % | 27.1 % |
+| bias settling from a 1 us supply ramp | 3 us | 0.95 us | 1.00 us | 0.95 us |
+| en tied to a 1 us supply ramp (whole): trim code, replica bias settled to 1 % from the ramp's start, against the first trial ramp | | 15, 1.010 us, 1.201 us | 5, 1.022 us, 1.201 us | 27, 0.971 us, 1.201 us |
+| replica bias during the first trial ramp against the last, en tied to a 1 us supply ramp (whole) | 1 % | +0.002 % | +0.004 % | +0.001 % |
+| model cutoff against transistors, 5 / 10 / 20 MHz | +/-3 % | -0.33 / -0.36 / -0.51 % | -0.49 / -0.75 / -0.96 % | -0.42 / -0.48 / -0.44 % |
+| dynamic range, 20 MHz setting (model, stretch) | 60 dB | 63.0 dB | 64.3 dB | 61.7 dB |
+| two-tone IM3 at 0.8 Vppd, 20 MHz setting (model, stretch) | -50 dBc | -69.9 dBc | -54.3 dBc | -68.8 dBc |
 | logic bench failures (Icarus) | 0 | 0 | | |
-| routed logic: violations, setup and hold slack, slow and fast corners | 0, 0 ns, 0 ns | 0, 4.64 ns, 0.12 ns | | |
+| routed logic: violations, setup and hold slack, slow and fast corners | 0, 0 ns, 0 ns | 0, 4.65 ns, 0.13 ns | | |
 
-The stability bench breaks each loop of the filter, and a loop broken at OA1 still holds the resonator of OA2 and OA3, whose phase turns by up to 87 deg between adjacent points near 0.7 times the cutoff. Its figure is therefore the local margin, the angle between the loop gain and -1 at each crossing, and the bench fails as undecided when the phase steps by more than 30 deg between adjacent points within a decade below a crossing. No loop was undecided. OA1's resonance lies 16 to 18 times below its crossings at tt, and the largest step within a decade below any crossing is 9 deg (a single run of the stability bench at tt on the same design, extracted opamp). Each opamp's own margin is read by opamp_loop from the phase unwrapped from 1 kHz, where its loops are stable when opened, and the deck checks its method on a loop of gain 1000 with three poles at 1 MHz (-72.8 deg) in every run. The saturation margins are the least Vds - Vdsat of the extracted opamps' devices in the last 0.6 us of the whole bench, found by their connections to the cell's ports, and the first-stage loads and cascodes are in triode at fast_hot (listed in signoff/pending). The tied-ramp case of the whole bench holds the search's trim code at every corner; en may be tied to vdd for a supply ramp of up to 1.17 us (datasheet, section 3.1).
+The filter's impedance is scaled by 1.4 against the design of the CI run of fccff72, which brought the worst noise from 295.8 to 253.1 uV and the supply current at tt from 3.89 to 5.19 mA. The first-stage loads now keep at least 51 mV beyond saturation, where they were 20 mV in triode at fast_hot, and the first-stage common-mode loop moves the loads by 27 % of their current either way instead of 11 %. The first-stage cascodes keep only 16 mV at fast_hot, because o1 sits at vocm (0.44 V there) and the loads take their share of the room first; this is open in signoff/pending (first_cascodes). The cm1 diode's cascode runs in triode at fast_hot by design: it only holds the diode's drain near the loads' drains, and the diode's gate is about 70 mV above them there. The cutoff at fast_hot sample 3 ends one code low (26 against an ideal 26.30), which gives +4.35 % at 20 MHz; the cutoff's margin is open in signoff/pending.
 
-The count of all sign-off runs was 9.25e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 123.9 CPU-min (cutoff 38.2, whole 26.9 with the tied-ramp case, stability 15.1, hd3 9.3, model 7.8, the faults' bench runs 7.2, noise 5.5, flow 2.5, startup 0.1, the opamp configuration 10.7 with its DRC, LVS and extraction, loads and other checks 0.8). The kit's antenna deck found no violation on the drawn opamp. The CI wall time was 25 minutes on 8 cores. The crossings are in doc/crossings.md and the calibration under mismatch in doc/calibration_mismatch.md.
+The stability bench breaks each loop of the filter, and a loop broken at OA1 still holds the resonator of OA2 and OA3, whose phase turns by up to 87 deg between adjacent points near 0.7 times the cutoff. Its figure is therefore the local margin, the angle between the loop gain and -1 at each crossing, and the bench fails as undecided when the phase steps by more than 30 deg between adjacent points within a decade below a crossing. No loop was undecided. Each opamp's own margin is read by opamp_loop from the phase unwrapped from 1 kHz, where its loops are stable when opened, and the deck checks its method on a loop of gain 1000 with three poles at 1 MHz (-72.8 deg) in every run. The saturation margins are the least Vds - Vdsat of the extracted opamps' devices in the last 0.6 us of the whole bench, found by their connections to the cell's ports, and the tails and the first-stage loads are rows of kitrac.toml at 50 mV. The range of the first-stage common-mode loop is read at the opamp's ports with the loop opened, and is a row of opamp.toml at 25 %. The tied-ramp case of the whole bench holds the search's trim code at every corner; en may be tied to vdd for a supply ramp of up to 1.17 us (datasheet, section 3.1, calibration_ramp bench before the impedance scale).
+
+The count of all sign-off runs was 8.52e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 134.7 CPU-min (cutoff 42.2, whole 32.0 with the tied-ramp case, stability 16.0, hd3 10.1, model 7.8, the faults' bench runs 7.3, noise 6.2, flow 2.5, startup 0.1, the opamp configuration 9.3 with its DRC, LVS and extraction, loads and other checks 1.1), with the 30-sample mismatch sweep of the opamp running beside it for the first 11 minutes. The kit's antenna deck found no violation on the drawn opamp. The CI wall time was 28 minutes on 8 cores. The crossings are in doc/crossings.md, the calibration under mismatch in doc/calibration_mismatch.md and the opamp under mismatch in doc/opamp_mismatch.md; the crossings and the calibration sweep were run before the impedance scale.
 
 The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 

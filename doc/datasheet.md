@@ -77,7 +77,7 @@ For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimme
 
 en must rise once the supply is within its range. The bias current that reaches the replica settles to within 1 % of its value in the last trial bit within about 0.1 us of en, and the search waits 1 us for it. Every calibrating bench prints this settling time and fails when it exceeds half the wait.
 
-en may also be tied to vdd, so that the search starts with the supply ramp. The bias then settles only as the supply arrives, and the first trial ramp starts 1.20 us after the start of the supply ramp. The whole bench runs this case at every corner with a 1 us ramp, the logic's en released at the start of the ramp and the logic's outputs taken through kit buffers on the ramping supply. It fails when the bias has not settled to within 1 % before the first trial ramp, or when the bias during the first trial ramp is more than 1 % off its value in the last. The longest ramp for which this holds is given in the following table (calibration_ramp bench, `signoff sim signoff/kitrac.toml calibration_ramp --corner C --at ramp_us=R`, extracted opamp). For a slower ramp en must follow the supply.
+en may also be tied to vdd, so that the search starts with the supply ramp. The bias then settles only as the supply arrives, and the first trial ramp starts 1.20 us after the start of the supply ramp. The whole bench runs this case at every corner with a 1 us ramp, the logic's en released at the start of the ramp and the logic's outputs taken through kit buffers on the ramping supply. It fails when the bias has not settled to within 1 % before the first trial ramp, or when the bias during the first trial ramp is more than 1 % off its value in the last. The longest ramp for which this holds is given in the following table (calibration_ramp bench, `signoff sim signoff/kitrac.toml calibration_ramp --corner C --at ramp_us=R`, extracted opamp, run before the impedance scale of the filter and not repeated since). For a slower ramp en must follow the supply.
 
 | Corner | Longest tied ramp | First failing ramp | Trim code up to the longest ramp |
 |---|---|---|---|
@@ -93,7 +93,7 @@ The trim is a ratio that serves every setting, so bw can change at any time afte
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from the CI run of 2026-12-24 on a clean clone of commit fccff72 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
+Every figure in this section comes from the CI run of 2026-12-24 on a clean clone of commit 870ea97 (`signoff run` of signoff/kitrac.toml and signoff/opamp.toml, both SIGNOFF PASS), unless its source says otherwise. In the transistor figures the four opamps are the drawn opamp's extraction and the other blocks are schematics with junction areas and estimated wire loads; each command bench first runs its own calibration on transistors and holds that trim code. Model figures come from the Verilog-A model with its parameters from the same run. The corners are given in the following table.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -105,48 +105,50 @@ Minimum and maximum are taken over the three corners, and over the five fixed-se
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| cutoff error after calibration, 5 MHz | no mismatch | +0.45 | +0.45 | +1.44 | % | cutoff bench, extracted opamp |
-| cutoff error after calibration, 10 MHz | no mismatch | -0.46 | +0.47 | +2.11 | % | cutoff bench, extracted opamp |
-| cutoff error after calibration, 20 MHz | no mismatch | -2.43 | +0.51 | +3.35 | % | cutoff bench, extracted opamp |
-| cutoff error after calibration, every setting | 5 samples a corner | -3.04 | | +3.22 | % | cutoff bench, extracted opamp |
-| cutoff error before calibration, code 16 | no mismatch | -18.4 | -1.8 | +21.2 | % | cutoff bench, extracted opamp |
-| trim code found (ideal code) | no mismatch | 5 (4.24) | 15 (14.26) | 27 (26.67) | | cutoff bench, extracted opamp |
-| gain at the nominal 20 MHz cutoff after done | whole circuit | -3.51 | -2.99 | -2.43 | dB | whole bench, extracted opamp |
-| passband gain, 2 MHz, 20 MHz setting | whole circuit, 100 ohm source | -0.76 | -0.51 | -0.40 | dB | whole bench, extracted opamp |
-| gain spread at half cutoff over the settings | | 0.029 | 0.125 | 0.237 | dB | cutoff bench, extracted opamp |
-| HD3, 5 MHz setting | 0.8 Vppd out, tone at 1.67 MHz | | -58.4 | -51.0 | dBc | hd3 bench, extracted opamp |
-| HD3, 20 MHz setting | 0.8 Vppd out, tone at 6.67 MHz | | -60.6 | -54.4 | dBc | hd3 bench, extracted opamp |
-| IM3, 20 MHz setting | two tones near 6.7 MHz, 0.8 Vppd out | | -69.6 | -53.1 | dBc | model bench, model |
-| output noise, 5 MHz setting | 10 kHz to 10 MHz, .noise estimate | 235 | 263 | 296 | uVrms | noise bench, extracted opamp |
-| output noise, 10 MHz setting | 10 kHz to 20 MHz, .noise estimate | 221 | 249 | 283 | uVrms | noise bench, extracted opamp |
-| output noise, 20 MHz setting | 10 kHz to 40 MHz, .noise estimate | 212 | 242 | 278 | uVrms | noise bench, extracted opamp |
-| dynamic range, 20 MHz setting | 0.8 Vppd over model noise, 10 kHz to 40 MHz | 60.3 | 61.6 | 62.9 | dB | model bench, model |
-| least local margin, OA1 to OA3 and the replica | every loop and setting, angle from -1 at each crossing | 53.6 | 55.5 | 57.4 | deg | stability bench, extracted opamp |
-| least phase margin of the opamp alone | every loop and setting, phase unwrapped from 1 kHz, positions of OA1 to OA3 with their banks, ideal code and ideal code + 2 | 53.9 | 53.9 | 56.6 | deg | opamp_loop, extracted |
-| supply current after done, 20 MHz setting | | 2.78 | 3.89 | 4.78 | mA | whole bench, extracted opamp |
-| least overdrive of a closed bank switch | after done | 0.20 | 0.34 | 0.50 | V | whole bench, extracted opamp |
-| least margin beyond saturation, opamp tails | after done, 20 MHz setting, OA1 to OA3 | 32 | 127 | 250 | mV | whole bench, extracted opamp |
-| least margin beyond saturation, first-stage loads | after done, 20 MHz setting, OA1 to OA3 | -20 | 6.7 | 31 | mV | whole bench, extracted opamp |
-| least margin beyond saturation, first-stage cascodes | after done, 20 MHz setting, OA1 to OA3 | -29 | 55 | 80 | mV | whole bench, extracted opamp |
-| least margin beyond saturation, second-stage loads | after done, 20 MHz setting, OA1 to OA3 | 104 | 115 | 130 | mV | whole bench, extracted opamp |
+| cutoff error after calibration, 5 MHz | no mismatch | +0.47 | +0.47 | +1.49 | % | cutoff bench, extracted opamp |
+| cutoff error after calibration, 10 MHz | no mismatch | -0.41 | +0.33 | +2.02 | % | cutoff bench, extracted opamp |
+| cutoff error after calibration, 20 MHz | no mismatch | -2.50 | +0.25 | +3.04 | % | cutoff bench, extracted opamp |
+| cutoff error after calibration, every setting | 5 samples a corner | -2.92 | | +4.35 | % | cutoff bench, extracted opamp |
+| cutoff error before calibration, code 16 | no mismatch | -18.6 | -2.0 | +21.5 | % | cutoff bench, extracted opamp |
+| trim code found (ideal code) | no mismatch | 5 (4.32) | 15 (14.18) | 27 (26.51) | | cutoff bench, extracted opamp |
+| gain at the nominal 20 MHz cutoff after done | whole circuit | -3.52 | -3.04 | -2.49 | dB | whole bench, extracted opamp |
+| passband gain, 2 MHz, 20 MHz setting | whole circuit, 100 ohm source | -0.78 | -0.55 | -0.43 | dB | whole bench, extracted opamp |
+| gain spread at half cutoff over the settings | | 0.088 | 0.186 | 0.297 | dB | cutoff bench, extracted opamp |
+| HD3, 5 MHz setting | 0.8 Vppd out, tone at 1.67 MHz | | -59.7 | -51.8 | dBc | hd3 bench, extracted opamp |
+| HD3, 20 MHz setting | 0.8 Vppd out, tone at 6.67 MHz | | -61.0 | -55.1 | dBc | hd3 bench, extracted opamp |
+| IM3, 20 MHz setting | two tones near 6.7 MHz, 0.8 Vppd out | | -69.9 | -54.3 | dBc | model bench, model |
+| output noise, 5 MHz setting | 10 kHz to 10 MHz, .noise estimate | 199 | 224 | 253 | uVrms | noise bench, extracted opamp |
+| output noise, 10 MHz setting | 10 kHz to 20 MHz, .noise estimate | 188 | 212 | 242 | uVrms | noise bench, extracted opamp |
+| output noise, 20 MHz setting | 10 kHz to 40 MHz, .noise estimate | 180 | 206 | 237 | uVrms | noise bench, extracted opamp |
+| dynamic range, 20 MHz setting | 0.8 Vppd over model noise, 10 kHz to 40 MHz | 61.7 | 63.0 | 64.3 | dB | model bench, model |
+| least local margin, OA1 to OA3 and the replica | every loop and setting, angle from -1 at each crossing | 53.7 | 55.9 | 55.9 | deg | stability bench, extracted opamp |
+| least phase margin of the opamp alone | every loop and setting, phase unwrapped from 1 kHz, positions of OA1 to OA3 with their banks, ideal code and ideal code + 2 | 54.5 | 56.5 | 58.6 | deg | opamp_loop, extracted |
+| supply current after done, 20 MHz setting | | 3.72 | 5.19 | 6.38 | mA | whole bench, extracted opamp |
+| least overdrive of a closed bank switch | after done | 0.21 | 0.35 | 0.52 | V | whole bench, extracted opamp |
+| least margin beyond saturation, opamp tails | after done, 20 MHz setting, OA1 to OA3 | 52 | 154 | 279 | mV | whole bench, extracted opamp |
+| least margin beyond saturation, first-stage loads and the cm1 diode | after done, 20 MHz setting, OA1 to OA3 | 51 | 56 | 63 | mV | whole bench, extracted opamp |
+| least margin beyond saturation, first-stage cascodes | after done, 20 MHz setting, OA1 to OA3 | 16 | 43 | 72 | mV | whole bench, extracted opamp |
+| least margin beyond saturation, second-stage loads | after done, 20 MHz setting, OA1 to OA3 | 106 | 117 | 132 | mV |
+| margin beyond saturation, cm1 diode cascode | after done, 20 MHz setting, OA1 to OA3; in triode at fast_hot by design | -97 | 9 | 133 | mV | whole bench, extracted opamp |
+| range of the first-stage common-mode loop | share of a unit's load current either way, loop opened at the ports | 26.7 | 26.9 | 27.1 | % | opamp_op, extracted | whole bench, extracted opamp |
 | done after en | 40 MHz clock | 2.93 | 2.95 | 2.95 | us | whole bench, extracted opamp |
-| replica bias settled to within 1 % | from en, no mismatch | 0.061 | 0.074 | 0.150 | us | cutoff bench's calibration deck, extracted opamp |
-| bias settling | from a 1 us supply ramp | 0.95 | 0.96 | 1.00 | us | startup bench, schematic |
-| replica bias settled to within 1 %, en tied to vdd | from the start of a 1 us supply ramp, first trial ramp at 1.20 us | 0.971 | 1.010 | 1.019 | us | whole bench, extracted opamp |
+| replica bias settled to within 1 % | from en, no mismatch | 0.070 | 0.094 | 0.152 | us | cutoff bench's calibration deck, extracted opamp |
+| bias settling | from a 1 us supply ramp | 0.95 | 0.95 | 1.00 | us | startup bench, schematic |
+| replica bias settled to within 1 %, en tied to vdd | from the start of a 1 us supply ramp, first trial ramp at 1.20 us | 0.971 | 1.010 | 1.022 | us | whole bench, extracted opamp |
 | trim code, en tied to vdd | 1 us supply ramp | 5 | 15 | 27 | | whole bench, extracted opamp, the same as the settled case at every corner |
-| model cutoff against transistor cutoff | each setting, same trim code | -1.02 | -0.45 | -0.39 | % | model bench, model and extracted opamp |
+| model cutoff against transistor cutoff | each setting, same trim code | -0.96 | -0.36 | -0.33 | % | model bench, model and extracted opamp |
 
-The limits of the specification are +/-5 % for the cutoff after calibration, -45 dBc for HD3, 300 uVrms for the integrated noise, 0.4 dB for the gain spread, 50 degrees for every phase margin, 8 mA for the supply current at tt, 3 us for the bias settling and +/-3 % for the model's agreement. The dynamic range (60 dB) and IM3 (-50 dBc) are stretch rows of the model. The cutoff spread between settings grows to 2.9 % at slow_cold and 1.9 % at fast_hot, because the switch resistance behind each bank's lead capacitor moves against the rppd bodies; it is listed as open in signoff/pending.
+The limits of the specification are +/-5 % for the cutoff after calibration, -45 dBc for HD3, 300 uVrms for the integrated noise, 0.4 dB for the gain spread, 50 degrees for every phase margin, 8 mA for the supply current at tt, 3 us for the bias settling and +/-3 % for the model's agreement. The dynamic range (60 dB) and IM3 (-50 dBc) are stretch rows of the model. The cutoff spread between settings grows to 3.1 % at slow_cold and 1.6 % at fast_hot, because the switch resistance behind each bank's lead capacitor moves against the rppd bodies; it is listed as open in signoff/pending.
 
 The noise bench sums the generators of each device (flicker, channel, induced gate, body and terminal resistances), because the device totals of the kit's compact models are not the sum of their generators. The opamps' and the resistors' shares of the output noise power are given in the following table. The rest is the channel noise of the bank switches.
 
 | Setting | Opamps, tt / slow_cold / fast_hot | Resistors, tt / slow_cold / fast_hot |
 |---|---|---|
-| 5 MHz | 63.9 / 67.9 / 61.9 % | 34.5 / 29.2 / 37.2 % |
-| 10 MHz | 59.8 / 64.2 / 58.1 % | 38.4 / 32.6 / 41.1 % |
-| 20 MHz | 57.2 / 62.0 / 55.6 % | 40.9 / 34.6 / 43.5 % |
+| 5 MHz | 64.3 / 68.2 / 62.6 % | 34.1 / 29.1 / 36.6 % |
+| 10 MHz | 60.3 / 64.6 / 58.8 % | 38.0 / 32.3 / 40.4 % |
+| 20 MHz | 57.7 / 62.5 / 56.3 % | 40.5 / 34.3 / 42.9 % |
 
-The margins beyond saturation are the least Vds - Vdsat over the last 0.6 us of the whole bench, after done in the 20 MHz setting with the output tones, and the devices are found by their connections to the opamp's ports. The first-stage lower loads and their cascodes are in triode at fast_hot, and the first-stage common-mode tails keep 32 mV at slow_cold against an aim of 50 mV. Both are listed as open in signoff/pending.
+The margins beyond saturation are the least Vds - Vdsat over the last 0.6 us of the whole bench, after done in the 20 MHz setting with the output tones, and the devices are found by their connections to the opamp's ports. The tails and the first-stage loads, with the cm1 diode, keep at least 50 mV at every corner, which two rows of signoff/kitrac.toml hold. The first-stage cascodes keep 16 mV at fast_hot, where the first stage's output sits at vocm (0.44 V) and the two Vdsat take 0.34 V; this is open in signoff/pending. The cm1 diode's cascode only holds the diode's drain near the loads' drains, and at fast_hot it runs in triode by design, because the diode's gate is only about 70 mV above the loads' drains there. Over 30 mismatch samples of the opamp alone at slow_cold the least tail margin is 48 mV on average and 34 mV at worst, and the least load margin 50 and 41 mV, with every device in saturation (doc/opamp_mismatch.md).
 
 The response at tt after calibration is shown below, with the ladder dotted.
 
@@ -179,20 +181,20 @@ The model's parameters are taken at each corner by the model bench from block de
 
 To use the model, compile it with `make model` (build/model/kitrac_filter.osdi), load it in ngspice with `pre_osdi build/model/kitrac_filter.osdi` in the .control section, and place it as a device with its pins in the order inp, inn, outp, outn, bw1, bw0, trim4 to trim0, vdd, vss. The parameters of a corner are printed by the model bench into its run folder (model_filter.cir).
 
-The capacitors of kitrac_core were fitted on this model with scipy (tools/fit_caps.py, `make fit`), one set for all three settings, at tt and code 15, the code that the calibration finds there. The model's response then lay 0.021 dB rms from the ladder. With each setting's own bank in the model, the same fit gives 1.050, 2.283 and 2.479 pF at 0.023 dB rms (run of `make fit`), within 0.07 % of the capacitors in kitrac_core, which were kept. For an ideal opamp the fit returns the ladder's own capacitors (pytest). The model's long records are drawn by `make model-sweep` and given in the following table (model, tt, code 15, run of `make model-sweep` on 2026-12-23, which also draws the plot below).
+The capacitors of kitrac_core were fitted on this model with scipy (tools/fit_caps.py, `make fit`), one set for all three settings, at tt and code 15, the code that the calibration finds there. The model's response then lay 0.027 dB rms from the ladder (run of `tools/fit_caps.py --write` after the impedance scale, on the extraction before the cm1 diode's cascode was widened, which touches only a common-mode path). For an ideal opamp the fit returns the ladder's own capacitors (pytest). The model's long records are drawn by `make model-sweep` and given in the following table (model, tt, code 15, run of `make model-sweep` on 2026-12-24 on commit 870ea97, which also draws the plot below).
 
 | Figure | 5 MHz | 10 MHz | 20 MHz |
 |---|---|---|---|
-| cutoff | 5.003 MHz | 10.002 MHz | 19.994 MHz |
-| output noise, 10 kHz to twice the cutoff | 241 uV | 236 uV | 235 uV |
-| HD3 at 0.8 Vppd, tone at a third of the cutoff | -60.6 dBc | -65.9 dBc | -70.5 dBc |
-| IM3 at 0.8 Vppd, two tones near a third of the cutoff | -65.9 dBc | -67.8 dBc | -69.3 dBc |
+| cutoff | 5.007 MHz | 9.996 MHz | 19.946 MHz |
+| output noise, 10 kHz to twice the cutoff | 205 uV | 201 uV | 199 uV |
+| HD3 at 0.8 Vppd, tone at a third of the cutoff | -63.8 dBc | -68.3 dBc | -70.6 dBc |
+| IM3 at 0.8 Vppd, two tones near a third of the cutoff | -67.7 dBc | -69.2 dBc | -69.6 dBc |
 
 HD3 rises by about 12 dB for each doubling of the swing up to 1 Vppd, as a cubic term does.
 
 ![Model distortion against swing](model_distortion.png)
 
-The model leaves out the bank switches' nonlinearity, so its HD3 at 20 MHz is about 10 dB better than the transistors' and its IM3 is optimistic. Its opamp noise is white, taken at the cutoff, so at 5 MHz it reads about 6 % below the transistors' .noise, the gap being flicker noise.
+The model leaves out the bank switches' nonlinearity, so its HD3 at 20 MHz is about 10 dB better than the transistors' and its IM3 is optimistic. Its opamp noise is white, taken at the cutoff, so at 5 MHz it reads about 9 % below the transistors' .noise (205 against 224 uV at tt), the gap being flicker noise.
 
 ## 6. Layout
 
