@@ -1,9 +1,7 @@
 * ---------------------------------------------------------------------------
 * opamp_op.cir    drawn opamp alone at OA1's operating point
 * ---------------------------------------------------------------------------
-* Parameters set by the bench: code (bias trim), r0 (5 MHz), cf, cvg, nu
-* (unit count), u1v, u2v (setting), open (first-stage loop open) and drive
-* (cm1g when open). The bench includes cells/gm_bias.spice.
+* The bench sets the parameters and includes cells/gm_bias.spice.
 
 * ---------------------------------------------------------------------------
 * Supply and controls

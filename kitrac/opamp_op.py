@@ -11,7 +11,7 @@ from kitrac.bench import BenchError, printed
 # ---------------------------------------------------------------------------
 # Trim code and integrator values
 # ---------------------------------------------------------------------------
-# trim codes found by the calibration deck at each corner
+# trim codes found by the calibration deck at each corner (CI run of 870ea97)
 CODES = {"tt": 15, "slow_cold": 5, "fast_hot": 27}
 
 # r0 is the 5 MHz bank, divided by the unit count

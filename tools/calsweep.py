@@ -3,8 +3,6 @@
 # calsweep.py    mismatch sweep of the calibration deck
 # ---------------------------------------------------------------------------
 import argparse
-import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kitrac import bench  # noqa: E402
+
 CONFIG = "tools/calsweep.toml"
 BENCH = "calibration"
 STEP = 0.0177
@@ -31,16 +32,10 @@ def read_log(log):
 
 def read_figure(text, name, log):
     """The one value that a log printed as 'name = number'."""
-    values = re.findall(rf"(?m)^{name} = (\S+)$", text)
-    if len(values) != 1:
-        raise SweepError(f"{len(values)} values of {name} in {log}")
     try:
-        value = float(values[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise SweepError(f"{name} = {values[0]} in {log} is not a number")
-    return value
+        return bench.printed(text, name)
+    except bench.BenchError as error:
+        raise SweepError(f"{error} ({log})") from None
 
 
 def read_sample(log, names=FIGURES):
@@ -80,17 +75,23 @@ def sample_log(out, corner, sample, bench=BENCH, name="command.log"):
 # ---------------------------------------------------------------------------
 # Sweep
 # ---------------------------------------------------------------------------
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="fixed-seed mismatch sweep of the calibration deck")
+def sweep_arguments(argv, description, out, jobs=MOST_JOBS):
+    """Corners, samples, jobs and run folder of a sweep, checked."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corners", default="tt,slow_cold")
     parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--jobs", type=int, default=MOST_JOBS)
-    parser.add_argument("--out", default="build/calsweep")
+    parser.add_argument("--jobs", type=int, default=jobs)
+    parser.add_argument("--out", default=out)
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs must be 1 to {MOST_JOBS}")
     if args.samples < 2:
         parser.error("--samples must be at least 2")
+    return args
+
+
+def main(argv=None):
+    args = sweep_arguments(argv, "fixed-seed mismatch sweep of the calibration deck", "build/calsweep")
 
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", args.corners, "--samples", str(args.samples),
                "-j", str(args.jobs), "--out", args.out]

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # opsweep.py    mismatch sweep of the opamp operating point and HD3
 # ---------------------------------------------------------------------------
-import argparse
 import math
 import shutil
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from calsweep import MOST_JOBS, SweepError, read_figure, read_log, sample_log, spread
+from calsweep import SweepError, read_figure, read_log, sample_log, spread, sweep_arguments
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kitrac.toml"
@@ -111,16 +110,7 @@ def table(results, title):
 # Sweep
 # ---------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="fixed-seed mismatch sweep of opamp_op and opamp_hd3")
-    parser.add_argument("--corners", default="tt,slow_cold")
-    parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--out", default="build/opsweep")
-    args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= MOST_JOBS:
-        parser.error(f"--jobs must be 1 to {MOST_JOBS}")
-    if args.samples < 2:
-        parser.error("--samples must be at least 2")
+    args = sweep_arguments(argv, "fixed-seed mismatch sweep of opamp_op and opamp_hd3", "build/opsweep", jobs=2)
 
     failed = []
     for bench in LOGS:
