@@ -9,7 +9,7 @@ Kitrac is a self-calibrating third-order opamp-RC lowpass filter in IHP SG13G2 f
 - Cutoff 5, 10 or 20 MHz by a two-bit code, within 5 % after calibration at every corner and under mismatch
 - Calibration in 2.93 to 2.95 us from enable, with no capacitor switched and no recalibration when the bandwidth changes
 - HD3 below -50 dBc at 0.8 Vppd output, tone at a third of cutoff
-- Integrated output noise below 300 uVrms at every setting
+- Integrated output noise below 255 uVrms at every setting and corner
 - Drives 1 pF and 10 kohm per side
 - Supply current below 6 mA at the 20 MHz setting, typical
 
