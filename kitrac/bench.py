@@ -14,6 +14,7 @@ from kitrac import cpu, measure
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["opamp", "rbank", "replica", "calpath", "kitrac_core"]
 SETTINGS = {"5mhz": (0, 0, 5e6), "10mhz": (1, 0, 10e6), "20mhz": (1, 1, 20e6)}
+UNITS = {"5mhz": 1, "10mhz": 2, "20mhz": 4}
 OPAMPS = ["xoa1", "xoa2", "xoa3"]
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                         r"no such command|unable to open|undefined parameter|too (few|many) parameters")

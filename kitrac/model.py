@@ -9,10 +9,9 @@ import numpy as np
 from scipy import optimize
 
 from kitrac import bench, measure
-from kitrac.bench import ROOT, BenchError, SETTINGS, printed
+from kitrac.bench import ROOT, BenchError, SETTINGS, UNITS, printed
 
 OSDI = ROOT / "build" / "model" / "kitrac_filter.osdi"
-UNITS = {"5mhz": 1, "10mhz": 2, "20mhz": 4}
 SUFFIX = {"5mhz": "5", "10mhz": "10", "20mhz": "20"}
 
 # opamp cases: OA1 and OA2 (a), OA3 with the fixed-load unit (x)

@@ -70,17 +70,21 @@ def drive_lines(vdd):
     return lines
 
 
+def setting_params(key):
+    """alterparam lines of the unit count and the enables of one setting."""
+    u1, u2, _ = bench.SETTINGS[key]
+    return [f"alterparam nu={bench.UNITS[key]}", f"alterparam u1v={u1}", f"alterparam u2v={u2}"]
+
+
 def control(run, groups):
     lines = [".control", "set num_threads=1"]
-    for index, (key, (u1, u2, _)) in enumerate(bench.SETTINGS.items()):
+    for index, key in enumerate(bench.SETTINGS):
         if index:
-            lines += [f"alterparam nu={1 + u1 + 2 * u2}", f"alterparam u1v={u1}", f"alterparam u2v={u2}", "reset"]
+            lines += setting_params(key) + ["reset"]
         lines += ["op"] + setting_lines(key, groups)
         if not index:
             lines += ["let ibias = i(vib1)", "print ibias"]
-    u1, u2, _ = bench.SETTINGS[RANGE_SETTING]
-    lines += [f"alterparam nu={1 + u1 + 2 * u2}", f"alterparam u1v={u1}", f"alterparam u2v={u2}", "alterparam open=1",
-              "reset"] + drive_lines(run.vdd)
+    lines += setting_params(RANGE_SETTING) + ["alterparam open=1", "reset"] + drive_lines(run.vdd)
     return lines + ["quit", ".endc"]
 
 
