@@ -211,18 +211,23 @@ def require_flat(netlist, cell=DRAWN):
         raise BenchError(f"{cell} in {netlist.name} has no parasitic capacitance")
 
 
+def finite(word, name):
+    """word as a finite number, the value of name."""
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {word} is not a number")
+    return value
+
+
 def printed(text, name):
     """A value that a deck printed as 'name = number'; exactly one must be present."""
     values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
     if len(values) != 1:
         raise BenchError(f"{len(values)} values of {name} in the log, one expected")
-    try:
-        value = float(values[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {values[0]} is not a number")
-    return value
+    return finite(values[0], name)
 
 
 # ---------------------------------------------------------------------------

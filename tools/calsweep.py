@@ -3,6 +3,7 @@
 # calsweep.py    mismatch sweep of the calibration deck
 # ---------------------------------------------------------------------------
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -32,10 +33,13 @@ def read_log(log):
 
 def read_figure(text, name, log):
     """The one value that a log printed as 'name = number'."""
+    values = re.findall(rf"(?m)^{name} = (\S+)$", text)
+    if len(values) != 1:
+        raise SweepError(f"{len(values)} values of {name} in {log}")
     try:
-        return bench.printed(text, name)
+        return bench.finite(values[0], name)
     except bench.BenchError as error:
-        raise SweepError(f"{error} ({log})") from None
+        raise SweepError(f"{error} in {log}") from None
 
 
 def read_sample(log, names=FIGURES):
@@ -66,9 +70,8 @@ def summary(errors):
 
 
 def sample_log(out, corner, sample, bench=BENCH, name="command.log"):
-    """Log of one sample's run; signoff puts the settings of --at between corner and sample."""
-    found = sorted(path for pattern in (f"{corner}_sample_{sample}", f"{corner}_*_sample_{sample}")
-                   for path in Path(out).glob(f"**/{bench}/{pattern}/{name}"))
+    """Log of one sample's run."""
+    found = sorted(Path(out).glob(f"**/{bench}/{corner}_sample_{sample}/{name}"))
     return found[0] if found else Path(out) / bench / f"{corner}_sample_{sample}" / name
 
 
