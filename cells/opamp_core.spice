@@ -167,7 +167,7 @@ xbx     inp     inn     o1p     o1n     outp    outn    onx     lg2x    vdd     
 * Three fingers of a lower load under a cascode copy at twenty times the
 * cascode's current density. A copy at the cascode's own density tracks
 * Vdsat too steeply and leaves no room for the cascodes at fast_hot; the
-* denser copy keeps the loads near 60 mV beyond saturation at every corner.
+* denser copy keeps the loads 50 to 65 mV beyond saturation at every corner.
 xmvt     vcn     on0     vdd     vdd     sg13_lv_pmos  w=14u     l=0.5u   ng=2  as=4.06p    ad=2.66p    ps=29.16u   pd=14.76u    $ 28 uA
 xmvc     vcn     vcn     vx      vss     sg13_lv_nmos  w=1.4u    l=0.2u   ng=1  as=0.406p   ad=0.406p   ps=3.38u    pd=3.38u
 xmvl     vx      vcn     vss     vss     sg13_lv_nmos  w=8.4u    l=1u     ng=3  as=1.876p   ad=1.876p   ps=12.54u   pd=12.54u    $ three fingers of a lower load, in triode
@@ -177,7 +177,7 @@ xmvl     vx      vcn     vss     vss     sg13_lv_nmos  w=8.4u    l=1u     ng=3  
 * by a quarter of their current either way. The rest of the diode current
 * comes through a device like a pair side, which lowers the loop gain. The
 * diode's cascode holds its drain near the loads' drains; at fast_hot the
-* diode's gate sits only about 60 mV above them, so it runs in triode there.
+* diode's gate sits only about 70 mV above them, so it runs in triode there.
 xmct1    ct1     on0     vdd     vdd     sg13_lv_pmos  w=16.8u   l=0.5u   ng=4  as=4.032p   ad=3.192p   ps=27.12u   pd=18.32u    $ 33.6 uA
 xmcs1a   cs1     o1p     ct1     ct1     sg13_lv_pmos  w=8.4u    l=0.3u   ng=2  as=2.436p   ad=1.596p   ps=17.96u   pd=9.16u     $ wide: low Vsg for the tail's headroom
 xmcs1b   cs1     o1n     ct1     ct1     sg13_lv_pmos  w=8.4u    l=0.3u   ng=2  as=2.436p   ad=1.596p   ps=17.96u   pd=9.16u
