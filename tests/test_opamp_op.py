@@ -84,6 +84,13 @@ def test_no_current_into_cm1_fails(current):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+@pytest.mark.parametrize("values, expected", [([3.0, -5.0, 4.0], -5.0), ([-3.0, 5.0, -4.0], 5.0),
+                                              ([1.0, 2.0, -0.5], 2.0)])
+def test_the_largest_value_keeps_its_sign(values, expected):
+    assert opamp_op.largest(values) == expected
+    assert opamp_op.largest(list(reversed(values))) == expected
+
+
 def test_operating_point_lines_read_the_device_itself():
     groups = {"tail": [("x3", "p", "vdd", "t")]}
     _, lines = bench.saturation_lines(groups, None, None, ["5mhz"], instance="xdut")
