@@ -73,6 +73,19 @@ class Run:
             raise BenchError("SIGNOFF_VDD is not set")
         require_flat(self.netlist)
 
+    def root(self):
+        """The project's root as seen from the run folder, through a link named root.
+
+        ngspice turns a netlist's strings to lower case, so the d_cosim image
+        under an absolute path with capitals would not be found; ngspice runs
+        in the run folder, where the link's lower-case name reaches it."""
+        link = self.folder / "root"
+        if link.is_symlink() and link.resolve() != ROOT.resolve():
+            link.unlink()
+        if not link.is_symlink():
+            link.symlink_to(ROOT, target_is_directory=True)
+        return link.name
+
     def deck(self, name, parts, params, control=(), levels=None, nodesets=None, resets=False):
         lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",
                  f".include {self.header}", f".include {self.netlist}"]
@@ -88,7 +101,7 @@ class Run:
             text = re.sub(r"(?im)^\.(include \$ROOT/cells/\S+|end)\s*$", "", text)
             if resets:
                 text = SOURCE_SWITCH.sub(r"alterparam u\1v=1\nreset", text)
-            lines.append(text.replace("$ROOT", str(ROOT)))
+            lines.append(text.replace("$ROOT", self.root()))
         lines += control
         lines.append(".end")
         text = "\n".join(lines)

@@ -197,3 +197,7 @@ With the cm1 diode connected straight to cm1, it runs at Vds = Vgs (0.37 V at tt
 ## 49. Start-up kick too small for the scaled bias
 
 With the bias core 1.4 times wider and its start-up devices left as they were, the replica's bias took 0.159 us instead of 0.074 us to settle to within 1 % after en at tt (calibration deck, extracted opamp), because the same kick charges 1.4 times the capacitance. xsup and xsui now scale with the core, and the bias settles in 0.094 us.
+
+## 50. Search logic not found from a clone under a path with capitals
+
+CI on a fresh clone in a folder made by mktemp (/work/ci-YL0z) failed every calibrating bench: ngspice turns a netlist's strings to lower case, so the d_cosim model looked for /work/ci-yl0z/build/cosim/kitrac_cal_cosim.vvp and Icarus found no image. The bench runner now links the project's root into each run folder under the name root, where ngspice runs, and the decks reach the image through that link. The calibration deck at tt in a run folder with capitals gives code 15 and ideal code 14.184, as in CI.
