@@ -1,6 +1,6 @@
-Kitrac calibration path with en tied to a ramping supply
+Kitrac calibration path with en released at the start of a supply ramp
 * ---------------------------------------------------------------------
-* calibration_ramp.sp    trim search with en tied to the supply ramp
+* calibration_ramp.sp    trim search from the start of a supply ramp
 * ---------------------------------------------------------------------
 
 .include $ROOT/cells/replica.spice
@@ -16,12 +16,11 @@ vbw0      bw0    0      0
 
 * The bridges switch at half the final supply, while logic on the ramping
 * supply would leave reset at about 0.3 of it. The logic's own en is
-* therefore released at the start of the ramp, the earliest search that
-* the tied pin can give, and its clock runs from 0.
+* therefore released at the start of the ramp, and its clock runs from 0.
 ven       en     0      pwl(0 0 100p {vdd})
 
 * ---------------------------------------------------------------------
-* Calibration path, first instance, en tied to the supply
+* Calibration path, first instance, its en on the ramping supply
 * ---------------------------------------------------------------------
 xcal      vdd t0 t1 t2 t3 t4 load cal_en rst clk cmp_en cmp ib1 ib2 ib3 vocm vdd 0 calpath
 

@@ -14,7 +14,8 @@ circuit was designed, a second reading added cases 11 to 13, and a review of
 the first circuit added cases 14 to 21. A review of the corners, the drawn
 opamp and the model added cases 22 to 32, and a review of the plan that
 answers them added cases 33 to 37. A review of the benches added cases 38
-to 43, and a review of the orders that follow them added cases 44 to 48.
+to 43, and a review of the orders that follow them added cases 44 to 48. A
+reading of the search logic's reset added case 49.
 Each case was recomputed when it was found. The table below gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its present result.
 Results up to case 13 are schematic simulations; from case 14 on, each result
@@ -520,20 +521,18 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
      - The wait guard covered only en stepped on a settled supply, while
        nothing kept en from being tied to a ramping supply.
      - medium
-     - A calibration case with en tied to a supply ramping in 1 us, run
-       once a corner in the whole bench. It fails when the replica's bias
-       has not settled to within 1 % before the first trial ramp, or when
+     - A calibration case with en released at the start of a supply ramping
+       in 1 us, run once a corner in the whole bench. It fails when the
+       replica's bias has not settled to within 1 % before the first trial ramp, or when
        the first trial ramp's bias is more than 1 % off the last's, and it
        prints its trim code beside the settled case's.
-     - whole bench at every corner; calibration_ramp bench by hand for the
-       longest ramp
+     - whole bench at every corner
      - Trim codes 15, 5 and 27 at tt, slow_cold and fast_hot, the same as
        the settled case; the bias settled 1.010, 1.019 and 0.971 us after
        the start of the ramp, against a first trial ramp at 1.201 us, and
-       the first ramp's bias was within 0.005 % of the last (CI run of 2026-12-24, clean clone of fccff72). Lengthened by hand, the case holds up to a 1.17 us ramp
-       at slow_cold and 1.19 us at tt, and still holds at 1.19 us at
-       fast_hot (calibration_ramp bench of this change). The datasheet
-       requires en to follow the supply for a slower ramp.
+       the first ramp's bias was within 0.005 % of the last (CI run of
+       2026-12-24, clean clone of fccff72). en tied to vdd is withdrawn
+       (case 49).
    * - 42
      - A transient operating point was caught only in decks that switch
        settings at the sources, while the stability deck runs one operating
@@ -594,15 +593,22 @@ signoff/kitrac.toml whole --corner tt`` of the same day.
        the noise power at 5 MHz. The 267 uV with the banks drawn is open,
        listed in signoff/pending (rbranch).
    * - 48
-     - A tied supply ramp could not be judged with bridges that switch at
-       half the final supply, since logic on its own supply leaves reset at
-       about 0.3 of the ramp. The 15 MHz mode had no stability case.
+     - A search from a supply ramp could not be judged with bridges that
+       switch at half the final supply, since logic on its own supply leaves
+       reset at about 0.3 of the ramp. The 15 MHz mode had no stability case.
      - medium
-     - The tied case releases the logic's en at the start of the ramp and
+     - The ramp case releases the logic's en at the start of the ramp and
        takes the logic's outputs through kit buffers on the ramping supply.
      - whole bench at every corner
      - See case 41. The 15 MHz mode is not built, listed in signoff/pending
        (mode_15mhz).
+   * - 49
+     - en tied to vdd starts the search logic, which has no power-on reset,
+       from arbitrary flop states.
+     - high
+     - The tie is withdrawn; en is held low until the supply is in range.
+     - none, a rule of use
+     - Stated in both pin tables.
 
 2. Results of the runs
 ======================
@@ -633,8 +639,8 @@ scaled by 1.4 against the run of fccff72 that the earlier results came from.
   with no loop undecided, and the drawn opamp alone in the three positions
   gave 56.5, 58.6 and 54.5 degrees from the unwrapped phase (cases 23, 38
   and 39).
-- With en tied to a 1 us supply ramp the search ended on the settled
-  case's code at every corner (case 41).
+- With en released at the start of a 1 us supply ramp the search ended on
+  the settled case's code at every corner (case 41).
 - The least margin beyond saturation of the opamps' tails was 52 mV and of
   the first-stage loads 51 mV, both at slow_cold, and the first-stage
   common-mode loop moves the loads by 26.7 % or more of their current

@@ -592,7 +592,7 @@ def whole_bench(run, figures):
 
     figures.update(saturation_report(saturation_margins(text, groups), groups))
 
-    # en tied to the ramping supply, once a corner
+    # en released at the start of the supply ramp, once a corner
     before = run.count
     ramp_calibration(run, figures)
     figures["ramp_count"] = run.count - before
@@ -723,7 +723,7 @@ def saturation_report(least, groups):
 
 
 # ---------------------------------------------------------------------------
-# Calibration with en tied to a ramping supply
+# Calibration with en released at the start of a supply ramp
 # ---------------------------------------------------------------------------
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RAMP_BUFFERS = ["sg13g2_buf_1"]
@@ -766,7 +766,7 @@ def ramp_length():
 
 
 def ramp_failures(settle_us, first_trial_us, first_pct):
-    """What the tied case misses: the bias must be within 1 % before the
+    """What the ramp case misses: the bias must be within 1 % before the
     first trial ramp starts, and the first ramp's bias within 1 % of the last's."""
     failures = []
     if not settle_us < first_trial_us:
@@ -777,7 +777,7 @@ def ramp_failures(settle_us, first_trial_us, first_pct):
 
 
 def ramp_calibration(run, figures):
-    """The calibration deck with en tied to a supply that ramps from 0; adds
+    """The calibration deck with en released as the supply ramps from 0; adds
     its figures as ramp_* and fails on ramp_failures."""
     ramp = ramp_length()
     levels = level_paths() + [standard_cells(run, RAMP_BUFFERS)]
@@ -785,12 +785,12 @@ def ramp_calibration(run, figures):
     values = {name: printed(text, name) for name in RAMP_FIGURES}
     code = values["trim_code"]
     if code != int(code) or not 0 <= code <= 31:
-        raise BenchError(f"trim code {code:g} of the tied case is not a five-bit code")
+        raise BenchError(f"trim code {code:g} of the ramp case is not a five-bit code")
     if not 0 < values["done_us"] < RAMP_STOP_US:
-        raise BenchError(f"done did not rise within {RAMP_STOP_US:g} us with en tied to a {ramp:g} us ramp")
+        raise BenchError(f"done did not rise within {RAMP_STOP_US:g} us with en released at the start of a {ramp:g} us ramp")
     failures = ramp_failures(values["bias_settle_us"], values["first_trial_us"], values["bias_first_pct"])
     if failures:
-        raise BenchError(f"en tied to a {ramp:g} us supply ramp (trim code {code:g}): " + "; ".join(failures))
+        raise BenchError(f"en released at the start of a {ramp:g} us supply ramp (trim code {code:g}): " + "; ".join(failures))
     figures["ramp_us"] = ramp
     figures.update({f"ramp_{name}": value for name, value in values.items()})
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_whole_bench.py    saturation margins and the tied supply ramp
+# test_whole_bench.py    saturation margins and the supply-ramp case
 # ---------------------------------------------------------------------------
 import re
 from pathlib import Path
@@ -142,7 +142,7 @@ def test_report_gives_the_least_of_each_group(capsys):
 
 
 # ---------------------------------------------------------------------------
-# Tied supply ramp
+# Calibration from the start of a supply ramp
 # ---------------------------------------------------------------------------
 RAMP_LOG = """trim_code = 14
 bias_first_pct = -0.35
@@ -214,7 +214,7 @@ def test_ramp_length_from_the_environment(kit, monkeypatch):
                                       ("bias_first_pct = -0.35", "bias_first_pct = 1.4"),
                                       ("first_trial_us = 1.15\n", ""), ("trim_code = 14", "trim_code = 40"),
                                       ("done_us = 2.93", "done_us = x")])
-def test_a_failed_or_garbled_tied_case_fails(kit, old, new):
+def test_a_failed_or_garbled_ramp_case_fails(kit, old, new):
     with pytest.raises(bench.BenchError):
         bench.ramp_calibration(RampRun(kit, RAMP_LOG.replace(old, new)), {})
 
@@ -227,7 +227,7 @@ def test_a_failed_guard_names_the_ramp_and_the_code(kit, monkeypatch):
     assert figures == {}
 
 
-def test_done_must_rise_in_the_tied_case(kit):
+def test_done_must_rise_in_the_ramp_case(kit):
     with pytest.raises(bench.BenchError, match="done"):
         bench.ramp_calibration(RampRun(kit, RAMP_LOG.replace("done_us = 2.93", "done_us = -1")), {})
 

@@ -45,8 +45,6 @@ Every figure below comes from the CI run of 2026-12-24 on a clean clone of commi
 | least margin beyond saturation, as above: first-stage cascodes / second-stage loads / cm1 diode cascode | | 43 / 117 / 9 mV | 72 / 132 / 133 mV | 16 / 106 / -97 mV |
 | range of the first-stage common-mode loop, share of a unit's load current either way (opamp_op, opamp.toml, extracted) | (25 %) | 26.9 % | 26.7 % | 27.1 % |
 | bias settling from a 1 us supply ramp | 3 us | 0.95 us | 1.00 us | 0.95 us |
-| en tied to a 1 us supply ramp (whole): trim code, replica bias settled to 1 % from the ramp's start, against the first trial ramp | | 15, 1.010 us, 1.201 us | 5, 1.022 us, 1.201 us | 27, 0.971 us, 1.201 us |
-| replica bias during the first trial ramp against the last, en tied to a 1 us supply ramp (whole) | 1 % | +0.002 % | +0.004 % | +0.001 % |
 | model cutoff against transistors, 5 / 10 / 20 MHz | +/-3 % | -0.33 / -0.36 / -0.51 % | -0.49 / -0.75 / -0.96 % | -0.42 / -0.48 / -0.44 % |
 | dynamic range, 20 MHz setting (model, stretch) | 60 dB | 63.0 dB | 64.3 dB | 61.7 dB |
 | two-tone IM3 at 0.8 Vppd, 20 MHz setting (model, stretch) | -50 dBc | -69.9 dBc | -54.3 dBc | -68.8 dBc |
@@ -55,9 +53,9 @@ Every figure below comes from the CI run of 2026-12-24 on a clean clone of commi
 
 The filter's impedance is scaled by 1.4 against the design of the CI run of fccff72, which brought the worst noise from 295.8 to 253.1 uV and the supply current at tt from 3.89 to 5.19 mA. The first-stage loads now keep at least 51 mV beyond saturation, where they were 20 mV in triode at fast_hot, and the first-stage common-mode loop moves the loads by 27 % of their current either way instead of 11 %. The first-stage cascodes keep only 16 mV at fast_hot, because o1 sits at vocm (0.44 V there) and the loads take their share of the room first; this is open in signoff/pending (first_cascodes). The cm1 diode's cascode runs in triode at fast_hot by design: it only holds the diode's drain near the loads' drains, and the diode's gate is about 70 mV above them there. The cutoff at fast_hot sample 3 ends one code low (26 against an ideal 26.30), which gives +4.35 % at 20 MHz; the cutoff's margin is open in signoff/pending.
 
-The stability bench breaks each loop of the filter, and a loop broken at OA1 still holds the resonator of OA2 and OA3, whose phase turns by up to 87 deg between adjacent points near 0.7 times the cutoff. Its figure is therefore the local margin, the angle between the loop gain and -1 at each crossing, and the bench fails as undecided when the phase steps by more than 30 deg between adjacent points within a decade below a crossing. No loop was undecided. Each opamp's own margin is read by opamp_loop from the phase unwrapped from 1 kHz, where its loops are stable when opened, and the deck checks its method on a loop of gain 1000 with three poles at 1 MHz (-72.8 deg) in every run. The saturation margins are the least Vds - Vdsat of the extracted opamps' devices in the last 0.6 us of the whole bench, found by their connections to the cell's ports, and the tails and the first-stage loads are rows of kitrac.toml at 50 mV. The range of the first-stage common-mode loop is read at the opamp's ports with the loop opened, and is a row of opamp.toml at 25 %. The tied-ramp case of the whole bench holds the search's trim code at every corner; en may be tied to vdd for a supply ramp of up to 1.17 us (datasheet, section 3.1, calibration_ramp bench before the impedance scale).
+The stability bench breaks each loop of the filter, and a loop broken at OA1 still holds the resonator of OA2 and OA3, whose phase turns by up to 87 deg between adjacent points near 0.7 times the cutoff. Its figure is therefore the local margin, the angle between the loop gain and -1 at each crossing, and the bench fails as undecided when the phase steps by more than 30 deg between adjacent points within a decade below a crossing. No loop was undecided. Each opamp's own margin is read by opamp_loop from the phase unwrapped from 1 kHz, where its loops are stable when opened, and the deck checks its method on a loop of gain 1000 with three poles at 1 MHz (-72.8 deg) in every run. The saturation margins are the least Vds - Vdsat of the extracted opamps' devices in the last 0.6 us of the whole bench, found by their connections to the cell's ports, and the tails and the first-stage loads are rows of kitrac.toml at 50 mV. The range of the first-stage common-mode loop is read at the opamp's ports with the loop opened, and is a row of opamp.toml at 25 %. The whole bench's case with en released at the start of a 1 us supply ramp ends on the settled case's trim code at every corner.
 
-The count of all sign-off runs was 8.52e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 134.7 CPU-min (cutoff 42.2, whole 32.0 with the tied-ramp case, stability 16.0, hd3 10.1, model 7.8, the faults' bench runs 7.3, noise 6.2, flow 2.5, startup 0.1, the opamp configuration 9.3 with its DRC, LVS and extraction, loads and other checks 1.1), with the 30-sample mismatch sweep of the opamp running beside it for the first 11 minutes. The kit's antenna deck found no violation on the drawn opamp. The CI wall time was 28 minutes on 8 cores. The crossings are in doc/crossings.md, the calibration under mismatch in doc/calibration_mismatch.md and the opamp under mismatch in doc/opamp_mismatch.md; the crossings and the calibration sweep were run before the impedance scale.
+The count of all sign-off runs was 8.52e9 against the limit of 1.23e10. The CPU time of all sign-off runs was 134.7 CPU-min (cutoff 42.2, whole 32.0 with its supply-ramp case, stability 16.0, hd3 10.1, model 7.8, the faults' bench runs 7.3, noise 6.2, flow 2.5, startup 0.1, the opamp configuration 9.3 with its DRC, LVS and extraction, loads and other checks 1.1), with the 30-sample mismatch sweep of the opamp running beside it for the first 11 minutes. The kit's antenna deck found no violation on the drawn opamp. The CI wall time was 28 minutes on 8 cores. The crossings are in doc/crossings.md, the calibration under mismatch in doc/calibration_mismatch.md and the opamp under mismatch in doc/opamp_mismatch.md; the crossings and the calibration sweep were run before the impedance scale.
 
 The datasheet (doc/datasheet.md) gives the operation, the electrical characteristics over the corners, the model and the layout. The open cases of the design are listed in signoff/pending.
 
@@ -71,7 +69,7 @@ The pins of the analog top kitrac_core, with the logic kitrac_cal beside it, are
 | inp, inn | input | differential signal, 0.6 V common mode, 100 Ω source per side |
 | outp, outn | output | filter output, 1 pF and 10 kΩ per side |
 | clk | input | 40 MHz clock, running from en until done |
-| en | input | high starts calibration, low powers down and clears trim and done at once, with or without a clock; may be tied to vdd for a supply ramp of up to 1.17 us, and must follow the supply for a slower ramp |
+| en | input | high starts the calibration; low powers the filter down and clears trim and done at once, with or without a clock. en must be held low until the supply is within its range, because the search logic has no power-on reset. |
 | bw[1:0] | input | 00 is 5 MHz, 01 is 10 MHz, 10 and 11 are 20 MHz |
 | trim[4:0] | output | trim code, binary, a higher code is more resistance |
 | done | output | high once the trim is loaded |

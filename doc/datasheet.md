@@ -55,7 +55,7 @@ The pins of kitrac_core and kitrac_cal together are listed in the following tabl
 | inp, inn | input | 0.6 V common mode | differential signal, 100 ohm source per side |
 | outp, outn | output | vocm, 0.4 V at 1.2 V | differential output, up to 1 pF and 10 kohm per side |
 | clk | input | CMOS | 40 MHz clock, running from en until done |
-| en | input | CMOS | high starts the calibration; low powers the filter down and clears trim and done at once. It may be tied to vdd for a supply ramp of up to 1.17 us, and must follow the supply for a slower ramp |
+| en | input | CMOS | high starts the calibration; low powers the filter down and clears trim and done at once, with or without a clock. en must be held low until the supply is within its range, because the search logic has no power-on reset. |
 | bw[1:0] | input | CMOS | 00 is 5 MHz, 01 is 10 MHz, 10 and 11 are 20 MHz |
 | trim[4:0] | output | CMOS | trim code, binary; a higher code is more resistance |
 | done | output | CMOS | high once the trim is loaded |
@@ -77,15 +77,7 @@ For each bit the replica integrates 0.4 V (0.36 V at 1.08 V) through four trimme
 
 en must rise once the supply is within its range. The bias current that reaches the replica settles to within 1 % of its value in the last trial bit within about 0.1 us of en, and the search waits 1 us for it. Every calibrating bench prints this settling time and fails when it exceeds half the wait.
 
-en may also be tied to vdd, so that the search starts with the supply ramp. The bias then settles only as the supply arrives, and the first trial ramp starts 1.20 us after the start of the supply ramp. The whole bench runs this case at every corner with a 1 us ramp, the logic's en released at the start of the ramp and the logic's outputs taken through kit buffers on the ramping supply. It fails when the bias has not settled to within 1 % before the first trial ramp, or when the bias during the first trial ramp is more than 1 % off its value in the last. The longest ramp for which this holds is given in the following table (calibration_ramp bench, `signoff sim signoff/kitrac.toml calibration_ramp --corner C --at ramp_us=R`, extracted opamp, run before the impedance scale of the filter and not repeated since). For a slower ramp en must follow the supply.
-
-| Corner | Longest tied ramp | First failing ramp | Trim code up to the longest ramp |
-|---|---|---|---|
-| tt | 1.19 us | 1.20 us | 15 |
-| slow_cold | 1.17 us | 1.18 us | 5 |
-| fast_hot | 1.19 us, the longest run (bias settled at 1.158 us) | not run | 27 |
-
-The trim codes are those of the settled case. At tt a 1.22 us ramp ends on code 16.
+en must not be tied to vdd, because the search logic then starts from arbitrary flop states and can end without done or on a wrong code.
 
 ### 3.2 Bandwidth, enable and clock
 
@@ -134,8 +126,6 @@ Minimum and maximum are taken over the three corners, and over the five fixed-se
 | done after en | 40 MHz clock | 2.93 | 2.95 | 2.95 | us | whole bench, extracted opamp |
 | replica bias settled to within 1 % | from en, no mismatch | 0.070 | 0.094 | 0.152 | us | cutoff bench's calibration deck, extracted opamp |
 | bias settling | from a 1 us supply ramp | 0.95 | 0.95 | 1.00 | us | startup bench, schematic |
-| replica bias settled to within 1 %, en tied to vdd | from the start of a 1 us supply ramp, first trial ramp at 1.20 us | 0.971 | 1.010 | 1.022 | us | whole bench, extracted opamp |
-| trim code, en tied to vdd | 1 us supply ramp | 5 | 15 | 27 | | whole bench, extracted opamp, the same as the settled case at every corner |
 | model cutoff against transistor cutoff | each setting, same trim code | -0.96 | -0.36 | -0.33 | % | model bench, model and extracted opamp |
 
 The limits of the specification are +/-5 % for the cutoff after calibration, -45 dBc for HD3, 300 uVrms for the integrated noise, 0.4 dB for the gain spread, 50 degrees for every phase margin, 8 mA for the supply current at tt, 3 us for the bias settling and +/-3 % for the model's agreement. The dynamic range (60 dB) and IM3 (-50 dBc) are stretch rows of the model. The cutoff spread between settings grows to 3.1 % at slow_cold and 1.6 % at fast_hot, because the switch resistance behind each bank's lead capacitor moves against the rppd bodies; it is listed as open in signoff/pending.

@@ -180,7 +180,7 @@ Only the decks that switch settings at the enable sources were run again with re
 
 ## 45. Search on an unsettled bias with en tied to a slow supply ramp
 
-With en tied to the supply, the bias settles only as the supply arrives, and the first trial ramp starts 1.20 us after the start of the ramp. At tt the bias had not settled to within 1 % by then for a ramp of 1.20 us, and a 1.22 us ramp ended on code 16 instead of 15; at slow_cold the case failed at 1.18 us (calibration_ramp bench, extracted opamp). The wait is not lengthened for this. en may be tied to the supply for ramps up to 1.17 us, and must otherwise follow the supply, which the pin table states. The whole bench runs the tied case with a 1 us ramp at every corner.
+With en tied to the supply, the bias settles only as the supply arrives, and the first trial ramp starts 1.20 us after the start of the ramp. At tt the bias had not settled to within 1 % by then for a ramp of 1.20 us, and a 1.22 us ramp ended on code 16 instead of 15; at slow_cold the case failed at 1.18 us (calibration_ramp bench, extracted opamp). The wait is not lengthened for this. en may be tied to the supply for ramps up to 1.17 us, and must otherwise follow the supply, which the pin table states. The whole bench runs the tied case with a 1 us ramp at every corner. The tie is now withdrawn, because the search logic has no power-on reset, so en tied to vdd starts it from arbitrary flop states that can end without done or on a wrong code; en must be held low until the supply is within its range.
 
 ## 46. Noise shares from the device totals of the OSDI models
 
